@@ -1,13 +1,19 @@
 # Transmit clock PLL
 PYTHON ?= python3
 CORNER ?= tt
+SUPPLY_RIPPLE ?= 5mVpp@100MHz
 LEAVES := pfd pump_bias cp_int cp_prop lpf ring div_tspc div_count outbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/txpll.toml
+export CORNER
 
-.PHONY: all netlist test loop pump-bench vco-bench buffer-bench signoff clean
+.PHONY: all schematics netlist test loop loop-bench pump-bench vco-bench buffer-bench div-bench pfd-bench lpf-bench plots signoff clean
 
 all: netlist
+
+# redraw the leaves that scripts/schematics draws
+schematics:
+	for leaf in $(LEAVES); do $(PYTHON) scripts/schematics/$$leaf.py || exit 1; done
 
 netlist: $(NETLISTS)
 
@@ -17,8 +23,35 @@ build/netlist/%.spice: analog/leaves/%.sch scripts/netlist.py analog/xschemrc $(
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
+# whole loop on transistors from presets to settling, outside CI
+loop: netlist
+	$(PYTHON) benches/loop_full.py
+
+# the two-run loop bench of the sign-off, one corner
+loop-bench: netlist
+	$(PYTHON) benches/loop.py
+
+pump-bench: netlist
+	$(PYTHON) benches/pump.py
+	$(PYTHON) benches/pump_mc.py
+
+vco-bench: netlist
+	$(PYTHON) benches/ring.py --ripple $(SUPPLY_RIPPLE)
+
+buffer-bench: netlist
+	$(PYTHON) benches/buffer.py
+
+div-bench: netlist
+	$(PYTHON) benches/div.py
+
+pfd-bench: netlist
+	$(PYTHON) benches/pfd.py
+
+lpf-bench: netlist
+	$(PYTHON) benches/lpf.py
+
 signoff: netlist
-	signoff run $(CONFIG) -j 8
+	signoff run $(CONFIG) -j $(shell nproc)
 
 clean:
 	rm -rf build

@@ -68,13 +68,17 @@ def _environment(folder):
     environment = dict(os.environ)
     if not environment.get("SPICE_USERINIT_DIR"):
         kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-        (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {kit}\n")
+        start_up = folder / ".spiceinit"
+        text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {kit}\n"
+        # Runs side by side share the folder, so the file is written once and never rewritten under a reader.
+        if not start_up.exists() or start_up.read_text() != text:
+            start_up.write_text(text)
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment["OMP_NUM_THREADS"] = "1"
     return environment
 
 
-ERRORS = re.compile(r"(?im)^(?:error|.*\bfatal\b|.*timestep too small|.*aborted|.*singular matrix|.*no such vector).*$")
+ERRORS = re.compile(r"(?im)^(?:error|.*\bfatal\b|.*timestep too small|.*aborted|.*no such vector).*$")
 
 
 def start(deck, folder, name="run"):

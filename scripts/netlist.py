@@ -19,8 +19,9 @@ SUPPLIES = {"vss", "0", "gnd"}
 
 
 def run_xschem(schematic, folder):
-    home = Path(tempfile.mkdtemp(prefix="xschem-home-"))
-    (home / ".xschem").mkdir()
+    # xschem wants a .xschem folder in HOME, which an empty HOME lacks
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
     environment = dict(os.environ, HOME=str(home))
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "--tcl", "set undo_type memory",
                "-o", str(folder), str(schematic)]

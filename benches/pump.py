@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Pump bench: integral-pump mismatch over the control range, proportional currents, charge per cycle, leakage."""
+import functools
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pllsim import measure, pump, spice  # noqa: E402
+from pllsim.pfd import kit_cells  # noqa: E402
+
+VINT_LOW = 0.20
+VINT_HIGH = 0.45
+VINT_CENTRE = 0.325
+VINT_STEP = 0.005
+CHARGE_POINTS = {"020": 0.20, "0325": 0.325, "045": 0.45}
+LEAK_POINTS = (0.20, 0.45)
+ICP_CODES = (0, 3, 7)
+VPROP_SPAN = 0.05
+VPROP_STEP = 0.005
+
+PERIOD = 4e-9
+WIDTH = 40e-12
+EDGE = 20e-12
+LEAD = 1e-9
+CYCLES = 2
+STEP = 1e-12
+# The drive is aligned at the pump inputs to this, as the PFD's own outputs are
+ALIGN_TOLERANCE = 0.05e-12
+ALIGN_RUNS = 4
+DRIVER = "INVx2_ASAP7_75t_L"
+CELLS = (DRIVER,)
+
+
+@functools.lru_cache(maxsize=None)
+def cells_include():
+    """The leaves' .include lines, plus the kit cells that they do not already hold."""
+    include = spice.netlist_include()
+    text = ""
+    for line in include.splitlines():
+        text += Path(line.split(None, 1)[1]).read_text(errors="replace").lower()
+    missing = [name for name in CELLS if f".subckt {name.lower()} " not in text]
+    if missing and os.environ.get("SIGNOFF_NETLIST"):
+        raise spice.SimulationError(f"the bench's cells lack {', '.join(missing)}")
+    return include + (kit_cells(missing) if missing else "")
+
+
+def pumps(vint_source, icp=3, prop="idle"):
+    """pump_bias feeding both pumps; vint and vprop are held by the 0 V-referenced sources that measure them."""
+    vdd = spice.corner_value("vdd")
+    up, dn = {"idle": (0, 0), "up": (vdd, 0), "dn": (0, vdd)}[prop]
+    bits = [(icp >> bit) & 1 for bit in (2, 1, 0)]
+    return f"""* The first Newton pass of the operating point meets singular internal nodes in the reference
+* amplifier, so we go straight to gmin stepping.
+.option noopiter
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias ibias_int ibias_prop en vdd 0 pump_bias
+xint upb dn vint ibias_int vdd 0 cp_int
+xprop up_p upb_p dn_p dnb_p icp2 icp1 icp0 vprop ibias_prop vdd 0 cp_prop
+vint vint 0 {vint_source}
+vprop vprop 0 {{vdd/2}}
+vup_p up_p 0 {up}
+vupb_p upb_p 0 {vdd - up}
+vdn_p dn_p 0 {dn}
+vdnb_p dnb_p 0 {vdd - dn}
+vicp2 icp2 0 {bits[0] * vdd}
+vicp1 icp1 0 {bits[1] * vdd}
+vicp0 icp0 0 {bits[2] * vdd}
+"""
+
+
+def dc_deck(folder):
+    """UP alone, DN alone and idle over the vint sweep, both alone with en low, then the proportional pump at each icp code."""
+    vdd = spice.corner_value("vdd")
+    sweep = f"dc vint {VINT_LOW} {VINT_HIGH} {VINT_STEP}"
+    leak_sweep = f"dc vint {LEAK_POINTS[0]} {LEAK_POINTS[1]} {LEAK_POINTS[1] - LEAK_POINTS[0]}"
+    prop_sweep = f"dc vprop {vdd / 2 - VPROP_SPAN} {vdd / 2 + VPROP_SPAN} {VPROP_STEP}"
+    lines = [f"alter vupb dc=0", "alter vdn dc=0", sweep, f"wrdata {folder}/up.txt i(vint)",
+             f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", sweep, f"wrdata {folder}/dn.txt i(vint)",
+             "alter vdn dc=0", leak_sweep, f"wrdata {folder}/idle.txt i(vint)",
+             "alter ven dc=0", "alter vupb dc=0", leak_sweep, f"wrdata {folder}/off_up.txt i(vint)",
+             f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", leak_sweep, f"wrdata {folder}/off_dn.txt i(vint)",
+             f"alter ven dc={vdd}", "alter vdn dc=0"]
+    for icp in ICP_CODES:
+        for bit, name in zip((2, 1, 0), ("vicp2", "vicp1", "vicp0")):
+            lines.append(f"alter {name} dc={((icp >> bit) & 1) * vdd}")
+        for side, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
+            lines += [f"alter vup_p dc={up}", f"alter vupb_p dc={vdd - up}", f"alter vdn_p dc={dn}",
+                      f"alter vdnb_p dc={vdd - dn}", prop_sweep, f"wrdata {folder}/prop_{side}_{icp}.txt i(vprop)"]
+    control = "\n".join(lines)
+    return f"""* pump bench: DC sweeps
+{spice.header()}{cells_include()}
+{pumps(VINT_CENTRE)}vupb upb 0 {vdd}
+vdn dn 0 0
+.control
+{control}
+.endc
+.end
+"""
+
+
+def pulse(idle_high, leading, trailing):
+    """PULSE whose 50 % crossings fall at leading and trailing, with EDGE edges, once a period."""
+    low, high = ("{vdd}", "0") if idle_high else ("0", "{vdd}")
+    start = leading - EDGE / 2
+    flat = trailing - leading - EDGE
+    return f"pulse({low} {high} {start:.9e} {EDGE:g} {EDGE:g} {flat:.9e} {PERIOD:g})"
+
+
+def transient_deck(vint, timing):
+    up_lead, up_trail, dn_lead, dn_trail = timing
+    stop = CYCLES * PERIOD + LEAD
+    return f"""* pump bench: overlapping UP and DN pulses at vint {vint} V
+{spice.header()}{cells_include()}
+{pumps(vint)}vupsource upsource 0 {pulse(False, up_lead, up_trail)}
+vdnsource dnsource 0 {pulse(True, dn_lead, dn_trail)}
+xupdriver 0 vdd upsource upb {DRIVER}
+xdndriver 0 vdd dnsource dn {DRIVER}
+.option method=trap
+.tran {STEP:g} {stop:g} 0 {STEP:g}
+.control
+run
+wrdata waves.txt i(vint) v(upb) v(dn)
+.endc
+.end
+"""
+
+
+def pump_edges(time, upb, dn, level, start):
+    """50 % crossings of the last UP and DN pulses at the pump inputs: UP lead, UP trail, DN lead, DN trail."""
+    up_lead = measure.edges(time, upb, level, "fall", start, least=1)[-1]
+    up_trail = measure.edges(time, upb, level, "rise", up_lead, least=1)[0]
+    dn_lead = measure.edges(time, dn, level, "rise", start, least=1)[-1]
+    dn_trail = measure.edges(time, dn, level, "fall", dn_lead, least=1)[0]
+    return up_lead, up_trail, dn_lead, dn_trail
+
+
+def charge_per_cycle(vint, name):
+    """Net charge into vint over the last whole period, with the drive aligned at the pump inputs.
+
+    The kit inverters' rise and fall delays differ and depend on the load, so the sources' timing is
+    corrected until both pulses at the pump inputs are WIDTH wide and start together, the way the
+    PFD delivers them."""
+    vdd = spice.corner_value("vdd")
+    folder = spice.run_folder(f"pump_charge_{name}")
+    stop = CYCLES * PERIOD + LEAD
+    last = LEAD + (CYCLES - 1) * PERIOD
+    timing = [LEAD, LEAD + WIDTH, LEAD, LEAD + WIDTH]
+    for attempt in range(ALIGN_RUNS):
+        spice.run(transient_deck(vint, timing), folder, f"run{attempt}")
+        time, waves = spice.read_wrdata(folder / "waves.txt", ["current", "upb", "dn"], stop)
+        edges = pump_edges(time, waves["upb"], waves["dn"], vdd / 2, last - PERIOD / 2)
+        start = 0.5 * (edges[0] + edges[2])
+        errors = [edges[0] - start, edges[1] - start - WIDTH, edges[2] - start, edges[3] - start - WIDTH]
+        if max(abs(error) for error in errors) < ALIGN_TOLERANCE:
+            window = start - PERIOD / 8
+            return pump.net_charge(time, waves["current"], window, window + PERIOD)
+        timing = [value - error for value, error in zip(timing, errors)]
+    raise spice.SimulationError(f"drive at vint {vint} V not aligned after {ALIGN_RUNS} runs: {errors}")
+
+
+def dc_figures():
+    vdd = spice.corner_value("vdd")
+    folder = spice.run_folder("pump_dc")
+    spice.run(dc_deck(folder), folder, "dc")
+    up = spice.read_wrdata(folder / "up.txt", ["current"])
+    dn = spice.read_wrdata(folder / "dn.txt", ["current"])
+    idle = spice.read_wrdata(folder / "idle.txt", ["current"])
+    for sweep in (up, dn, idle):
+        pump._covers(sweep[0], *((VINT_LOW, VINT_HIGH) if sweep is not idle else LEAK_POINTS))
+    voltage = up[0]
+    if dn[0].shape != voltage.shape or abs(dn[0] - voltage).max() > 1e-9:
+        raise spice.SimulationError("UP and DN sweeps differ in their points")
+
+    # vint's source takes what the pump pushes in, so UP reads positive and DN negative
+    iup, idn = up[1]["current"], -dn[1]["current"]
+    if min(iup.min(), idn.min()) <= 0:
+        raise spice.SimulationError("a pump current has the wrong sign")
+    spice.figure("mismatch_pct", pump.worst_mismatch_pct(voltage, iup, idn, VINT_LOW, VINT_HIGH))
+    ii = 0.5 * (pump.value_at(voltage, iup, VINT_CENTRE) + pump.value_at(voltage, idn, VINT_CENTRE))
+    spice.figure("ii_ua", 1e6 * ii)
+
+    for icp in ICP_CODES:
+        prop_up = spice.read_wrdata(folder / f"prop_up_{icp}.txt", ["current"])
+        prop_dn = spice.read_wrdata(folder / f"prop_dn_{icp}.txt", ["current"])
+        current_up = pump.value_at(prop_up[0], prop_up[1]["current"], vdd / 2)
+        current_dn = -pump.value_at(prop_dn[0], prop_dn[1]["current"], vdd / 2)
+        if min(current_up, current_dn) <= 0:
+            raise spice.SimulationError(f"proportional pump current has the wrong sign at icp {icp}")
+        spice.figure(f"ip_ua_icp{icp}", 1e6 * 0.5 * (current_up + current_dn))
+
+    leaks = [pump.value_at(idle[0], idle[1]["current"], point) for point in LEAK_POINTS]
+
+    disabled = []
+    for side in ("up", "dn"):
+        off = spice.read_wrdata(folder / f"off_{side}.txt", ["current"])
+        disabled += [pump.value_at(off[0], off[1]["current"], point) for point in LEAK_POINTS]
+    spice.figure("disabled_na", 1e9 * pump.worst_magnitude(disabled))
+    return ii, leaks
+
+
+def main():
+    ii, leaks = dc_figures()
+    charges = {}
+    for name, vint in CHARGE_POINTS.items():
+        charges[name] = charge_per_cycle(vint, name)
+        spice.figure(f"qnet_fc_{name}", 1e15 * charges[name])
+    spice.figure("charge_offset_ps", 1e12 * pump.worst_magnitude(list(charges.values())) / ii)
+    spice.figure("leak_na", 1e9 * pump.worst_magnitude(leaks))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, pump.PumpMeasureError, measure.MeasureError) as error:
+        sys.exit(f"pump: {error}")
