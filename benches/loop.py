@@ -59,23 +59,21 @@ def main():
     vint_settled = float(np.mean(settle["vint"][-loop.WINDOW:]))
     vprop_settled = float(np.mean(settle["vprop"][-loop.WINDOW:]))
     run = loop.transistor_run(folder, fit, N, vint_settled, vprop_settled, spe, settle["buffer_delay"])
-    steady = float(np.mean(run["errors"][:loop.STEP_CYCLE]))
-    counts_right = bool(np.all(run["ring_counts"] == N) and np.all(run["ck4_counts"] == N // 4))
-    jump = run["errors"][loop.STEP_CYCLE] - steady
-    after = run["errors"][loop.STEP_CYCLE + 5] - steady
-    sign_right = bool(jump > 0.5 * loop.STEP and after < jump - 0.2 * loop.STEP
-                      and run["vint"][-1] > run["vint"][loop.STEP_CYCLE])
-    log(f"transistor run: ring counts {sorted(set(run['ring_counts'].tolist()))}, ck4 counts {sorted(set(run['ck4_counts'].tolist()))}, "
-        f"errors {np.round(run['errors'] * 1e12, 2).tolist()} ps, {run['cpu_per_ns']:.2f} s CPU per simulated ns")
+    counts = np.concatenate([run[name][key] for name in ("step", "base") for key in ("ring_counts", "ck4_counts")])
+    counts_right = bool(np.all(run["step"]["ring_counts"] == N) and np.all(run["base"]["ring_counts"] == N)
+                        and np.all(run["step"]["ck4_counts"] == N // 4) and np.all(run["base"]["ck4_counts"] == N // 4))
+    sign_right = loop.correction_right(run["response"], run["vint_response"], run["vprop_response"])
+    log(f"transistor runs: counts between fb edges {sorted(set(counts.tolist()))}, "
+        f"errors without the step {np.round(run['base']['errors'] * 1e12, 2).tolist()} ps, "
+        f"response to the step {np.round(run['response'] * 1e12, 2).tolist()} ps, {run['cpu_per_ns']:.2f} s CPU per simulated ns")
 
     # model from the same start
-    predicted = phase_error_trajectory(parameters, run["errors"][0] - steady, loop.STEP, loop.STEP_CYCLE, run["errors"].size - 1)
-    difference = np.abs((run["errors"] - steady) - predicted)
-    model_error = 100 * float(difference.max()) / loop.STEP
-    with open(folder / "step_errors.csv", "w", newline="") as handle:
+    predicted = phase_error_trajectory(parameters, 0.0, loop.STEP, loop.STEP_CYCLE, run["response"].size - 1)
+    model_error = 100 * float(np.max(np.abs(run["response"] - predicted))) / loop.STEP
+    with open(folder / "step_response.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "transistor_s", "model_s"])
-        writer.writerows(zip(range(predicted.size), run["errors"] - steady, predicted))
+        writer.writerows(zip(range(predicted.size), run["response"], predicted))
 
     locked = int(settled and counts_right and sign_right)
     log(f"locked {locked}: settled {settled}, counts {counts_right}, sign {sign_right} ({corner})")

@@ -17,6 +17,7 @@ VINT_STEP = 0.005
 CHARGE_POINTS = {"020": 0.20, "0325": 0.325, "045": 0.45}
 LEAK_POINTS = (0.20, 0.45)
 ICP_CODES = (0, 3, 7)
+RSHUNT = 1e12
 VPROP_SPAN = 0.05
 VPROP_STEP = 0.005
 
@@ -46,14 +47,16 @@ def cells_include():
     return include + (kit_cells(missing) if missing else "")
 
 
-def pumps(vint_source, icp=3, prop="idle"):
-    """pump_bias feeding both pumps; vint and vprop are held by the 0 V-referenced sources that measure them."""
+def pumps(vint_source, icp=3):
+    """pump_bias feeding both pumps, the proportional one idle; vint and vprop are held by the sources
+    that measure their currents."""
     vdd = spice.corner_value("vdd")
-    up, dn = {"idle": (0, 0), "up": (vdd, 0), "dn": (0, vdd)}[prop]
     bits = [(icp >> bit) & 1 for bit in (2, 1, 0)]
     return f"""* The first Newton pass of the operating point meets singular internal nodes in the reference
-* amplifier, so we go straight to gmin stepping.
-.option noopiter
+* amplifier, so we go straight to gmin stepping. With the pumps idle or disabled at ss and -40 C the
+* operating point only converges with a shunt on every node; the shunt current at vint is taken
+* back out of every figure.
+.option noopiter rshunt={RSHUNT:g}
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 xbias ibias_int ibias_prop en vdd 0 pump_bias
@@ -61,37 +64,43 @@ xint upb dn vint ibias_int vdd 0 cp_int
 xprop up_p upb_p dn_p dnb_p icp2 icp1 icp0 vprop ibias_prop vdd 0 cp_prop
 vint vint 0 {vint_source}
 vprop vprop 0 {{vdd/2}}
-vup_p up_p 0 {up}
-vupb_p upb_p 0 {vdd - up}
-vdn_p dn_p 0 {dn}
-vdnb_p dnb_p 0 {vdd - dn}
+vup_p up_p 0 0
+vupb_p upb_p 0 {vdd}
+vdn_p dn_p 0 0
+vdnb_p dnb_p 0 {vdd}
 vicp2 icp2 0 {bits[0] * vdd}
 vicp1 icp1 0 {bits[1] * vdd}
 vicp0 icp0 0 {bits[2] * vdd}
 """
 
 
-def dc_deck(folder):
-    """UP alone, DN alone and idle over the vint sweep, both alone with en low, then the proportional pump at each icp code."""
+def dc_deck(folder, include=None, integral_only=False):
+    """UP alone and DN alone over the vint sweep; then idle, both alone with en low, and the proportional
+    pump at each icp code, unless integral_only (the mismatch run)."""
     vdd = spice.corner_value("vdd")
     sweep = f"dc vint {VINT_LOW} {VINT_HIGH} {VINT_STEP}"
-    leak_sweep = f"dc vint {LEAK_POINTS[0]} {LEAK_POINTS[1]} {LEAK_POINTS[1] - LEAK_POINTS[0]}"
-    prop_sweep = f"dc vprop {vdd / 2 - VPROP_SPAN} {vdd / 2 + VPROP_SPAN} {VPROP_STEP}"
-    lines = [f"alter vupb dc=0", "alter vdn dc=0", sweep, f"wrdata {folder}/up.txt i(vint)",
-             f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", sweep, f"wrdata {folder}/dn.txt i(vint)",
-             "alter vdn dc=0", leak_sweep, f"wrdata {folder}/idle.txt i(vint)",
-             "alter ven dc=0", "alter vupb dc=0", leak_sweep, f"wrdata {folder}/off_up.txt i(vint)",
-             f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", leak_sweep, f"wrdata {folder}/off_dn.txt i(vint)",
-             f"alter ven dc={vdd}", "alter vdn dc=0"]
-    for icp in ICP_CODES:
-        for bit, name in zip((2, 1, 0), ("vicp2", "vicp1", "vicp0")):
-            lines.append(f"alter {name} dc={((icp >> bit) & 1) * vdd}")
-        for side, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
-            lines += [f"alter vup_p dc={up}", f"alter vupb_p dc={vdd - up}", f"alter vdn_p dc={dn}",
-                      f"alter vdnb_p dc={vdd - dn}", prop_sweep, f"wrdata {folder}/prop_{side}_{icp}.txt i(vprop)"]
+    lines = ["alter vupb dc=0", "alter vdn dc=0", sweep, f"wrdata {folder}/up.txt i(vint)",
+             f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", sweep, f"wrdata {folder}/dn.txt i(vint)"]
+
+    if not integral_only:
+        leak_sweep = f"dc vint {LEAK_POINTS[0]} {LEAK_POINTS[1]} {LEAK_POINTS[1] - LEAK_POINTS[0]}"
+        lines += ["alter vdn dc=0", leak_sweep, f"wrdata {folder}/idle.txt i(vint)",
+                  f"wrdata {folder}/supply.txt i(vdd)", f"wrdata {folder}/dump.txt v(xint.dump)",
+                  "alter ven dc=0", "alter vupb dc=0", leak_sweep, f"wrdata {folder}/off_up.txt i(vint)",
+                  f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", leak_sweep, f"wrdata {folder}/off_dn.txt i(vint)",
+                  f"alter ven dc={vdd}", "alter vdn dc=0"]
+
+        prop_sweep = f"dc vprop {vdd / 2 - VPROP_SPAN} {vdd / 2 + VPROP_SPAN} {VPROP_STEP}"
+        for icp in ICP_CODES:
+            for bit, name in zip((2, 1, 0), ("vicp2", "vicp1", "vicp0")):
+                lines.append(f"alter {name} dc={((icp >> bit) & 1) * vdd}")
+            for side, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
+                lines += [f"alter vup_p dc={up}", f"alter vupb_p dc={vdd - up}", f"alter vdn_p dc={dn}",
+                          f"alter vdnb_p dc={vdd - dn}", prop_sweep, f"wrdata {folder}/prop_{side}_{icp}.txt i(vprop)"]
+
     control = "\n".join(lines)
     return f"""* pump bench: DC sweeps
-{spice.header()}{cells_include()}
+{spice.header()}{include or cells_include()}
 {pumps(VINT_CENTRE)}vupb upb 0 {vdd}
 vdn dn 0 0
 .control
@@ -99,6 +108,26 @@ vdn dn 0 0
 .endc
 .end
 """
+
+
+def pump_current(folder, name):
+    """vint and the current the pumps push into vint, from one sweep file (the shunt's share removed)."""
+    voltage, waves = spice.read_wrdata(folder / name, ["current"])
+    return voltage, waves["current"] + voltage / RSHUNT
+
+
+def integral_currents(folder):
+    """vint and the UP and DN current magnitudes of the two vint sweeps in folder."""
+    voltage, iup = pump_current(folder, "up.txt")
+    dn_voltage, idn = pump_current(folder, "dn.txt")
+    if dn_voltage.shape != voltage.shape or abs(dn_voltage - voltage).max() > 1e-9:
+        raise spice.SimulationError("UP and DN sweeps differ in their points")
+
+    # vint's source takes what the pump pushes in, so UP reads positive and DN negative
+    idn = -idn
+    if min(iup.min(), idn.min()) <= 0:
+        raise spice.SimulationError("a pump current has the wrong sign")
+    return voltage, iup, idn
 
 
 def pulse(idle_high, leading, trailing):
@@ -156,7 +185,7 @@ def charge_per_cycle(vint, name):
         errors = [edges[0] - start, edges[1] - start - WIDTH, edges[2] - start, edges[3] - start - WIDTH]
         if max(abs(error) for error in errors) < ALIGN_TOLERANCE:
             window = start - PERIOD / 8
-            return pump.net_charge(time, waves["current"], window, window + PERIOD)
+            return pump.net_charge(time, waves["current"], window, window + PERIOD) + vint * PERIOD / RSHUNT
         timing = [value - error for value, error in zip(timing, errors)]
     raise spice.SimulationError(f"drive at vint {vint} V not aligned after {ALIGN_RUNS} runs: {errors}")
 
@@ -165,19 +194,7 @@ def dc_figures():
     vdd = spice.corner_value("vdd")
     folder = spice.run_folder("pump_dc")
     spice.run(dc_deck(folder), folder, "dc")
-    up = spice.read_wrdata(folder / "up.txt", ["current"])
-    dn = spice.read_wrdata(folder / "dn.txt", ["current"])
-    idle = spice.read_wrdata(folder / "idle.txt", ["current"])
-    for sweep in (up, dn, idle):
-        pump._covers(sweep[0], *((VINT_LOW, VINT_HIGH) if sweep is not idle else LEAK_POINTS))
-    voltage = up[0]
-    if dn[0].shape != voltage.shape or abs(dn[0] - voltage).max() > 1e-9:
-        raise spice.SimulationError("UP and DN sweeps differ in their points")
-
-    # vint's source takes what the pump pushes in, so UP reads positive and DN negative
-    iup, idn = up[1]["current"], -dn[1]["current"]
-    if min(iup.min(), idn.min()) <= 0:
-        raise spice.SimulationError("a pump current has the wrong sign")
+    voltage, iup, idn = integral_currents(folder)
     spice.figure("mismatch_pct", pump.worst_mismatch_pct(voltage, iup, idn, VINT_LOW, VINT_HIGH))
     ii = 0.5 * (pump.value_at(voltage, iup, VINT_CENTRE) + pump.value_at(voltage, idn, VINT_CENTRE))
     spice.figure("ii_ua", 1e6 * ii)
@@ -191,12 +208,21 @@ def dc_figures():
             raise spice.SimulationError(f"proportional pump current has the wrong sign at icp {icp}")
         spice.figure(f"ip_ua_icp{icp}", 1e6 * 0.5 * (current_up + current_dn))
 
-    leaks = [pump.value_at(idle[0], idle[1]["current"], point) for point in LEAK_POINTS]
+    idle = pump_current(folder, "idle.txt")
+    leaks = [pump.value_at(*idle, point) for point in LEAK_POINTS]
+    supply = spice.read_wrdata(folder / "supply.txt", ["current"])
+    drawn = [-pump.value_at(supply[0], supply[1]["current"], point) for point in LEAK_POINTS]
+    if min(drawn) <= 0:
+        raise spice.SimulationError("the supply delivers no current")
+    spice.figure("power_uw", 1e6 * vdd * max(drawn))
+    dump = spice.read_wrdata(folder / "dump.txt", ["voltage"])
+    offsets = [pump.value_at(dump[0], dump[1]["voltage"] - dump[0], point) for point in LEAK_POINTS]
+    spice.figure("dump_offset_mv", 1e3 * pump.worst_magnitude(offsets))
 
     disabled = []
     for side in ("up", "dn"):
-        off = spice.read_wrdata(folder / f"off_{side}.txt", ["current"])
-        disabled += [pump.value_at(off[0], off[1]["current"], point) for point in LEAK_POINTS]
+        off = pump_current(folder, f"off_{side}.txt")
+        disabled += [pump.value_at(*off, point) for point in LEAK_POINTS]
     spice.figure("disabled_na", 1e9 * pump.worst_magnitude(disabled))
     return ii, leaks
 

@@ -87,10 +87,12 @@ def osc_deck(band, vint, vprop, stop, name, step="1p"):
         kick=ring_kick("xosc.xring"))
 
 
-def osc_frequency(folder, name, stop, start=2e-9):
+def osc_frequency(folder, name, stop, start=2e-9, with_fb=True):
     time, waves = spice.read_wrdata(folder / f"{name}.txt", ["osc", "fb"], stop_time=stop)
     level = 0.5 * spice.corner_value("vdd")
     frequency = measure.frequency(time, waves["osc"], level, start=start)
+    if not with_fb:
+        return frequency, None, None
     osc_edges = measure.edges(time, waves["osc"], level, "rise", start)
     fb_edges = measure.crossings(time, waves["fb"], level, "rise")
     fb_edges = fb_edges[fb_edges > osc_edges[0]]
@@ -134,7 +136,7 @@ def fit_ring(folder, vprop0, target, width=4):
     def coarse(band, vint=0.325):
         name = f"band{band}"
         spice.run(osc_deck(band, vint, vprop0, coarse_stop, name, "2p"), folder, name)
-        return osc_frequency(folder, name, coarse_stop, start=1.5e-9)[0]
+        return osc_frequency(folder, name, coarse_stop, start=1.5e-9, with_fb=False)[0]
 
     low, high = 0, 63
     while high - low > 1:
@@ -150,7 +152,7 @@ def fit_ring(folder, vprop0, target, width=4):
     probes = [0.26, 0.325, 0.39]
     jobs = [(osc_deck(band, vint, vprop0, stop, f"sweep{index}"), folder, f"sweep{index}") for index, vint in enumerate(probes)]
     spice.run_many(jobs, width)
-    sweep = [osc_frequency(folder, f"sweep{index}", stop)[0] for index in range(len(probes))]
+    sweep = [osc_frequency(folder, f"sweep{index}", stop, with_fb=False)[0] for index in range(len(probes))]
     quadratic = np.polyfit(probes, sweep, 2)
     roots = [root.real for root in np.roots(quadratic - np.array([0, 0, target])) if abs(root.imag) < 1e-12 and 0.15 < root.real < 0.5]
     if not roots:
@@ -461,13 +463,31 @@ def analyse_transistor_run(folder, name, stop=None):
 
 
 def transistor_run(folder, fit, n, vint_start, vprop_start, offset, buffer_delay, cycles=TRANSISTOR_CYCLES):
-    """Every block on transistors from the settled state, with a reference phase step after two cycles."""
+    """Every block on transistors from the settled state, with and without a reference phase step.
+
+    The two runs start from the same state, so their difference is the loop's response to the step
+    alone, whatever small drift the transistor loop has away from the behavioural one."""
     first, second = probe_fb_edges(folder, fit, n, vint_start, vprop_start)
-    reference_edges, last_fb = reference_schedule(first, second, cycles, offset, buffer_delay, STEP)
-    stop = last_fb + 0.5e-9
+    runs = {}
+    jobs = []
+    for name, step in (("step", STEP), ("base", 0.0)):
+        reference_edges, last_fb = reference_schedule(first, second, cycles, offset, buffer_delay, step)
+        stop = last_fb + 0.5e-9
+        jobs.append((transistor_deck(fit, n, vint_start, vprop_start, reference_edges, 1, stop, name), folder, name))
     before = cpu_seconds()
-    spice.run(transistor_deck(fit, n, vint_start, vprop_start, reference_edges, 1, stop, "loop"), folder, "loop")
+    spice.run_many(jobs, 2)
     cpu = cpu_seconds() - before
-    result = analyse_transistor_run(folder, "loop", stop)
-    result.update(cpu_per_ns=cpu / (stop * 1e9), stop=stop, first_edges=(first, second))
-    return result
+    for name in ("step", "base"):
+        runs[name] = analyse_transistor_run(folder, name, stop)
+    step, base = runs["step"], runs["base"]
+    size = min(step["errors"].size, base["errors"].size)
+    return dict(step=step, base=base, response=step["errors"][:size] - base["errors"][:size],
+                vint_response=step["vint"][:size] - base["vint"][:size], vprop_response=step["vprop"][:size] - base["vprop"][:size],
+                power=base["power"], cpu_per_ns=cpu / (2 * stop * 1e9), stop=stop, first_edges=(first, second))
+
+
+def correction_right(response, vint_response, vprop_response, step=STEP, step_cycle=STEP_CYCLE):
+    """The step shows as a positive error, the proportional and integral paths both move up, and the error falls."""
+    jump = response[step_cycle]
+    return bool(jump > 0.5 * step and vprop_response[step_cycle] > 0 and vint_response[step_cycle + 3] > 0
+                and response[step_cycle + 5] < jump - 0.2 * step)

@@ -47,3 +47,23 @@ def test_pwl_clock_edges_sit_at_their_half_swing_point():
 def test_bits_are_most_significant_first():
     assert loop.bits(0b100110, 6) == [1, 0, 0, 1, 1, 0]
     assert loop.bits(2, 2) == [1, 0]
+
+
+def step_case(sign=1.0, falling=True):
+    cycles = np.arange(31)
+    response = np.where(cycles >= loop.STEP_CYCLE, sign * loop.STEP * (0.8 ** (cycles - loop.STEP_CYCLE) if falling else 1.0), 0.0)
+    vint = np.where(cycles > loop.STEP_CYCLE, sign * 1e-4 * (cycles - loop.STEP_CYCLE), 0.0)
+    vprop = np.where(cycles >= loop.STEP_CYCLE, sign * 5e-3, 0.0)
+    return response, vint, vprop
+
+
+def test_correction_of_the_right_sign_is_recognised():
+    assert loop.correction_right(*step_case())
+
+
+def test_a_swapped_sign_or_no_correction_fails():
+    assert not loop.correction_right(*step_case(sign=-1.0))
+    assert not loop.correction_right(*step_case(falling=False))
+    response, vint, vprop = step_case()
+    assert not loop.correction_right(response, -vint, vprop)
+    assert not loop.correction_right(response, vint, -vprop)

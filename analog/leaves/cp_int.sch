@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by scripts/schematics/cp_int.py; edit the script and rerun it} 0 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=upb}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=dn}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=vint}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by scripts/schematics/pump_bias.py; edit the script and rerun it} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=ibias_int}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=ibias_prop}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=en}

@@ -50,7 +50,9 @@ class Style:
     port_x: int = -200
     port_pitch: int = 40
     reason_drop: int = 45
+    reason_indent: int = 40
     numbered_labels: bool = False
+    sig_type: str = "std_logic"  # of numbered labels, empty for none
     flipped_pins: frozenset = frozenset({"d", "s", "b"})
     pin_order: dict = field(default_factory=dict)
 
@@ -84,11 +86,12 @@ class Sheet:
             flip = int(pin in self.style.flipped_pins)
             if self.style.numbered_labels:
                 self.labels += 1
-                label = f"name=l{self.labels} sig_type=std_logic lab={device.pins[pin]}"
+                sig_type = f" sig_type={self.style.sig_type}" if self.style.sig_type else ""
+                label = f"name=l{self.labels}{sig_type} lab={device.pins[pin]}"
             else:
                 label = f"name=l_{device.name}_{pin} lab={device.pins[pin]}"
             self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{{label}}}")
-        self.text(device.reason, x - 40, y + self.style.reason_drop)
+        self.text(device.reason, x - self.style.reason_indent, y + self.style.reason_drop)
 
     def grid(self, devices, columns, pitch, left=0, top=0):
         """Place devices row by row; returns the number of rows used."""
