@@ -46,8 +46,9 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - high
      - Current-steering integral pump with a dump node held at vint by a unity-gain buffer, ladder
        powered in lock, budget at t_on 50 ps and Ii at ss.
-     - ``pump`` bench: net charge per cycle with overlapping 40 ps pulses at 0.20, 0.325 and 0.45 V,
-       idle leakage at every corner; ``loop`` bench spe_ps at tt, ss and ff.
+     - ``pump`` bench: net charge per cycle with overlapping 40 ps pulses at 0.20, 0.325 and 0.45 V
+       (charge_offset_ps) and idle leakage (leak_na) at every corner; ``loop`` bench spe_ps at tt, ss
+       and ff.
    * - R5
      - Bandwidth and peaking can't both hold: the Kv measurement resolves only 10 %, and Ii/Ci
        spreads 0.72x to 1.46x, so peaking reaches 2.1 dB at ff.
