@@ -3,7 +3,8 @@ PYTHON ?= python3
 CORNER ?= tt
 SUPPLY_RIPPLE ?= 5mVpp@100MHz
 LEAVES := pfd pump_bias cp_int cp_prop lpf ring div_tspc div_count outbuf
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+KIT_CELLS := INVx2_ASAP7_75t_L INVx3_ASAP7_75t_L
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/kit.spice
 CONFIG := signoff/txpll.toml
 export CORNER
 
@@ -19,6 +20,10 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: analog/leaves/%.sch scripts/netlist.py analog/xschemrc $(wildcard analog/symbols/*.sym)
 	$(PYTHON) scripts/netlist.py $< $@
+
+# kit cells for runs outside the sign-off, which brings its own
+build/netlist/kit.spice: scripts/kitcells.py
+	$(PYTHON) scripts/kitcells.py $@ $(KIT_CELLS)
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
