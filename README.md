@@ -21,9 +21,27 @@ The loop divides by N = 4 x (4 + ndiv), so N is 16, 20, 24 or 28 for 4, 5, 6 or 
 
 ## Results
 
-Figures from `signoff run signoff/txpll.toml`. Each row names the run that made it. Every figure is from the schematic netlists (no layout exists), except where the run says model. Rows that are not met stand in signoff/pending with their figures.
+Every figure is from the schematic netlists (no layout exists), except where the run says model. Rows that are not met stand in signoff/pending with their figures. The figures come from the whole sign-off run of this revision (`signoff run signoff/txpll.toml`, schematic netlists, three corners). The loop figures name their run within the loop bench.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|
+| range_low, fmin_ghz | at most 4.0 GHz | 2.45 | 1.63 | 3.77 | ring bench | met |
+| range_high, fmax_ghz | at least 7.0 GHz | 10.14 | 7.72 | 13.32 | ring bench | met |
+| band_overlap, overlap_min_pct | at least 5 % | 9.56 | 7.51 | 10.71 | ring bench | met |
+| supply_jitter_pp_ps (5 mVpp, 100 MHz on vddosc, controls held) | at most 20 ps | 10.19 | 12.59 | 9.40 | ring bench, noiseless transient | met |
+| pump_mismatch, mismatch_pct (0.20 to 0.45 V, no trim) | at most 3 % | 0.57 | 0.47 | 0.53 | pump bench | met |
+| pump_charge_offset, charge_offset_ps (project row) | at most 0.7 ps | 0.37 | 0.22 | 0.31 | pump bench | met |
+| pump_mismatch_spread, mismatch_sigma_pct (stretch, reported) | none | 6.58 | 5.44 | 7.82 | pump_mc bench, 32 seeds | reported |
+| duty_low, duty_min_pct | at least 45 % | 47.56 | 47.21 | 46.75 | buffer bench, nominal and 50 seeds | met |
+| duty_high, duty_max_pct | at most 55 % | 53.07 | 53.35 | 53.63 | buffer bench, nominal and 50 seeds | met |
+| lock_typical and lock_corners, locked | 1 | 1 | 1 | 1 | loop bench: settling run and both transistor runs | met |
+| static_phase_error, spe_ps | -2 to 2 ps | -1.11 | -3.05 | +0.56 | loop bench, settling run (behavioural ring and dividers) | missed at ss, pending |
+| power, power_mw (6.0 GHz) | at most 20 mW | 4.91 | 3.32 | 7.42 | loop bench, transistor run without the step | met (tt row) |
+| model_agreement, model_error_pct | at most 20 % | 11.5 | 17.5 | 8.6 | loop bench, transistor runs against the Python loop model | met |
+| bandwidth, peaking, random jitter, lock time | | | | | model bench | not built, pending |
+| logic_bench, logic_reset, logic slack and routing | | | | | logic and flow benches | not built, pending |
+
+The loop bench's transistor runs show 24 ring cycles and 6 ck4 cycles between every pair of fb edges at each corner. With the step, the error rises by 20 ps and falls back within 12 cycles, and vprop and vint both move up. The loop model is Python for now (model/loop.py). Its agreement is judged on the step response, the step run less the run without the step, from the same settled start. Without the step the transistor loop drifts away from the settling run's state (to -10.1 ps at tt and +28.1 ps at ss after 30 cycles), so the settling run's spe_ps is a figure of that run only. doc/loop_runs.md has the whole-transistor run of `make loop`.
 
 ## Blocks
 
