@@ -23,7 +23,7 @@ The run used the schematic netlists as they stood at the first loop bench run (t
 | 270 | 0.83 | 0.3 | 120.4 |
 | 290 | 0.54 | 0.8 | 130.0 |
 
-Band 14 was chosen, with a vint preset of 0.34574 V from the open-loop fit. Every ten cycles cost about 4.5 minutes of wall time with other runs sharing the machine (about 6 s of CPU per simulated ns). The run did not settle within its 300 cycles (1.2 us), so it did not meet its own stop rule.
+Band 14 was chosen, with a vint preset of 0.34574 V from the open-loop fit. Every ten cycles cost about 4.5 minutes of wall time with other runs sharing the machine (about 6 s of CPU per simulated ns). The run had not met its own stop rule by cycle 290 and was then stopped, short of its 300-cycle limit, to free the machine for a whole sign-off run.
 
 The error of this run had not settled. It rose from about -4.9 ps at cycle 30 to +3.0 ps at cycle 160 and then fell back towards zero, with a tail estimate between 0.3 and 1.5 ps at every check after cycle 150, so its last value is not a static phase error. The movement is slower than the loop's own slow pole (264 ns from the model at tt). The ring's base footer is biased through a 200 kOhm and 2 pF low-pass (400 ns), which the behavioural ring of the settling run does not have, and that bias is a likely cause, not yet shown by a run.
 
