@@ -21,15 +21,20 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: analog/leaves/%.sch scripts/netlist.py analog/xschemrc $(wildcard analog/symbols/*.sym)
 	$(PYTHON) scripts/netlist.py $< $@
 
+# Python packages, once a machine
+build/python-packages: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
 # kit cells for runs outside the sign-off, which brings its own
 build/netlist/kit.spice: scripts/kitcells.py
 	$(PYTHON) scripts/kitcells.py $@ $(KIT_CELLS)
 
-test: netlist
+test: netlist build/python-packages
 	$(PYTHON) -m pytest -q tests
 
 # whole loop on transistors from presets to settling, outside CI
-loop: netlist
+loop: netlist build/python-packages
 	$(PYTHON) benches/loop_full.py
 
 # the two-run loop bench of the sign-off, one corner
