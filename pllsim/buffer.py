@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from pllsim.measure import MeasureError, edges
+from pllsim.measure import MeasureError, edges, mean_power
 
 # A period more than this share away from the drive period means a lost or extra edge
 PERIOD_TOLERANCE = 0.1
@@ -44,17 +44,8 @@ def skew_ps(time, true, complement, level, start, period, cycles):
 
 
 def power_mw(time, current, vdd, start, stop):
-    """Mean power drawn from a supply between start and stop; current is ngspice's, into the source."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.size < 2 or time.shape != current.shape or not np.all(np.isfinite(current)):
-        raise MeasureError("supply current must be a finite waveform of two or more points")
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
-    inside = (time > start) & (time < stop)
-    window = np.concatenate([[start], time[inside], [stop]])
-    drawn = np.interp(window, time, -current)
-    energy = np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(window))
-    return float(1e3 * vdd * energy / (stop - start))
+    """Mean power drawn from a supply between start and stop, in mW."""
+    return 1e3 * mean_power(time, current, vdd, start, stop)
 
 
 def extremes(values):

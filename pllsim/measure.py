@@ -90,3 +90,16 @@ def overlap_min_pct(bands, low_ghz=4.0, high_ghz=7.0):
     if worst is None:
         raise MeasureError(f"no junction of bands lies between {low_ghz} and {high_ghz} GHz")
     return worst
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply between start and stop; current is ngspice's, into the source."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.size < 2 or time.shape != current.shape or not np.all(np.isfinite(current)):
+        raise MeasureError("supply current must be a finite waveform of two or more points")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate([[start], time[inside], [stop]])
+    drawn = np.interp(window, time, -current)
+    return float(vdd * np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(window)) / (stop - start))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pllsim.measure import MeasureError, edges, overlap_min_pct
+from pllsim.measure import MeasureError, edges, mean_power, overlap_min_pct
 
 BITS = 6
 CODES = 2 ** BITS
@@ -89,16 +89,8 @@ def gain(low, high, step):
 
 
 def supply_power(time, current, vdd, start, stop):
-    """Mean power drawn from a supply between start and stop; current is ngspice's, into the source."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.size < 2 or time.shape != current.shape or not np.all(np.isfinite(current)):
-        raise MeasureError("supply current must be a finite waveform of two or more points")
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
-    inside = (time > start) & (time < stop)
-    window = np.concatenate([[start], time[inside], [stop]])
-    drawn = np.interp(window, time, -current)
-    return float(vdd * np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(window)) / (stop - start))
+    """Mean power drawn from a supply between start and stop (W)."""
+    return mean_power(time, current, vdd, start, stop)
 
 
 def write_bands(path, bands):
