@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/kit.spice
 CONFIG := signoff/txpll.toml
 export CORNER
 
-.PHONY: all schematics netlist test loop loop-bench pump-bench vco-bench buffer-bench div-bench pfd-bench lpf-bench plots signoff clean
+.PHONY: all schematics netlist test loop loop-bench pump-bench frontend-bench vco-bench buffer-bench div-bench pfd-bench lpf-bench plots signoff clean
 
 all: netlist
 
@@ -45,6 +45,9 @@ pump-bench: netlist
 	$(PYTHON) benches/pump.py
 	$(PYTHON) benches/pump_mc.py
 
+frontend-bench: netlist
+	$(PYTHON) benches/frontend.py
+
 vco-bench: netlist
 	$(PYTHON) benches/ring.py --ripple $(SUPPLY_RIPPLE)
 
@@ -65,3 +68,4 @@ signoff: netlist
 
 clean:
 	rm -rf build
+

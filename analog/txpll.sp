@@ -4,8 +4,8 @@
 .subckt txpll_front ref fb en preset_en preset_sel1 preset_sel0 icp2 icp1 icp0 vint vprop vdd vss
 xpfd ref fb up upb dn dnb vdd vss pfd
 xbias ibias_int ibias_prop en vdd vss pump_bias
-xint upb dn vint ibias_int vdd vss cp_int
-xprop up upb dn dnb icp2 icp1 icp0 vprop ibias_prop vdd vss cp_prop
+xint upb dn en vint ibias_int vdd vss cp_int
+xprop up upb dn dnb icp2 icp1 icp0 en vprop ibias_prop vdd vss cp_prop
 xlpf vint vprop preset_en preset_sel1 preset_sel0 vdd vss lpf
 .ends txpll_front
 

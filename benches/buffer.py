@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pllsim import buffer, spice
@@ -22,7 +24,6 @@ DRIVER = "INVx2_ASAP7_75t_L"
 LOAD = "INVx3_ASAP7_75t_L"
 CELL = "outbuf"
 POWER_FREQUENCY = 6e9
-RUNS_AT_ONCE = 2
 
 
 def cell_netlist():
@@ -79,22 +80,51 @@ wrdata waves.txt v(in) i(vbuf) v(clkp) v(clkn)
     return text, stop
 
 
+def run_cases(conditions, copies):
+    """One transient a sample and condition, one after another; gives the label, folder and stop time of each."""
+    cases = []
+    for frequency, input_duty in conditions:
+        for index, copy in copies:
+            folder = spice.run_folder(f"buffer_{frequency / 1e9:g}ghz_{100 * input_duty:g}pct_{index}")
+            text, stop = deck(frequency, input_duty, copy)
+            run_one(text, folder, "run")
+            cases.append((frequency, input_duty, copy[0], folder, stop))
+    return cases
+
+
+def run_one(text, folder, name):
+    """One transient; a mismatch sample that leaves the cross-coupled pair without an operating
+    point starts from zero with uic instead and settles over the run's first cycles."""
+    try:
+        spice.run(text, folder, name)
+    except spice.SimulationError:
+        if "could not be simulated" not in (folder / f"{name}.log").read_text(errors="replace"):
+            raise
+        spice.run(text.replace("\n.control", " uic\n.control", 1), folder, name)
+
+
 def main():
     vdd = spice.corner_value("vdd")
     level = vdd / 2
-    copies = samples()
-    # One sample a deck, because a deck of many copies costs more per device and time point
-    jobs, cases = [], []
-    for frequency in FREQUENCIES:
-        for input_duty in INPUT_DUTIES:
-            for index, copy in enumerate(copies):
-                folder = spice.run_folder(f"buffer_{frequency / 1e9:g}ghz_{100 * input_duty:g}pct_{index}")
-                text, stop = deck(frequency, input_duty, copy)
-                jobs.append((text, folder, "run"))
-                cases.append((frequency, input_duty, copy[0], folder, stop))
-    spice.run_many(jobs, RUNS_AT_ONCE)
+    copies = list(enumerate(samples()))
+
+    # Nominal at every condition, then the mismatch run at the worst of them alone, because
+    # mismatch moves the duty about its nominal value by nearly the same amount everywhere.
+    conditions = [(frequency, input_duty) for frequency in FREQUENCIES for input_duty in INPUT_DUTIES]
+    cases = run_cases(conditions, copies[:1])
+    swept = {}
+    for frequency, input_duty, _, folder, stop in cases:
+        period = 1 / frequency
+        time, waves = spice.read_wrdata(folder / "waves.txt", ["in", "supply", "clkp", "clkn"], stop)
+        for phase in ("clkp", "clkn"):
+            swept[(phase, frequency, input_duty)] = buffer.duty_pct(time, waves[phase], level, SETTLE_CYCLES * period,
+                                                                   period, CYCLES)
+    worst = buffer.worst_condition(swept)
+    print(f"mismatch run at {worst[0] / 1e9:g} GHz, input duty {100 * worst[1]:g} %")
+    cases += run_cases([worst], copies[1:])
 
     duty, nominal, skew, input_duty_measured, power = {}, {}, {}, {}, []
+    spread = {"clkp": [], "clkn": []}
     for frequency, input_duty, label, folder, stop in cases:
         period = 1 / frequency
         start = SETTLE_CYCLES * period
@@ -102,6 +132,8 @@ def main():
         case = f"{frequency / 1e9:g} GHz, input {100 * input_duty:g} %"
         for phase in ("clkp", "clkn"):
             duty[f"{phase}, {case}, {label}"] = buffer.duty_pct(time, waves[phase], level, start, period, CYCLES)
+            if label != "nominal":
+                spread[phase].append(duty[f"{phase}, {case}, {label}"])
         skew[f"{case}, {label}"] = buffer.skew_ps(time, waves["clkp"], waves["clkn"], level, start, period, CYCLES)
         if label == "nominal":
             for phase in ("clkp", "clkn"):
@@ -117,6 +149,8 @@ def main():
     print(f"lowest duty at {low_where}, highest at {high_where}")
     print(f"lowest nominal duty at {nominal_low_where}, highest at {nominal_high_where}")
     print(f"largest skew at {skew_where}")
+    print("duty sigma over the seeds: " + ", ".join(f"{phase} {np.std(values, ddof=1):.2f} %"
+                                                    for phase, values in spread.items()))
     spice.figure("duty_min_pct", low)
     spice.figure("duty_max_pct", high)
     spice.figure("duty_nominal_min_pct", nominal_low)

@@ -10,9 +10,9 @@ from pllsim import div, pfd, spice  # noqa: E402
 
 # Ring band edges and the counter's top clock for each corner, in GHz
 FREQUENCIES = {
-    "tt": {"low": 2.0, "high": 9.5, "count": 2.6},
-    "ss": {"low": 2.0, "high": 9.5, "count": 2.4},
-    "ff": {"low": 2.0, "high": 12.5, "count": 3.1},
+    "tt": {"low": 1.5, "high": 11.5, "count": 2.9},
+    "ss": {"low": 1.5, "high": 9.5, "count": 2.4},
+    "ff": {"low": 1.5, "high": 14.5, "count": 3.6},
 }
 KIT_CELLS = ["INVx2_ASAP7_75t_L"]
 EDGE = 15e-12

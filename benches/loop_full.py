@@ -2,7 +2,6 @@
 """The whole loop on transistors from presets until the static phase error has settled (make loop)."""
 import argparse
 import json
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -41,36 +40,27 @@ def main():
     stop = last_fb + 0.5e-9
     chunk = CHUNK_CYCLES * loop.PERIOD
     deck = loop.transistor_deck(fit, options.n, fit.vint0, vprop_ref, reference, 1, stop, "full", chunk=chunk)
-    (folder / "full.sp").write_text(deck)
-    environment = spice._environment(folder)
     started, cpu_start = clock.time(), loop.cpu_seconds()
-    process = subprocess.Popen(["ngspice", "-b", "full.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True, env=environment)
     result = {"corner": spice.corner_name(), "n": options.n, "band": fit.band, "tau_ns": tau * 1e9, "settled": False}
-    with open(folder / "full.log", "w") as log:
-        for line in process.stdout:
-            log.write(line)
-            log.flush()
-            if not line.startswith("progress"):
-                continue
-            try:
-                run = loop.analyse_transistor_run(folder, "full")
-            except (measure.MeasureError, spice.SimulationError, ValueError) as error:
-                print(f"progress: {line.split()[-1]} s simulated, no error trajectory yet ({error})", flush=True)
-                continue
-            errors = run["errors"]
-            spe, remainder = loop.settled_remainder(errors, tau) if errors.size >= 2 * loop.WINDOW else (float("nan"), float("inf"))
-            elapsed = clock.time() - started
-            print(f"progress: cycle {errors.size}, last error {errors[-1] * 1e12:.2f} ps, ten-cycle mean {spe * 1e12:.3f} ps, "
-                  f"tail {remainder * 1e12:.3f} ps, {elapsed / 60:.1f} min", flush=True)
-            result.update(cycles=int(errors.size), spe_ps=spe * 1e12, tail_ps=remainder * 1e12, minutes=elapsed / 60,
-                          power_mw=run["power"] * 1e3, ring_counts=sorted(set(run["ring_counts"].tolist())),
-                          vint_v=float(run["vint"][-1]))
-            if remainder < 1e-13 and errors.size >= 100:
-                result["settled"] = True
-                process.terminate()
-                break
-    process.wait()
+
+    def progress():
+        try:
+            run = loop.analyse_transistor_run(folder, "full")
+        except (measure.MeasureError, spice.SimulationError, ValueError) as error:
+            print(f"progress: no error trajectory yet ({error})", flush=True)
+            return False
+        errors = run["errors"]
+        spe, remainder = loop.settled_remainder(errors, tau) if errors.size >= 2 * loop.WINDOW else (float("nan"), float("inf"))
+        elapsed = clock.time() - started
+        print(f"progress: cycle {errors.size}, last error {errors[-1] * 1e12:.2f} ps, ten-cycle mean {spe * 1e12:.3f} ps, "
+              f"tail {remainder * 1e12:.3f} ps, {elapsed / 60:.1f} min", flush=True)
+        result.update(cycles=int(errors.size), spe_ps=spe * 1e12, tail_ps=remainder * 1e12, minutes=elapsed / 60,
+                      power_mw=run["power"] * 1e3, ring_counts=sorted(set(run["ring_counts"].tolist())),
+                      vint_v=float(run["vint"][-1]))
+        result["settled"] = bool(remainder < 1e-13 and errors.size >= 100)
+        return result["settled"]
+
+    spice.run_chunked(deck, folder, "full", progress)
     result["cpu_s_per_ns"] = (loop.cpu_seconds() - cpu_start) / max(1e-3, result.get("cycles", 1) * loop.PERIOD * 1e9)
     (folder / "result.json").write_text(json.dumps(result, indent=1))
     print(json.dumps(result), flush=True)

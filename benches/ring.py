@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Ring oscillator bench: band coverage over the integral window, supply ripple jitter, control gains and power."""
+"""Ring oscillator bench: band coverage, supply ripple jitter, control gains, power, drift and start-up."""
 import argparse
 import functools
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,25 +14,52 @@ from pllsim import measure, ring, spice  # noqa: E402
 VINT_LOW = 0.20
 VINT_HIGH = 0.45
 VINT_CENTRE = 0.325
+ENDS = {"low": VINT_LOW, "high": VINT_HIGH}
 CONTROL_STEP = 0.02
 TARGETS = (4e9, 6e9, 7e9)
 POWER_TARGET = 6e9
 OVERLAP_WINDOW_GHZ = (4.0, 7.0)
-SETTLE_CYCLES = 4
-BAND_CYCLES = 12
-GAIN_CYCLES = 60
+# Every short run counts whole divider groups of cycles after the same settling cycles: one group in the
+# band table, two in the gain runs, whose control steps move the frequency by 0.6 to 2 % only
+SETTLE_CYCLES = 3
+BAND_CYCLES = 4
+GAIN_CYCLES = 8
 POINTS_PER_CYCLE = 50
-JITTER_POINTS_PER_CYCLE = 200
-JITTER_SETTLE = 1.5e-9
-RIPPLE_PERIODS = 3
 # Runs end this far past the estimated last edge, so a band a little slower than estimated still fits
 LENGTH_MARGIN = 1.1
 # The end bands run first, with lengths for the widest frequency each could have at any corner
 END_BAND_LIMITS = {0: (5e9, 16e9), ring.CODES - 1: (1.2e9, 5.5e9)}
+JITTER_POINTS_PER_CYCLE = 200
+JITTER_SETTLE = 1.5e-9
+RIPPLE_PERIODS = 2
+# Tight truncation tolerance and damped trap; a run that still stops on a too small step (four band runs
+# at vint 0.20 V and the start-up run at ss, -40 C) goes again with less, then more damping
+OPTIONS = ".option method=trap trtol=1 xmu=0.4"
+RETRY_OPTIONS = (".option method=trap trtol=1 xmu=0.3", ".option method=trap trtol=1 xmu=0.5")
 CELLS = ("INVx3_ASAP7_75t_L",)
 DIVIDER_LOAD = "1f"
 VECTORS = ("v(osc)", "i(vosc)")
+COLUMNS = ("osc", "supply")
 SERIALIZER_WIRE = "20f"
+# The ring's bias filter in the leaf (RF 10 kOhm, CF 2 pF), scaled by the corner's rscale and cscale
+BIAS_TAU = 20e-9
+BIAS = "v(xring.vbias)"
+# The drift probe reads the step that the kick couples onto vbias over these cycles
+PROBE_SETTLE = 2
+PROBE_CYCLES = 4
+# The bank's bottom plates settle within 5 to 10 ns of the kick, so the windows start after them
+DRIFT_START = 12e-9
+DRIFT_WINDOW = 20e-9
+DRIFT_WINDOWS = 10
+# At 40 points a cycle the step pattern of the ff drift run locked 55 ns in and moved it by 50 ppm
+DRIFT_POINTS_PER_CYCLE = 45
+# div_tspc loads osc differently on each of its four input cycles
+DIVIDER_CYCLES = 4
+STARTUP_RAMP = 1e-9
+STARTUP_STOP = 170e-9
+STARTUP_FINAL = 20e-9
+STARTUP_TOLERANCE = 0.01
+STARTUP_POINTS_PER_CYCLE = 25
 
 
 @functools.lru_cache(maxsize=None)
@@ -50,18 +78,29 @@ def cells_include():
     return include + kit_cells(missing)
 
 
-def deck(title, code, vint, vprop, stop, step, vectors, ripple=None):
+def deck(title, code, vint, vprop, stop, step, vectors=VECTORS, ripple=None, cold=False, bias=None):
+    """One transient. A cold run ramps both supplies from zero, every other run kicks a running ring
+    from its operating point with both supplies at DC (bias, if given, is the initial vbias)."""
     vdd = spice.corner_value("vdd")
     bands = ring.band_levels(code, vdd)
     if ripple:
         amplitude, frequency = ripple
         supply = f"sin({vdd} {amplitude / 2:g} {frequency:g})"
+    elif cold:
+        supply = f"pwl(0 0 {STARTUP_RAMP:g} {vdd})"
     else:
         supply = f"{vdd}"
+    if cold:
+        start = ["* both supplies ramp from zero"]
+    else:
+        start = ["* one stage starts mid-rail, so the ring oscillates at once. TSPC's dynamic nodes half and",
+                 "* quarter are set too: with them left to leakage there is no operating point at ss, -40 C.",
+                 f".ic v(xring.stage1)=0 v(xring.stage2)={vdd} v(xring.stage3)={vdd / 2} "
+                 "v(xdiv.half)=0 v(xdiv.quarter)=0" + (f" {BIAS}={bias:.9g}" if bias is not None else "")]
     lines = [f"* ring bench: {title}",
              spice.header() + cells_include(),
              f"vosc vddosc 0 {supply}",
-             f"vdd vdd 0 {vdd}",
+             f"vdd vdd 0 {f'pwl(0 0 {STARTUP_RAMP:g} {vdd})' if cold else vdd}",
              f"vint vint 0 {vint:.6g}",
              f"vprop vprop 0 {vprop:.6g}"]
     lines += [f"vband{bit} band{bit} 0 {level:g}" for bit, level in zip(range(ring.BITS - 1, -1, -1), bands)]
@@ -75,127 +114,154 @@ def deck(title, code, vint, vprop, stop, step, vectors, ripple=None):
               f"xloadn 0 vdd clkn loadn {CELLS[0]}",
               f"cwirep clkp 0 {SERIALIZER_WIRE}",
               f"cwiren clkn 0 {SERIALIZER_WIRE}",
-              "",
-              "* one stage starts mid-rail, so the ring oscillates at once",
-              f".ic v(xring.stage1)=0 v(xring.stage2)={vdd} v(xring.stage3)={vdd / 2}",
-              "* tight truncation tolerance, because at the default some bands stop on a too small time step",
-              ".option method=trap trtol=1",
+              ""] + start + [
+              "* tight truncation tolerance and damped trap, because at the defaults some bands stop on a too small step",
+              OPTIONS,
               f".tran {step:.4g} {stop:.9g} 0 {step:.4g}",
-              ".control", "run", f"wrdata waves.txt {' '.join(vectors)}", ".endc", ".end"]
+              ".control", f"save {' '.join(vectors)}", "run", f"wrdata waves.txt {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def length(frequency, cycles, points):
-    """Stop time and step for a run that should show cycles whole cycles after the settling ones."""
-    return LENGTH_MARGIN * (SETTLE_CYCLES + cycles + 1) / frequency, 1 / (points * frequency)
+# runs, time points and CPU seconds of each group of runs (band, gain, ripple, drift, startup)
+COST = {}
 
 
-def job(title, text):
-    """One run in a folder of its own, since runs side by side must not share an ngspice start-up file."""
-    return text, spice.run_folder(f"ring/{title}"), "run"
+def simulate(title, text, stop, columns=COLUMNS):
+    """Run one deck in its own folder and read its waves. A run that stops on a too small step goes again
+    with another damping, up to twice, since such a stop depends on the step pattern alone."""
+    folder = spice.run_folder(f"ring/{title}")
+    group = COST.setdefault(re.match(r"[a-z]+", title).group(0), [0, 0, 0.0])
+    for options in (OPTIONS,) + RETRY_OPTIONS:
+        try:
+            spice.run(text.replace(OPTIONS, options), folder)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or options == RETRY_OPTIONS[-1] or OPTIONS not in text:
+                raise
+            group[2] += spice.CPU_USED.get(str(folder / "run.log"), 0.0)
+            print(f"{title} stopped on a too small step with {options}, so it runs again", flush=True)
+    time, waves = spice.read_wrdata(folder / "waves.txt", list(columns), stop)
+    group[0] += 1
+    group[1] += time.size
+    group[2] += spice.CPU_USED.get(str(folder / "run.log"), 0.0)
+    return time, waves
 
 
-def waves_of(title, stop):
-    return spice.read_wrdata(spice.run_folder(f"ring/{title}") / "waves.txt", ["osc", "supply"], stop)
+def print_cost():
+    for group, (runs, points, cpu) in COST.items():
+        print(f"{group} runs: {runs}, {points} time points, {cpu:.1f} CPU s", flush=True)
 
 
-def frequency_of(title, stop, cycles):
-    vdd = spice.corner_value("vdd")
-    time, waves = waves_of(title, stop)
-    frequency, first, last = ring.cycle_frequency(time, waves["osc"], vdd / 2, SETTLE_CYCLES, cycles)
-    return frequency, (time, waves, first, last)
+class Bench:
+    """The band table, then gains, ripple, drift and start-up at the bands nearest the targets."""
 
+    def __init__(self, ripple):
+        self.vdd = spice.corner_value("vdd")
+        self.vprop = self.vdd / 2
+        self.ripple = ripple
 
-def sweep_bands():
-    """Every band at both ends of the integral window, with vprop at rest."""
-    vprop = spice.corner_value("vdd") / 2
-    ends = {"low": VINT_LOW, "high": VINT_HIGH}
-
-    def band_job(code, end, slowest, fastest):
-        title = f"band{code:02d}_{end}"
-        stop, _ = length(slowest, BAND_CYCLES, POINTS_PER_CYCLE)
+    def short_run(self, title, code, vint, vprop, slowest, fastest, cycles=BAND_CYCLES):
+        """Frequency over cycles after SETTLE_CYCLES, and the mean power drawn from vddosc over them."""
+        stop = LENGTH_MARGIN * (SETTLE_CYCLES + cycles + 1) / slowest
         step = 1 / (POINTS_PER_CYCLE * fastest)
-        return job(title, deck(title, code, ends[end], vprop, stop, step, VECTORS)), stop
+        time, waves = simulate(title, deck(title, code, vint, vprop, stop, step), stop)
+        frequency, first, last = ring.cycle_frequency(time, waves["osc"], self.vdd / 2, SETTLE_CYCLES, cycles)
+        return frequency, ring.supply_power(time, waves["supply"], self.vdd, first, last)
 
-    found = {}
-    first = [band_job(code, end, *END_BAND_LIMITS[code]) + (code, end) for code in END_BAND_LIMITS for end in ends]
-    spice.run_many([item[0] for item in first], 2)
-    for _, stop, code, end in first:
-        found[(code, end)] = frequency_of(f"band{code:02d}_{end}", stop, BAND_CYCLES)[0]
+    def band_table(self):
+        """Every band at both ends of the integral window with vprop at rest, the end bands first."""
+        found = {}
+        for code, limits in END_BAND_LIMITS.items():
+            for end, vint in ENDS.items():
+                found[(code, end)] = self.short_run(f"band{code:02d}_{end}", code, vint, self.vprop, *limits)[0]
+        # the bank adds equal steps of capacitance, so the period is nearly linear in the code
+        estimate = {end: ring.estimated_frequencies(found[(0, end)], found[(ring.CODES - 1, end)]) for end in ENDS}
+        for code in range(ring.CODES):
+            for end, vint in ENDS.items():
+                if (code, end) not in found:
+                    guess = estimate[end][code]
+                    title = f"band{code:02d}_{end}"
+                    found[(code, end)] = self.short_run(title, code, vint, self.vprop, guess, guess)[0]
+        return {code: (found[(code, "low")], found[(code, "high")]) for code in range(ring.CODES)}
 
-    rest = []
-    for end in ends:
-        estimate = ring.estimated_frequencies(found[(0, end)], found[(ring.CODES - 1, end)])
-        for code in range(1, ring.CODES - 1):
-            rest.append(band_job(code, end, estimate[code], estimate[code]) + (code, end))
-    spice.run_many([item[0] for item in rest], 2)
-    for _, stop, code, end in rest:
-        found[(code, end)] = frequency_of(f"band{code:02d}_{end}", stop, BAND_CYCLES)[0]
-    return {code: (found[(code, "low")], found[(code, "high")]) for code in range(ring.CODES)}
+    def gains(self, code, band):
+        """Frequency, Kvi, Kvp and power at one band, each control stepped either side of the centre."""
+        estimate = 0.5 * sum(band)
+        settings = {"centre": (VINT_CENTRE, self.vprop),
+                    "vint_down": (VINT_CENTRE - CONTROL_STEP, self.vprop),
+                    "vint_up": (VINT_CENTRE + CONTROL_STEP, self.vprop),
+                    "vprop_down": (VINT_CENTRE, self.vprop - CONTROL_STEP),
+                    "vprop_up": (VINT_CENTRE, self.vprop + CONTROL_STEP)}
+        found = {name: self.short_run(f"gain{code:02d}_{name}", code, vint, vprop, estimate, estimate, GAIN_CYCLES)
+                 for name, (vint, vprop) in settings.items()}
+        return {"frequency": found["centre"][0], "power": found["centre"][1],
+                "kvi": ring.gain(found["vint_down"][0], found["vint_up"][0], CONTROL_STEP),
+                "kvp": ring.gain(found["vprop_down"][0], found["vprop_up"][0], CONTROL_STEP)}
 
-
-def measure_targets(bands, ripple):
-    """Gains, power and supply jitter at the bands nearest the target frequencies, controls held."""
-    vdd = spice.corner_value("vdd")
-    vprop = vdd / 2
-    chosen = {target: ring.nearest_band(bands, target) for target in TARGETS}
-    settings = {"centre": (VINT_CENTRE, vprop),
-                "vint_down": (VINT_CENTRE - CONTROL_STEP, vprop), "vint_up": (VINT_CENTRE + CONTROL_STEP, vprop),
-                "vprop_down": (VINT_CENTRE, vprop - CONTROL_STEP), "vprop_up": (VINT_CENTRE, vprop + CONTROL_STEP)}
-    jobs, runs = [], {}
-    for code in sorted(set(chosen.values())):
-        estimate = 0.5 * sum(bands[code])
-        stop, step = length(estimate, GAIN_CYCLES, POINTS_PER_CYCLE)
-        for name, (vint, proportional) in settings.items():
-            title = f"gain{code:02d}_{name}"
-            jobs.append(job(title, deck(title, code, vint, proportional, stop, step, VECTORS)))
-            runs[(code, name)] = (title, stop)
-        stop = JITTER_SETTLE + RIPPLE_PERIODS / ripple[1]
-        step = 1 / (JITTER_POINTS_PER_CYCLE * estimate)
+    def supply_jitter(self, code, band):
+        """Peak-to-peak jitter of osc over RIPPLE_PERIODS of the supply ripple, controls held."""
+        estimate = 0.5 * sum(band)
+        stop = JITTER_SETTLE + RIPPLE_PERIODS / self.ripple[1]
         title = f"ripple{code:02d}"
-        jobs.append(job(title, deck(title, code, VINT_CENTRE, vprop, stop, step, VECTORS, ripple)))
-        runs[(code, "ripple")] = (title, stop)
-    spice.run_many(jobs, 2)
+        text = deck(title, code, VINT_CENTRE, self.vprop, stop, 1 / (JITTER_POINTS_PER_CYCLE * estimate),
+                    ripple=self.ripple)
+        time, waves = simulate(title, text, stop)
+        return measure.period_jitter_pp(time, waves["osc"], self.vdd / 2, start=JITTER_SETTLE)
 
-    results = {}
-    for code in sorted(set(chosen.values())):
-        frequency = {}
-        for name in settings:
-            title, stop = runs[(code, name)]
-            frequency[name], detail = frequency_of(title, stop, GAIN_CYCLES)
-            if name == "centre":
-                time, waves, first, last = detail
-                power = ring.supply_power(time, waves["supply"], vdd, first, last)
-        title, stop = runs[(code, "ripple")]
-        time, waves = waves_of(title, stop)
-        jitter = measure.period_jitter_pp(time, waves["osc"], vdd / 2, start=JITTER_SETTLE)
-        results[code] = {
-            "frequency": frequency["centre"],
-            "kvi": ring.gain(frequency["vint_down"], frequency["vint_up"], CONTROL_STEP),
-            "kvp": ring.gain(frequency["vprop_down"], frequency["vprop_up"], CONTROL_STEP),
-            "power": power,
-            "jitter": jitter,
-        }
-    return chosen, results
+    def drift(self, code, band, vint):
+        """Window frequencies over DRIFT_WINDOWS x 20 ns, with vbias started where the kick leaves it settled.
+
+        A short probe of the same deck reads the step that the kick couples onto vbias, and the drift run
+        starts vbias that far the other way from its operating point, so the filter has nothing to settle."""
+        vectors, columns = VECTORS + (BIAS,), COLUMNS + ("vbias",)
+        step = 1 / (DRIFT_POINTS_PER_CYCLE * max(band))
+        stop = LENGTH_MARGIN * (PROBE_SETTLE + PROBE_CYCLES + 1) / min(band)
+        time, waves = simulate("drift_probe", deck("drift_probe", code, vint, self.vprop, stop, step, vectors),
+                               stop, columns)
+        tau = BIAS_TAU * spice.corner_value("rscale") * spice.corner_value("cscale")
+        bias = ring.bias_start(time, waves["vbias"], waves["osc"], self.vdd / 2, PROBE_SETTLE, PROBE_CYCLES, tau)
+        print(f"drift run starts vbias at {bias:.6f} V, {1e3 * (bias - waves['vbias'][0]):+.4f} mV from its "
+              "operating point", flush=True)
+
+        stop = DRIFT_START + DRIFT_WINDOWS * DRIFT_WINDOW + DIVIDER_CYCLES / min(band)
+        text = deck("drift", code, vint, self.vprop, stop, step, vectors, bias=bias)
+        time, waves = simulate("drift", text, stop, columns)
+        windows = ring.window_frequencies(time, waves["osc"], self.vdd / 2, DRIFT_START, DRIFT_WINDOW,
+                                          DRIFT_WINDOWS, DIVIDER_CYCLES)
+        end = DRIFT_START + DRIFT_WINDOWS * DRIFT_WINDOW
+        first = ring.window_mean(time, waves["vbias"], DRIFT_START, DRIFT_START + DRIFT_WINDOW)
+        last = ring.window_mean(time, waves["vbias"], end - DRIFT_WINDOW, end)
+        print(f"vbias moves {1e6 * (last - first):+.2f} uV from the first drift window to the last", flush=True)
+        return windows
+
+    def startup(self, code, band, vint):
+        """Time from the supplies' ramp until every cycle is within 1 % of the final frequency."""
+        text = deck("startup", code, vint, self.vprop, STARTUP_STOP, 1 / (STARTUP_POINTS_PER_CYCLE * max(band)),
+                    cold=True)
+        time, waves = simulate("startup", text, STARTUP_STOP)
+        return ring.startup_time(time, waves["osc"], self.vdd / 2, 0.0, STARTUP_FINAL, STARTUP_TOLERANCE)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ripple", default="5mVpp@100MHz", help="oscillator supply ripple, as 5mVpp@100MHz")
     options = parser.parse_args()
-    ripple = ring.parse_ripple(options.ripple)
+    bench = Bench(ring.parse_ripple(options.ripple))
 
-    bands = sweep_bands()
+    bands = bench.band_table()
     table = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else spice.run_folder("ring")
     ring.write_bands(table / "ring_bands.csv", bands)
-
     for name, value in ring.band_figures(bands, *OVERLAP_WINDOW_GHZ).items():
         spice.figure(name, value)
 
-    chosen, results = measure_targets(bands, ripple)
+    chosen = {target: ring.nearest_band(bands, target) for target in TARGETS}
     print(f"bands nearest {', '.join(f'{target / 1e9:g}' for target in TARGETS)} GHz: "
           f"{', '.join(str(chosen[target]) for target in TARGETS)}", flush=True)
-    worst, jitter = ring.worst_jitter({code: results[code]["jitter"] for code in chosen.values()})
+    results = {}
+    for code in dict.fromkeys(chosen.values()):
+        results[code] = bench.gains(code, bands[code])
+        results[code]["jitter"] = bench.supply_jitter(code, bands[code])
+    worst, jitter = ring.worst_jitter({code: results[code]["jitter"] for code in results})
     print(f"largest supply jitter in band {worst}", flush=True)
     spice.figure("supply_jitter_pp_ps", 1e12 * jitter)
     for target in TARGETS:
@@ -207,6 +273,16 @@ def main():
         spice.figure(f"kv_ratio_{suffix}", result["kvi"] / result["kvp"])
         spice.figure(f"supply_jitter_{suffix}_ps", 1e12 * result["jitter"])
     spice.figure("power_mw", 1e3 * results[chosen[POWER_TARGET]]["power"])
+
+    # drift and start-up at the band nearest 6 GHz, with vint for 6 GHz across that band's span
+    code = chosen[POWER_TARGET]
+    vint = ring.control_for(bands[code], POWER_TARGET, VINT_LOW, VINT_HIGH)
+    windows = bench.drift(code, bands[code], vint)
+    print(f"drift and start-up in band {code} at vint {vint:.4f} V, "
+          f"{1e-9 * windows[0]:.4f} GHz in the first window", flush=True)
+    spice.figure("drift_ppm", ring.drift_ppm(windows))
+    spice.figure("startup_ns", 1e9 * bench.startup(code, bands[code], vint))
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -36,8 +36,9 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - A closed loop of about 350 BSIM-CMG devices costs about 10 ms a time point, so 1 us takes
        about 50 minutes a corner.
      - high
-     - Two-run form in CI (behavioural ring and dividers for settling, 30 cycles on transistors from
-       the settled state); the whole transistor run is ``make loop``, recorded outside CI.
+     - Two-run form in CI (behavioural ring and dividers for settling, two 20-cycle runs on
+       transistors from the settled state); the whole transistor run is ``make loop``, recorded
+       outside CI.
      - ``loop`` bench prints the CPU time per simulated ns of both runs; ``make loop CORNER=tt`` is
        recorded in doc/loop_runs.md.
    * - R4
@@ -99,7 +100,7 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - high
      - The settling run is judged by the tail still to come, the movement between the last two
        windows over exp(40 ns / tau) - 1 with tau from the model at the corner, which must be under
-       0.1 ps. vint starts at its open-loop value for the target.
+       0.1 ps. The run starts from the lock state that two held-ring runs predict (doc/failure_settle_start.md).
      - ``loop`` bench (settle_tail_ps, part of locked); ``tests/test_loop.py`` checks the tail of a
        known exponential.
    * - S3
@@ -108,3 +109,144 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - Net charge per idle cycle, mismatch included, limited to 0.7 ps x Ii at 0.20, 0.325 and
        0.45 V.
      - ``pump`` bench figure charge_offset_ps, held by the project's row pump_charge_offset.
+
+Review of the first loop (measured)
+-----------------------------------
+
+After the first loop landed, its netlists were measured with the project's benches and a few
+separate decks. These cases come from simulation, each under the conditions it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The off band switches left their capacitor nodes floating, so the ring's frequency followed
+       its history (about +690 ppm over 150 to 200 ns at tt, band 14).
+     - high
+     - A hold PMOS from each bottom plate to its stage node, on whenever the switch is off.
+     - ``ring`` bench drift_ppm (0.49, 1.71 and 0.87 ppm at tt, ss and ff), project row
+       ring_drift. The transistor loop's hold is the project row loop_hold (``loop`` bench,
+       0.25, 1.00 and 0.77 ps at tt, ss and ff).
+   * - V2
+     - 76 devices at l=40n, which ASAP7 cannot draw (GATE.W.1).
+     - high
+     - Two-high stacks in the ring and pump_bias, six-high stacks in the cp_int sources, mirrors
+       and sense, retuned.
+     - ``tests/test_netlist.py`` fails on any built device whose length is not 20 nm, and on its
+       case tests/cases/long_channel.spice; every ring and pump row at tt, ss and ff.
+   * - V3
+     - Random pump mismatch of 6.58 % at one sigma (pump_mc, tt).
+     - high
+     - Larger stacked sources, mirrors, sense and correction devices (cp_int 10294 fins against
+       1138, UP switch node 16.6 fF against 7.2 fF, doc/pump.md).
+     - Project row pump_mismatch_sigma (``pump_mc`` mismatch_sigma_pct 1.21, 1.00 and 1.45 % at
+       tt, ss and ff). The new charge offset spread (2.27, 2.66 and 1.85 ps at one sigma, from the
+       switch drive) is listed as pending (check.charge_offset_spread).
+   * - V4
+     - The pump missed at ss, -40 C, 0.665 V (3.09 % and 1.42 ps).
+     - high
+     - The six-high source stacks cut the uncompensated slope to about 19 %/V, which one R4 follows
+       over every condition.
+     - Project rows pump_mismatch_cold_low and pump_charge_offset_cold_low (``pump`` bench with
+       ``at``, 0.65 % and 0.26 ps at ss). The bench finds its operating points there with vdd at DC
+       (doc/failure_pump_disabled_op.md).
+   * - V5
+     - The proportional pump's source nodes sat at the rails between pulses (1.66x charge per
+       pulse, -1.6 fC net per cycle at tt).
+     - medium
+     - Each side's current is steered between vprop and a dump node held near vdd/2.
+     - ``pump`` bench prop_gain_ratio (0.95 at every corner) and prop_charge_fc (-0.61, -0.44 and
+       -0.89 fC); the ``loop`` bench prints deterministic_jitter_pp_ps (0.45, 0.42 and 0.46 ps).
+   * - V6
+     - The ring's bias followed vddosc through about 400 ns, so an early band search saw a wrong
+       band.
+     - medium
+     - Bias filter of 10 kOhm and 2 pF (20 ns).
+     - ``ring`` bench startup_ns (86.8, 107.6 and 61.6 ns at tt, ss and ff). The sequencer's wait
+       and its logic case are pending with the logic.
+   * - V7
+     - ck4 reaches 3.33 GHz in the top bands at ff, above the counting domain's timing.
+     - medium
+     - The ring's top band at ff is now 14.18 GHz (ck4 3.55 GHz), and div_tspc and div_count divide
+       there (``make div-bench`` at ff, 14.5 and 3.6 GHz). The counting domain is timed with the
+       logic.
+     - Pending with the logic (its V7 case) and the flow (its SDC).
+   * - V8
+     - static_phase_error of -3.05 ps at ss while the pump bench gave 0.22 ps.
+     - high
+     - The ``front_end`` bench traced it to unequal upb and dn widths under the pump load (+0.76 ps
+       at ss, -0.59 ps at ff). The detector's output stage went from 4 to 8 fins, with 9 on the
+       NMOS of upb and dnb (doc/notes/pfd.md), and the settling run drives fb through the same kit
+       inverters as ref.
+     - Project row front_end_charge_offset (``front_end`` bench, -0.27, +0.40 and -0.56 ps at tt,
+       ss and ff, 1.71, 2.14 and 1.34 ps at one sigma over 32 seeds); ``loop`` bench spe_ps
+       (+0.04, -0.10 and +2.04; ff is pending ps).
+   * - V9
+     - CI ran 102 minutes under load, the buffer bench timing out.
+     - high
+     - Every bench runs its simulations one after another; the buffer's mismatch seeds run only
+       at the worst condition of the nominal sweep; each bench's ``minutes`` is three times its
+       measured time.
+     - The README's verification time table; CI time in each closing note.
+
+Review of the split into three landings (reading)
+-------------------------------------------------
+
+A clean clone of the first loop ran 53 minutes and 265 CPU-minutes, and three later submissions
+ran past CI's limit. The work was split into three landings with a CPU share for each bench and
+corner, and the split was read against the specification, the limits and the landed benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V10
+     - The ring, buffer and loop benches started two to four ngspice runs inside signoff's own
+       side-by-side runs (17 processes on 8 cores), and the loop bench cost about 70 CPU-minutes
+       a corner.
+     - high
+     - A CPU share for each bench and corner; each bench's runs one after another.
+     - The README's verification time table.
+   * - T1
+     - Per-bench caps in the work texts differed from the plan's table, so the landings together
+       came to about 240 to 260 CPU-minutes.
+     - high
+     - The shares of the plan's table are the ones used.
+     - The README's verification time table.
+   * - T2
+     - The ring bench ran about 290k points a corner, and a 600 ns drift run would add 180k more.
+     - high
+     - Ripple runs of two periods, shorter band and gain windows, drift windows over 200 ns from
+       a settled bias.
+     - ``ring`` bench CPU time (9.8, 8.5 and 12.0 minutes at tt, ss and ff).
+   * - T3
+     - A stop rule judged at the turning point of the undershoot from a 20 ps start reads the
+       undershoot as static phase error.
+     - high
+     - The settling run starts from the predicted lock state with the model's quiet vint offset,
+       and the rule is judged only after the model's own trajectory has settled.
+     - ``loop`` bench settle_cycles (90, 190 and 240) and spe_ps at three corners.
+   * - T4
+     - A single transistor run that holds and then takes the step loses the subtraction of the
+       base run, and a ring fit off by 5e-5 leaves about 1.5 ps of hand-off.
+     - medium
+     - Two runs of 20 cycles at 50 points a ring cycle; the ring fit to 1e-5 at the runs' own
+       3.3 ps step.
+     - The loop_hold row; model_error_pct at three corners.
+   * - T5
+     - The ring's bias filter settles over the first tens of nanoseconds, so drift windows from the
+       start read settling as history.
+     - medium
+     - The drift run starts vbias by .ic at the level that a 2 ns probe shows.
+     - ``ring`` bench drift_ppm at three corners.

@@ -47,24 +47,49 @@ def slow_time_constant(parameters):
     return 1.0 / np.min(np.abs(np.real(closed_loop_poles(parameters))))
 
 
-def response(parameters, frequencies):
+def sampled_open_loop(parameters, frequencies):
+    """Loop gain of the sampled loop at the given frequencies (Hz), below half the reference.
+
+    The detector turns each cycle's error into one charge packet, so the loop is a sampled system
+    and its delay of about half a reference period shows here, not in open_loop. A packet at t = 0
+    moves fb by h(t) = (A t + B (1 - exp(-t / Rp Cp))) times the error, with A = Ii Kvi / (Ci f0) and
+    B = Ip Kvp Rp / f0, and the next edges see it at t = m T - delay. The sum over m is closed."""
+    p = parameters
+    period, tau = 1.0 / p.f_ref, p.rp * p.cp
+    f0 = p.n * p.f_ref
+    a = p.ii * p.kvi / (p.ci * f0)
+    b = p.ip * p.kvp * p.rp / f0
+    w = np.exp(-2j * np.pi * np.asarray(frequencies, float) * period)
+    decay = np.exp(-period / tau)
+    ramp = period * w / (1 - w) ** 2 - p.delay * w / (1 - w)
+    held = w / (1 - w) - np.exp(p.delay / tau) * decay * w / (1 - decay * w)
+    return a * ramp + b * held
+
+
+def response(parameters, frequencies, sampled=True):
     """Closed-loop transfer from reference phase to fb phase at the given frequencies (Hz)."""
-    s = 2j * np.pi * np.asarray(frequencies, float)
-    loop = open_loop(parameters, s)
+    if sampled:
+        loop = sampled_open_loop(parameters, frequencies)
+    else:
+        loop = open_loop(parameters, 2j * np.pi * np.asarray(frequencies, float))
     return loop / (1 + loop)
 
 
-def bandwidth_and_peaking(parameters):
-    """The -3 dB bandwidth (Hz) and the peaking (dB) of the closed loop."""
-    frequencies = np.logspace(4, 9, 4000)
-    gain = 20 * np.log10(np.abs(response(parameters, frequencies)))
-    below = np.nonzero(gain < -3.0)[0]
+def bandwidth_and_peaking(parameters, sampled=True):
+    """The half-power bandwidth (Hz) and the peaking (dB) of the closed loop, up to half the reference."""
+    half_power = -10 * np.log10(2)
+    top = 0.5 * parameters.f_ref if sampled else 1e9
+    frequencies = np.logspace(4, np.log10(top) - 1e-6, 4000)
+    gain = 20 * np.log10(np.abs(response(parameters, frequencies, sampled)))
+    below = np.nonzero(gain < half_power)[0]
     if below.size == 0:
-        raise ValueError("the closed loop does not fall by 3 dB below 1 GHz")
+        raise ValueError(f"the closed loop does not fall by 3 dB below {top / 1e6:.0f} MHz")
     index = below[0]
+    if index == 0:
+        raise ValueError("the closed loop is 3 dB down at the lowest frequency")
     f_low, f_high = frequencies[index - 1], frequencies[index]
     g_low, g_high = gain[index - 1], gain[index]
-    bandwidth = f_low * (f_high / f_low) ** ((-3.0 - g_low) / (g_high - g_low))
+    bandwidth = f_low * (f_high / f_low) ** ((half_power - g_low) / (g_high - g_low))
     return bandwidth, max(0.0, float(gain.max()))
 
 
@@ -90,15 +115,16 @@ def _next_fb(parameters, theta, vint, vprop, target):
     raise ArithmeticError("the fb edge search did not converge")
 
 
-def phase_error_trajectory(parameters, first_error, step, step_cycle, cycles):
+def phase_error_trajectory(parameters, first_error, step, step_cycle, cycles, vint_start=0.0):
     """Phase error e_k at each reference edge k = 0..cycles after a start error and a phase step.
 
-    Reference edges fall every period, and step (s) earlier from edge step_cycle on. The pumps
-    deliver their charge when the later edge of a pair arrives, so e_k never sees its own charge."""
+    Reference edges fall every period, and step (s) earlier from edge step_cycle on. vint_start is
+    vint's distance from its lock value at the start. The pumps deliver their charge when the later
+    edge of a pair arrives, so e_k never sees its own charge."""
     p = parameters
     period = 1.0 / p.f_ref
     ref_edges = np.arange(cycles + 1) * period - np.where(np.arange(cycles + 1) >= step_cycle, step, 0.0)
-    now, theta, vint, vprop = first_error, 0.0, 0.0, 0.0
+    now, theta, vint, vprop = first_error, 0.0, vint_start, 0.0
     errors = []
     for k in range(cycles + 1):
         if k:
@@ -113,3 +139,27 @@ def phase_error_trajectory(parameters, first_error, step, step_cycle, cycles):
         vint += p.ii * error / p.ci
         vprop += p.ip * error / p.cp
     return np.array(errors)
+
+
+def quiet_start(parameters, first_error, tail=(60, 120), probe=1e-3):
+    """vint's start offset that leaves no slow tail after a start error.
+
+    The fast poles correct the error within a few tens of cycles, but the charge that they put on
+    Ci leaves the slow pole a tail of a few percent of the error, which takes hundreds of cycles to
+    die. Starting vint off by that charge's share cancels it. The model is linear in the start, so
+    two trajectories give the offset."""
+    first, last = tail
+    flat = phase_error_trajectory(parameters, first_error, 0.0, 0, last)[first:].mean()
+    moved = phase_error_trajectory(parameters, first_error, 0.0, 0, last, probe)[first:].mean()
+    if moved == flat:
+        raise ArithmeticError("vint's start does not reach the tail")
+    return -probe * flat / (moved - flat)
+
+
+def settled_cycle(errors, limit):
+    """First cycle from which every error stays within limit."""
+    errors = np.abs(np.asarray(errors, float))
+    outside = np.nonzero(errors >= limit)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise ValueError(f"the trajectory does not settle within {limit:g} s")
+    return int(outside[-1] + 1) if outside.size else 0

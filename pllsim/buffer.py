@@ -75,3 +75,14 @@ def renamed(block, old, new):
     if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != old:
         raise MeasureError(f"the block does not start with .subckt {old}")
     return " ".join([words[0], new] + words[2:]) + "\n" + rest
+
+
+def worst_condition(duty):
+    """The (frequency, input duty) of the duty farthest from 50 %, from keys (phase, frequency, input duty)."""
+    if not duty:
+        raise MeasureError("no duty to choose from")
+    for key, value in duty.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"the duty at {key} is not a number")
+    _, frequency, input_duty = max(duty, key=lambda key: abs(duty[key] - 50.0))
+    return frequency, input_duty

@@ -14,9 +14,16 @@ M_DEFAULT = 6
 ICP_DEFAULT = 3
 STEP = 20e-12
 STEP_CYCLE = 3
-TRANSISTOR_CYCLES = 30
+TRANSISTOR_CYCLES = 20
+JITTER_CYCLES = 10
+# 1e-5 of 6 GHz drifts 0.04 ps a reference cycle, well inside the 2 ps hold row over 30 cycles
+FIT_TOLERANCE = 1e-5
 SETTLE_CYCLES = 500
 WINDOW = 10
+# Step limit of every run with the ring on transistors, the fit's included: 50 points a ring cycle at
+# 6 GHz. The ring's numerical frequency error is then the same in the fit and in the transistor runs.
+RING_STEP = "3.3p"
+DRIVER_CELL = "INVx2_ASAP7_75t_L"
 
 
 def bits(value, width):
@@ -57,6 +64,7 @@ def cpu_seconds():
 OSC_BENCH = """* vdd ramps because the detector's latches find no DC solution at a fixed supply.
 vdd vdd 0 pwl(0 0 50p {{vdd}})
 vosc vddosc 0 {{vdd}}
+vdrive drive 0 {{vdd}}
 vint vint 0 {vint:.6f}
 vprop vprop 0 {vprop:.6f}
 {codes}xosc vint vprop band5 band4 band3 band2 band1 band0 ndiv1 ndiv0 osc ck4 fb clkp clkn vdd vddosc 0 txpll_osc
@@ -66,14 +74,18 @@ cwirep clkp 0 20f
 cwiren clkn 0 20f
 xpfd 0 fb up upb dn dnb vdd 0 pfd
 {kick}
+{bias}
 .option method=trap trtol=1
 .tran 0.5p {stop:.4e} 0 {step}
 .control
 run
-wrdata {name}.txt v(osc) v(fb)
+wrdata {name}.txt v(osc) v(fb) v(xosc.xring.vbias){extra}
 .endc
 .end
 """
+OSC_COLUMNS = ["osc", "fb", "vbias"]
+# the ring's first cycles after its kick, well inside the bias filter's 20 ns
+BIAS_WINDOW = (0.3e-9, 1.5e-9)
 
 
 def ring_kick(path):
@@ -81,14 +93,107 @@ def ring_kick(path):
     return f".ic v({path}.stage1)=0 v({path}.stage2)={{vdd}} v({path}.stage3)={{vdd/2}}"
 
 
-def osc_deck(band, vint, vprop, stop, name, step="1p"):
+def ring_bias_start(path, bias_step):
+    """The ring's filtered bias started below vddosc by the step its first cycles couple onto it.
+
+    Started at vddosc, the bias sits about 0.4 mV high at ss after the kick and decays through its
+    10 kOhm and 2 pF over the whole run, and the ring slows by about 190 ppm meanwhile."""
+    return f".ic v({path}.vbias)={{vdd-({bias_step:.6e})}}"
+
+
+def ring_bias_step(folder, name, window=BIAS_WINDOW):
+    """Mean of the ring's bias over whole ring cycles in window, less vddosc."""
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", OSC_COLUMNS)
+    edges = measure.crossings(time, waves["osc"], 0.5 * spice.corner_value("vdd"), "rise")
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if edges.size < 3:
+        raise measure.MeasureError(f"fewer than two ring cycles inside {window}")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    mean = np.trapezoid(waves["vbias"][inside], time[inside]) / np.ptp(time[inside])
+    return float(mean - spice.corner_value("vdd"))
+
+
+def driven_lines(levels, cell=DRIVER_CELL):
+    """Logic-level lines, each through a kit inverter on the drive supply, as the logic drives them."""
+    if set(levels.values()) - {0, 1}:
+        raise ValueError(f"levels must be 0 or 1: {levels}")
+    lines = []
+    for name, bit in levels.items():
+        lines.append(f"v{name}_b {name}_b 0 {{{1 - bit}*vdd}}")
+        lines.append(f"xdrive_{name} 0 drive {name}_b {name} {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def code_levels(band, ndiv):
+    if not 0 <= band < 64 or not 0 <= ndiv < 4:
+        raise ValueError(f"band {band} or ndiv {ndiv} out of range")
+    levels = dict(zip([f"band{index}" for index in range(5, -1, -1)], bits(band, 6)))
+    levels.update(zip(["ndiv1", "ndiv0"], bits(ndiv, 2)))
+    return levels
+
+
+def driven_codes(band, ndiv, cell=DRIVER_CELL):
+    """Band and ndiv lines on the logic's driver cells, as in the whole PLL.
+
+    The ring runs about 800 ppm faster at ss with its band lines on these drivers than on ideal
+    sources, so the fit must see the same drivers as the transistor runs."""
+    return driven_lines(code_levels(band, ndiv), cell)
+
+
+def front_controls(icp, enable=1, cell=DRIVER_CELL):
+    """The pump and filter control lines in lock, preset off, on the logic's driver cells."""
+    if not 0 <= icp < 8:
+        raise ValueError(f"icp {icp} out of range")
+    levels = dict(zip(["icp2", "icp1", "icp0"], bits(icp, 3)))
+    levels.update(en=int(enable), preset_en=0, preset_sel1=0, preset_sel0=1)
+    return driven_lines(levels, cell)
+
+
+def driven_controls(band, ndiv, icp, enable, cell=DRIVER_CELL):
+    """Every control line of the whole PLL in lock, preset off, on the logic's driver cells."""
+    return driven_codes(band, ndiv, cell) + front_controls(icp, enable, cell)
+
+
+def plate_nodes(band):
+    """The bank's bottom plates whose switches are off in this band, held to their stage node."""
+    return [f"bank{stage}b{bit}" for stage in (1, 2, 3) for bit in range(6) if not (band >> bit) & 1]
+
+
+def ring_plate_start(path, plates):
+    """.ic of the off bank plates at their settled level."""
+    if not plates:
+        return ""
+    return ".ic " + " ".join(f"v({path}.{node})={value:.6f}" for node, value in sorted(plates.items()))
+
+
+def osc_deck(band, vint, vprop, stop, name, step=RING_STEP, bias_step=0.0, plates=None, save_plates=False):
+    extra = "".join(f" v(xosc.xring.{node})" for node in plate_nodes(band)) if save_plates else ""
     return deck_head("ring and dividers at one control point") + OSC_BENCH.format(
-        vint=vint, vprop=vprop, codes=code_sources(band, M_DEFAULT - 4, ICP_DEFAULT), stop=stop, name=name, step=step,
-        kick=ring_kick("xosc.xring"))
+        vint=vint, vprop=vprop, codes=driven_codes(band, M_DEFAULT - 4), stop=stop, name=name, step=step, extra=extra,
+        kick=ring_kick("xosc.xring"), bias=ring_bias_start("xosc.xring", bias_step) + "\n" + ring_plate_start("xosc.xring", plates))
+
+
+# The off bank plates follow their stage node through the hold device and settle 5 to 10 ns after
+# the kick, while the ring speeds up by about 600 ppm. A fit window inside that read the ring some
+# tens of ppm slow against the long transistor runs, so every fit and transistor run starts the
+# plates at the level that this run reads once they have settled.
+PLATE_STOP = 16e-9
+PLATE_FROM = 12e-9
+# With the plates started there the ring still moves by about 90 ppm over its first 4 ns
+FIT_START = 4e-9
+FIT_STOP = 11e-9
+
+
+def settled_plates(folder, band, vint, vprop, bias_step, name="plates"):
+    nodes = plate_nodes(band)
+    spice.run(osc_deck(band, vint, vprop, PLATE_STOP, name, bias_step=bias_step, save_plates=True), folder, name)
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", OSC_COLUMNS + nodes, stop_time=PLATE_STOP)
+    window = time >= PLATE_FROM
+    return {node: float(np.trapezoid(waves[node][window], time[window]) / np.ptp(time[window])) for node in nodes}
 
 
 def osc_frequency(folder, name, stop, start=2e-9, with_fb=True):
-    time, waves = spice.read_wrdata(folder / f"{name}.txt", ["osc", "fb"], stop_time=stop)
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", OSC_COLUMNS, stop_time=stop)
     level = 0.5 * spice.corner_value("vdd")
     frequency = measure.frequency(time, waves["osc"], level, start=start)
     if not with_fb:
@@ -123,20 +228,31 @@ class RingFit:
     delay: float
     fb_rise: float = 7e-12
     points: list = field(default_factory=list)
+    bias_step: float = 0.0
+    plates: dict = field(default_factory=dict)
 
     def frequency(self, vint, vprop):
         dv = vint - self.vint0
         return self.f0 + self.kvi * dv + self.kvi2 * dv * dv + self.kvp * (vprop - self.vprop0)
 
 
-def fit_ring(folder, vprop0, target, width=4):
-    """Band nearest the target at mid-window, then vint for the target, to 5e-5."""
+def newton_step(vint, frequency, target, kvi, kvi2):
+    """vint that brings the frequency to the target on the local quadratic, whose slope at vint is kvi."""
+    return vint + (target - frequency) / kvi - kvi2 * ((target - frequency) / kvi) ** 2 / kvi
+
+
+def fit_ring(folder, vprop0, target):
+    """Band nearest the target at mid-window, then vint for the target, to FIT_TOLERANCE."""
     coarse_stop = 3.5e-9
 
+    found = {}
+
     def coarse(band, vint=0.325):
-        name = f"band{band}"
-        spice.run(osc_deck(band, vint, vprop0, coarse_stop, name, "2p"), folder, name)
-        return osc_frequency(folder, name, coarse_stop, start=1.5e-9, with_fb=False)[0]
+        if band not in found:
+            name = f"band{band}"
+            spice.run(osc_deck(band, vint, vprop0, coarse_stop, name), folder, name)
+            found[band] = osc_frequency(folder, name, coarse_stop, start=1.5e-9, with_fb=False)[0]
+        return found[band]
 
     low, high = 0, 63
     while high - low > 1:
@@ -151,27 +267,41 @@ def fit_ring(folder, vprop0, target, width=4):
     stop = 9e-9
     probes = [0.26, 0.325, 0.39]
     jobs = [(osc_deck(band, vint, vprop0, stop, f"sweep{index}"), folder, f"sweep{index}") for index, vint in enumerate(probes)]
-    spice.run_many(jobs, width)
+    spice.run_many(jobs)
     sweep = [osc_frequency(folder, f"sweep{index}", stop, with_fb=False)[0] for index in range(len(probes))]
     quadratic = np.polyfit(probes, sweep, 2)
     roots = [root.real for root in np.roots(quadratic - np.array([0, 0, target])) if abs(root.imag) < 1e-12 and 0.15 < root.real < 0.5]
     if not roots:
         raise SimulationError(f"band {band} does not reach {target / 1e9:.3f} GHz inside the control window: {sweep}")
     vint0 = min(roots, key=lambda root: abs(root - 0.325))
+    bias_step = ring_bias_step(folder, "sweep1")
+    plates = settled_plates(folder, band, vint0, vprop0, bias_step)
 
-    for attempt in range(3):
-        points = [(vint0, vprop0), (vint0 - 0.01, vprop0), (vint0 + 0.01, vprop0), (vint0, vprop0 + 0.02), (vint0, vprop0 - 0.02)]
-        jobs = [(osc_deck(band, vint, vprop, stop, f"fit{attempt}_{index}"), folder, f"fit{attempt}_{index}") for index, (vint, vprop) in enumerate(points)]
-        spice.run_many(jobs, width)
-        results = [osc_frequency(folder, f"fit{attempt}_{index}", stop) for index in range(len(points))]
-        f = [result[0] for result in results]
-        kvi = (f[2] - f[1]) / 0.02
-        kvi2 = (f[2] + f[1] - 2 * f[0]) / (2 * 0.01 ** 2)
-        kvp = (f[3] - f[4]) / 0.04
-        if abs(f[0] / target - 1) < 5e-5:
-            return RingFit(band, vint0, vprop0, f[0], kvi, kvi2, kvp, results[0][1], results[0][2], list(zip(points, f)))
-        vint0 += (target - f[0]) / kvi
-    raise SimulationError(f"vint for {target / 1e9:.4f} GHz did not settle to 5e-5 in band {band}")
+    points = [(vint0, vprop0), (vint0 - 0.01, vprop0), (vint0 + 0.01, vprop0), (vint0, vprop0 + 0.02), (vint0, vprop0 - 0.02)]
+    jobs = [(osc_deck(band, vint, vprop, FIT_STOP, f"fit0_{index}", bias_step=bias_step, plates=plates), folder, f"fit0_{index}")
+            for index, (vint, vprop) in enumerate(points)]
+    spice.run_many(jobs)
+    results = [osc_frequency(folder, f"fit0_{index}", FIT_STOP, start=FIT_START) for index in range(len(points))]
+    f = [result[0] for result in results]
+    kvi = (f[2] - f[1]) / 0.02
+    kvi2 = (f[2] + f[1] - 2 * f[0]) / (2 * 0.01 ** 2)
+    kvp = (f[3] - f[4]) / 0.04
+
+    # centre alone from here, on the gains just measured
+    measured_at = vint0
+    for attempt in range(1, 5):
+        if abs(f[0] / target - 1) < FIT_TOLERANCE:
+            break
+        vint0 = newton_step(vint0, f[0], target, kvi + 2 * kvi2 * (vint0 - measured_at), kvi2)
+        points[0] = (vint0, vprop0)
+        name = f"fit{attempt}_0"
+        spice.run(osc_deck(band, vint0, vprop0, FIT_STOP, name, bias_step=bias_step, plates=plates), folder, name)
+        results[0] = osc_frequency(folder, name, FIT_STOP, start=FIT_START)
+        f[0] = results[0][0]
+    if abs(f[0] / target - 1) < FIT_TOLERANCE:
+        return RingFit(band, vint0, vprop0, f[0], kvi + 2 * kvi2 * (vint0 - measured_at), kvi2, kvp, results[0][1], results[0][2],
+                       list(zip(points, f)), bias_step, plates)
+    raise SimulationError(f"vint for {target / 1e9:.4f} GHz did not settle to {FIT_TOLERANCE:g} in band {band}")
 
 
 # ---------------------------------------------------------------- pumps and filter
@@ -186,8 +316,8 @@ vdn dn 0 {dn}
 vup up 0 {up}
 vdnb dnb 0 {dnb}
 xbias ibias_int ibias_prop en vdd 0 pump_bias
-xint upb dn vint ibias_int vdd 0 cp_int
-xprop up upb dn dnb icp2 icp1 icp0 vprop ibias_prop vdd 0 cp_prop
+xint upb dn en vint ibias_int vdd 0 cp_int
+xprop up upb dn dnb icp2 icp1 icp0 en vprop ibias_prop vdd 0 cp_prop
 .op
 .control
 run
@@ -205,7 +335,7 @@ def pump_currents(folder, vint, vprop):
     for name, levels in states.items():
         deck = deck_head(f"pump currents, {name}") + PUMP_BENCH.format(codes=code_sources(0, 0, ICP_DEFAULT), vint=vint, vprop=vprop, **levels)
         jobs.append((deck, folder, f"pump_{name}"))
-    logs = spice.run_many(jobs, 2)
+    logs = spice.run_many(jobs)
     currents = {}
     for name in states:
         values = dict(re.findall(r"(?m)^i\((vint|vprop)\)\s*=\s*(\S+)", logs[f"pump_{name}"]))
@@ -216,6 +346,32 @@ def pump_currents(folder, vint, vprop):
     ii = 0.5 * (currents["up"][0] - currents["down"][0])
     ip = 0.5 * (currents["up"][1] - currents["down"][1])
     return ii, ip, currents
+
+
+REST_BENCH = PUMP_BENCH.replace(".op\n.control\nrun\nprint i(vint) i(vprop)\n", ".op\n.control\nrun\nprint all\n")
+# internal nodes of the bias and both pumps, and the bias lines between them, as txpll_front names them
+REST_NODE = re.compile(r"(?m)^(x(?:bias|int|prop)\.[a-z0-9_]+|ibias_int|ibias_prop)\s*=\s*(\S+)$")
+
+
+def pump_rest_state(folder, vint, vprop):
+    """Every internal node of the pump bias and both pumps at rest (pulses off) with vint and vprop held.
+
+    The whole PLL's supply ramps from zero, and from there the bias amplifier's compensation and the
+    integral pump's sense loop take about 20 ns to come up, during which the pumps give a fraction of
+    their charge. The transistor runs start these nodes here instead."""
+    vdd = spice.corner_value("vdd")
+    deck = deck_head("pumps at rest") + REST_BENCH.format(codes=code_sources(0, 0, ICP_DEFAULT), vint=vint, vprop=vprop,
+                                                          up=0, upb=vdd, dn=0, dnb=vdd)
+    log = spice.run(deck, folder, "pump_rest")
+    nodes = {name: float(value) for name, value in REST_NODE.findall(log)}
+    if not any(name.startswith("xbias.") for name in nodes) or not any(name.startswith("xint.") for name in nodes):
+        raise SimulationError("pump nodes missing in pump_rest.log")
+    return nodes
+
+
+def rest_lines(nodes, path="xpll.xfront"):
+    """.ic lines that start the pumps' internal nodes at rest inside the whole PLL."""
+    return "".join(f".ic v({path}.{name})={value:.6f}\n" for name, value in sorted(nodes.items()))
 
 
 FILTER_BENCH = """vdd vdd 0 {{vdd}}
@@ -298,10 +454,6 @@ def settled_remainder(errors, tau, window=WINDOW):
 SETTLE_BENCH = """* vdd ramps because the detector's latches find no DC solution at a fixed supply.
 vdd vdd 0 pwl(0 0 100p {{vdd}})
 vdrive drive 0 {{vdd}}
-ven en 0 {{vdd}}
-vpe preset_en 0 0
-vps1 preset_sel1 0 0
-vps0 preset_sel0 0 {{vdd}}
 {codes}vrefsource refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {high:.6e} {period:.6e})
 xrefa 0 drive refsource refb INVx2_ASAP7_75t_L
 xrefb 0 drive refb ref INVx2_ASAP7_75t_L
@@ -311,47 +463,174 @@ xfront ref fb en preset_en preset_sel1 preset_sel0 icp2 icp1 icp0 vint vprop vdd
 bphase 0 phase i='1n*({f0:.9e} + {kvi:.9e}*(v(vint)-{vint0:.6f}) + {kvi2:.9e}*(v(vint)-{vint0:.6f})**2 + {kvp:.9e}*(v(vprop)-{vprop0:.6f}) - {f_target:.9e})/{n}'
 cphase phase 0 1n
 rphase phase 0 1g
-* fb edge as steep as the counter's own (20 to 80 % in fb_rise)
+* fb through the same kit drivers as ref, so the detector sees matched edges on both inputs
 bfb fbsource 0 v='{{vdd}}*0.5*(1+tanh({steepness:.4g}*sin(2*pi*({f_ref:.6e}*time + v(phase)))))'
-rfb fbsource fb 100
+xfba 0 drive fbsource fbb INVx2_ASAP7_75t_L
+xfbb 0 drive fbb fb INVx2_ASAP7_75t_L
 
-.ic v(vint)={vint_start:.6f} v(vprop)={vprop_start:.6f} v(phase)={phase_start:.6f} v(xfront.xlpf.vprop_ref)={vprop_start:.6f}
+.ic v(vint)={vint_start:.6f} v(vprop)={vprop_start:.6f} v(phase)={phase_start:.6f} v(xfront.xlpf.vprop_ref)={vprop0:.6f}
 * A longer step limit stalls the kit driver at its first edge at -40 C.
-.tran 2p {stop:.6e} 0 5p
-.control
-save v(refsource) v(ref) v(fb) v(vint) v(vprop)
-run
-wrdata settle.txt v(refsource) v(ref) v(fb) v(vint) v(vprop)
-.endc
-.end
+{control}.end
 """
 
 
-def settling_run(folder, fit, vint_start, vprop_start, n, early=STEP, cycles=SETTLE_CYCLES):
-    """pfd, pumps and filter on transistors around the fitted ring, from presets with the reference early."""
-    first_ref = 1e-9
-    buffer_guess = 12e-12
-    phase_start = -F_REF * (first_ref + buffer_guess + early)
+SETTLE_SAVES = "v(refsource) v(ref) v(fb) v(vint) v(vprop)"
+SETTLE_COLUMNS = ["refsource", "ref", "fb", "vint", "vprop"]
+SETTLE_CHUNK_CYCLES = 10
+SETTLE_LEAST_CYCLES = 60
+FIRST_REF = 1e-9
+# Held-ring run: fb at the reference's own rate, so the pumps' net charge per cycle shows alone
+HELD_CYCLES = 6
+# the two held runs stay this far apart in error, so the charge's slope between them is read well
+HELD_LEAST_SHIFT = 0.5e-12
+# the supply ramp is over and the first reference edge still to come
+HELD_RAMP_AT = 0.7e-9
+# Steps of 10 ps and more move the phase error by up to 2 ps in the first cycles, and past 15 ps
+# the kit drivers stop the run with a too small step, so the settling runs keep 5 ps.
+SETTLE_LIMIT = "5p"
+
+
+def settling_deck(fit, vint_start, vprop_start, n, early, cycles, rest=None, held=None):
+    """The settling run's deck; a held run (named by held) keeps the ring at the target frequency whatever vint and vprop do."""
+    first_ref = FIRST_REF
+    phase_start = -F_REF * (first_ref + early)
     stop = first_ref + cycles * PERIOD + 0.5e-9
+    if held:
+        control = TRANSISTOR_CONTROL.format(stop=stop, name=held, saves=SETTLE_SAVES, step="2p", limit=SETTLE_LIMIT)
+        gains = dict(f0=n * F_REF, kvi=0.0, kvi2=0.0, kvp=0.0)
+    else:
+        control = CHUNKED_CONTROL.format(stop=stop, name="settle", saves=SETTLE_SAVES, chunk=SETTLE_CHUNK_CYCLES * PERIOD,
+                                         step="2p", limit=SETTLE_LIMIT)
+        gains = dict(f0=fit.f0, kvi=fit.kvi, kvi2=fit.kvi2, kvp=fit.kvp)
+    control = (rest_lines(rest, "xfront") if rest else "") + control
     deck = deck_head("settling run, behavioural ring and dividers") + SETTLE_BENCH.format(
-        codes=code_sources(fit.band, n // 4 - 4, ICP_DEFAULT), ref_delay=first_ref - 10e-12, high=PERIOD / 2 - 20e-12, period=PERIOD,
-        f0=fit.f0, kvi=fit.kvi, kvi2=fit.kvi2, kvp=fit.kvp, vint0=fit.vint0, vprop0=fit.vprop0, f_target=n * F_REF, n=n,
-        f_ref=F_REF, steepness=2 * np.arctanh(0.6) / (2 * np.pi * F_REF * fit.fb_rise), vint_start=vint_start, vprop_start=vprop_start, phase_start=phase_start, stop=stop)
-    before = cpu_seconds()
-    spice.run(deck, folder, "settle")
-    cpu = cpu_seconds() - before
-    time, waves = spice.read_wrdata(folder / "settle.txt", ["refsource", "ref", "fb", "vint", "vprop"], stop_time=stop)
+        codes=front_controls(ICP_DEFAULT), ref_delay=first_ref - 10e-12, high=PERIOD / 2 - 20e-12, period=PERIOD,
+        vint0=fit.vint0, vprop0=fit.vprop0, f_target=n * F_REF, n=n,
+        f_ref=F_REF, steepness=2 * np.arctanh(0.6) / (2 * np.pi * F_REF * fit.fb_rise), vint_start=vint_start,
+        vprop_start=vprop_start, phase_start=phase_start, control=control, **gains)
+    return deck, stop
+
+
+def front_offsets(time, waves, ci, rp, vprop_at, first=2):
+    """Net charge per cycle onto vint and vprop, and the phase error, from a held-ring run.
+
+    vint is read at each reference edge from the first-th on, before that edge's pulses, and its
+    line is taken back to the first edge (vint_first), past the first cycle's extra charge. vprop is
+    read as its mean over the last whole cycle, where it has settled through Rp and Cp, so its net
+    charge per cycle is its distance from vprop_at (vprop with no charge) over Rp."""
     level = 0.5 * spice.corner_value("vdd")
     ref_edges = measure.crossings(time, waves["ref"], level, "rise")
     fb_edges = measure.crossings(time, waves["fb"], level, "rise")
+    ref_edges = ref_edges[ref_edges < time[-1] - 0.25 * PERIOD]
+    if ref_edges.size < first + 3:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges, {first + 3} needed")
+    errors = pair_errors(ref_edges, fb_edges)[first:]
+    vint = np.interp(ref_edges[first:], time, waves["vint"])
+    slope, intercept = np.polyfit(np.arange(vint.size), vint, 1)
+    charge_int = ci * slope
+    last = (time >= ref_edges[-2]) & (time <= ref_edges[-1])
+    vprop_mean = np.trapezoid(waves["vprop"][last], time[last]) / np.ptp(time[last])
+    charge_prop = (vprop_mean - vprop_at) / (rp * F_REF)
+    return dict(error=float(errors.mean()), charge_int=float(charge_int), charge_prop=float(charge_prop), vprop_mean=float(vprop_mean),
+                vint_first=float(intercept - first * slope))
+
+
+def lock_state(fit, offsets, n, ip, rp):
+    """Static phase error, vint and vprop where the loop balances the held runs' net charges.
+
+    The integral pump's net charge per cycle is a line in the error through the two held runs, and
+    it is zero at the static phase error. The proportional node then sits Rp fref Ip (e_s - e) from
+    where the second held run left it, and vint puts the ring on the target."""
+    first, second = offsets
+    slope = (second["charge_int"] - first["charge_int"]) / (second["error"] - first["error"])
+    if not slope > 0:
+        raise measure.MeasureError(f"the integral pump's charge does not rise with the phase error ({slope:g} C/s)")
+    error = second["error"] - second["charge_int"] / slope
+    vprop = second["vprop_mean"] + rp * F_REF * ip * (error - second["error"])
+    dvint = (n * F_REF - fit.f0 - fit.kvp * (vprop - fit.vprop0)) / fit.kvi
+    return dict(error=float(error), vint=float(fit.vint0 + dvint), vprop=float(vprop), slope=float(slope))
+
+
+def held_run(folder, fit, vint, vprop, n, ci, rp, vprop_at, rest, early=0.0, name="held"):
+    """A held-ring run from vint and vprop with fb early more late: the pumps' net charges, and the
+    steps that the start puts on vint and vprop.
+
+    The supply ramp and the detector's first cycle together move vint by about 0.1 mV at ss, which
+    would alone leave over a picosecond of slow tail, so vint's step is taken from its line back at
+    the first reference edge. vprop's is read once the ramp is over, since Rp Cp clears the rest."""
+    deck, stop = settling_deck(fit, vint, vprop, n, early, HELD_CYCLES, rest, held=name)
+    spice.run(deck, folder, name)
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", SETTLE_COLUMNS, stop_time=stop)
+    offsets = front_offsets(time, waves, ci, rp, vprop_at)
+    offsets["steps"] = dict(vint=offsets["vint_first"] - vint,
+                            vprop=supply_steps(time, waves, dict(vprop=vprop), HELD_RAMP_AT)["vprop"])
+    return offsets
+
+
+def predicted_lock(folder, fit, n, ci, rp, vprop_at, ii, ip, rest):
+    """The lock state from two held runs: one with fb on the reference, one at the error that the
+    first predicts from Ii alone."""
+    first = held_run(folder, fit, fit.vint0, vprop_at, n, ci, rp, vprop_at, rest, name="held")
+    shift = -first["charge_int"] / ii
+    if abs(shift) < HELD_LEAST_SHIFT:
+        shift = HELD_LEAST_SHIFT if shift >= 0 else -HELD_LEAST_SHIFT
+    second = held_run(folder, fit, fit.vint0, vprop_at, n, ci, rp, vprop_at, rest, early=shift, name="held_near")
+    return lock_state(fit, (first, second), n, ip, rp), second
+
+
+def analyse_settling(folder):
+    time, waves = spice.read_wrdata(folder / "settle.txt", SETTLE_COLUMNS)
+    level = 0.5 * spice.corner_value("vdd")
+    ref_edges = measure.crossings(time, waves["ref"], level, "rise")
+    fb_edges = measure.crossings(time, waves["fb"], level, "rise")
+    # a reference edge near the end of the data may still wait for its fb edge
+    ref_edges = ref_edges[ref_edges < time[-1] - 0.25 * PERIOD]
     source_edges = measure.crossings(time, waves["refsource"], level, "rise")
     errors = pair_errors(ref_edges, fb_edges)
     buffer_delay = float(np.mean(ref_edges[:20] - source_edges[:20]))
     vint_at = np.interp(ref_edges, time, waves["vint"])
     # vprop just before each reference edge, where the proportional pulse has decayed most
     vprop_at = np.interp(ref_edges - 50e-12, time, waves["vprop"])
-    return dict(errors=errors, ref_edges=ref_edges, vint=vint_at, vprop=vprop_at, buffer_delay=buffer_delay,
-                cpu_per_ns=cpu / (stop * 1e9), stop=stop)
+    return dict(errors=errors, ref_edges=ref_edges, vint=vint_at, vprop=vprop_at, buffer_delay=buffer_delay, end=float(time[-1]))
+
+
+def settle_rule_met(errors, tau, limit=1e-13, window=WINDOW, least=SETTLE_LEAST_CYCLES, lock_error=10e-12):
+    """The tail still to come is under limit at this check and one window earlier, and the last four windows are in lock."""
+    errors = np.asarray(errors, float)
+    if errors.size < max(least, 4 * window + window):
+        return False
+    now = settled_remainder(errors, tau, window)[1]
+    before = settled_remainder(errors[:-window], tau, window)[1]
+    return bool(now < limit and before < limit and np.all(np.abs(errors[-4 * window:]) < lock_error))
+
+
+def settling_run(folder, fit, vint_start, vprop_start, n, tau, early=STEP, cycles=SETTLE_CYCLES, least=SETTLE_LEAST_CYCLES,
+                 rest=None):
+    """pfd, pumps and filter on transistors around the fitted ring, from presets with the reference early.
+
+    The run is written out every SETTLE_CHUNK_CYCLES and stopped once the settling rule holds after
+    at least `least` cycles, or at cycles. With rest, the pump bias and both pumps start at their
+    operating point with the pulses off."""
+    deck, stop = settling_deck(fit, vint_start, vprop_start, n, early, cycles, rest)
+
+    def settled_now():
+        try:
+            analysis = analyse_settling(folder)
+        except measure.MeasureError:
+            return False
+        return settle_rule_met(analysis["errors"], tau, least=least)
+
+    spice.run_chunked(deck, folder, "settle", settled_now)
+    result = analyse_settling(folder)
+    result.update(cpu_per_ns=spice.cpu_used(folder, "settle") / (result["end"] * 1e9), stop=result["end"])
+    return result
+
+
+def state_at(settle, cycle):
+    """The settling run's phase error, vint and vprop at one reference edge, to start the transistor runs from."""
+    if not 0 <= cycle < settle["errors"].size:
+        raise measure.MeasureError(f"cycle {cycle} is outside the {settle['errors'].size} cycles of the settling run")
+    return dict(cycle=cycle, error=float(settle["errors"][cycle]), vint=float(settle["vint"][cycle]), vprop=float(settle["vprop"][cycle]))
 
 
 # ---------------------------------------------------------------- transistor run
@@ -362,10 +641,6 @@ TRANSISTOR_BENCH = """* vdd ramps because the detector's latches find no DC solu
 vdd vdd 0 pwl(0 0 100p {{vdd}})
 vosc vddosc 0 {{vdd}}
 vdrive drive 0 {{vdd}}
-ven en 0 {{{enable}*vdd}}
-vpe preset_en 0 0
-vps1 preset_sel1 0 0
-vps0 preset_sel0 0 {{vdd}}
 {codes}vrefsource refsource 0 pwl({reference})
 xrefa 0 drive refsource refb INVx2_ASAP7_75t_L
 xrefb 0 drive refb ref INVx2_ASAP7_75t_L
@@ -376,57 +651,128 @@ cwirep clkp 0 20f
 cwiren clkn 0 20f
 cck4 ck4 0 1f
 
-.ic v(vint)={vint_start:.6f} v(vprop)={vprop_start:.6f} v(xpll.xfront.xlpf.vprop_ref)={vprop_start:.6f}
+.ic v(vint)={vint_start:.6f} v(vprop)={vprop_start:.6f} v(xpll.xfront.xlpf.vprop_ref)={ref_start:.6f}
 {kick}
+{bias}
 .option method=trap trtol=1
 {control}.end
 """
 
-TRANSISTOR_SAVES = "v(ref) v(fb) v(ck4) v(xpll.osc) v(vint) v(vprop) i(vdd) i(vosc)"
-TRANSISTOR_CONTROL = """.tran 1p {stop:.6e} 0 1p
+TRANSISTOR_SAVES = "v(ref) v(fb) v(ck4) v(xpll.osc) v(vint) v(vprop) i(vdd) i(vosc) v(xpll.xfront.xlpf.vprop_ref) v(xpll.xosc.xring.vbias)"
+TRANSISTOR_CONTROL = """.tran {step} {stop:.6e} 0 {limit}
 .control
 save {saves}
 run
 wrdata {name}.txt {saves}
 .endc
 """
-# Chunked form for the long runs: the data so far is written and a progress line printed every chunk.
+# Chunked form for the long runs: the data so far is written and a progress line put in NAME.progress every chunk.
 CHUNKED_CONTROL = """.control
 save {saves}
 stop when time > {chunk:.6e}
-tran 1p {stop:.6e} 0 1p
+tran {step} {stop:.6e} 0 {limit}
 let done = {chunk:.6e}
 while done < {stop:.6e}
   wrdata {name}.txt {saves}
-  echo progress $&done
+  echo progress $&done > {name}.progress
   delete all
   let done = done + {chunk:.6e}
   stop when time > $&done
   resume
 end
 wrdata {name}.txt {saves}
-echo progress finished
+echo progress finished > {name}.progress
 .endc
 """
 
-TRANSISTOR_COLUMNS = ["ref", "fb", "ck4", "osc", "vint", "vprop", "ivdd", "ivosc"]
+TRANSISTOR_COLUMNS = ["ref", "fb", "ck4", "osc", "vint", "vprop", "ivdd", "ivosc", "vprop_ref", "vbias"]
 
 
-def transistor_deck(fit, n, vint_start, vprop_start, reference_edges, enable, stop, name, chunk=None):
+def transistor_deck(fit, n, vint_start, vprop_start, reference_edges, enable, stop, name, chunk=None, ref_start=None, rest=None):
     reference = pwl_clock(reference_edges, PERIOD / 2) if len(reference_edges) else "0 0"
-    control = (CHUNKED_CONTROL if chunk else TRANSISTOR_CONTROL).format(stop=stop, name=name, saves=TRANSISTOR_SAVES, chunk=chunk or 0)
+    control = (CHUNKED_CONTROL if chunk else TRANSISTOR_CONTROL).format(stop=stop, name=name, saves=TRANSISTOR_SAVES, chunk=chunk or 0,
+                                                                          step=RING_STEP, limit=RING_STEP)
     return deck_head(f"whole loop on transistors, {name}") + TRANSISTOR_BENCH.format(
-        enable=enable, codes=code_sources(fit.band, n // 4 - 4, ICP_DEFAULT), reference=reference,
-        vint_start=vint_start, vprop_start=vprop_start, control=control, kick=ring_kick("xpll.xosc.xring"))
+        codes=driven_controls(fit.band, n // 4 - 4, ICP_DEFAULT, enable), reference=reference,
+        vint_start=vint_start, vprop_start=vprop_start, ref_start=vprop_start if ref_start is None else ref_start,
+        control=control, kick=ring_kick("xpll.xosc.xring"),
+        bias=ring_bias_start("xpll.xosc.xring", fit.bias_step) + "\n" + ring_plate_start("xpll.xosc.xring", fit.plates)
+        + ("\n" + rest_lines(rest) if rest else ""))
+
+
+# the first two fb edges fall 1 to 2 ns from the start and a period later
+PROBE_STOP = 7.5e-9
+START_STOP = 1.0e-9
+# the supply ramp and the drivers' first edges are over by then
+SUPPLY_SETTLED = 0.3e-9
+# vint is read later, once the ramp's charge inside the integral pump has reached it, but before
+# the first pulses
+VINT_SETTLED = 0.9e-9
+START_NODES = ("vint", "vprop", "vprop_ref")
+
+
+def probe_waves(folder, fit, n, starts, name="probe", stop=PROBE_STOP, reference_edges=(), rest=None):
+    """The whole PLL from the given vint, vprop and vprop_ref: with reference edges and the pumps at
+    rest as in the runs that follow, or with the pumps off and no reference.
+
+    The code lines come from the same drivers as in the runs that follow, because they settle over
+    the first few hundred picoseconds and move the ring's first edges."""
+    enable = int(len(reference_edges) > 0)
+    deck = transistor_deck(fit, n, starts["vint"], starts["vprop"], reference_edges, enable, stop, name,
+                           ref_start=starts["vprop_ref"], rest=rest)
+    spice.run(deck, folder, name)
+    return spice.read_wrdata(folder / f"{name}.txt", TRANSISTOR_COLUMNS, stop_time=stop)
+
+
+# the ring's first nanoseconds after its kick are left out, as in the fit
+OFFSET_FROM = 4e-9
+
+
+def ring_frequency_offset(time, waves, fit, start=OFFSET_FROM):
+    """The ring's mean frequency over whole cycles from start, less the fit's at the same vint and vprop."""
+    edges = measure.edges(time, waves["osc"], 0.5 * spice.corner_value("vdd"), "rise", start=start, least=10)
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    predicted = np.trapezoid(fit.frequency(waves["vint"][inside], waves["vprop"][inside]), time[inside]) / np.ptp(time[inside])
+    return float((edges.size - 1) / (edges[-1] - edges[0]) - predicted)
+
+
+def first_fb_edges(time, waves):
+    edges = measure.edges(time, waves["fb"], 0.5 * spice.corner_value("vdd"), "rise", start=SUPPLY_SETTLED, least=2)
+    return edges[0], edges[1]
 
 
 def probe_fb_edges(folder, fit, n, vint_start, vprop_start):
     """The first two fb edges after the ring starts, with the pumps off and no reference."""
-    stop = 14e-9
-    spice.run(transistor_deck(fit, n, vint_start, vprop_start, [], 0, stop, "probe"), folder, "probe")
-    time, waves = spice.read_wrdata(folder / "probe.txt", TRANSISTOR_COLUMNS, stop_time=stop)
-    edges = measure.edges(time, waves["fb"], 0.5 * spice.corner_value("vdd"), "rise", start=0.3e-9, least=2)
-    return edges[0], edges[1]
+    starts = dict(vint=vint_start, vprop=vprop_start, vprop_ref=vprop_start)
+    return first_fb_edges(*probe_waves(folder, fit, n, starts))
+
+
+def supply_steps(time, waves, starts, at=SUPPLY_SETTLED):
+    """How far each node has moved from its initial condition once the supply is up."""
+    time = np.asarray(time, float)
+    if time.size < 2 or not time[0] < at < time[-1]:
+        raise measure.MeasureError(f"{at:g} s is not inside the run")
+    missing = set(starts) - set(waves)
+    if missing:
+        raise measure.MeasureError(f"no data for {sorted(missing)}")
+    return {node: float(np.interp(at, time, waves[node])) - start for node, start in starts.items()}
+
+
+def start_steps(time, waves, starts, vint_at=VINT_SETTLED):
+    """supply_steps of vprop and vprop_ref once the ramp is over, and of vint at vint_at."""
+    steps = supply_steps(time, waves, {node: start for node, start in starts.items() if node != "vint"})
+    steps.update(supply_steps(time, waves, dict(vint=starts["vint"]), vint_at))
+    return steps
+
+
+def compensated_starts(targets, steps):
+    """Initial conditions that put each node on its target once the supply is up.
+
+    The supply ramp couples a fixed charge onto the filter nodes (vint moves by about 0.35 mV at ss),
+    so the initial conditions are offset by the step a probe run shows."""
+    if set(targets) != set(steps):
+        raise ValueError(f"targets for {sorted(targets)}, steps for {sorted(steps)}")
+    return {node: targets[node] - steps[node] for node in targets}
 
 
 def reference_schedule(first, second, cycles, offset, buffer_delay, step=0.0, step_cycle=STEP_CYCLE):
@@ -458,8 +804,12 @@ def analyse_transistor_run(folder, name, stop=None):
     supply = -(waves["ivdd"] + waves["ivosc"])
     span = time[window][-1] - time[window][0]
     power = spice.corner_value("vdd") * np.trapezoid(supply[window], time[window]) / span
-    return dict(errors=errors, ref_edges=ref_edges, ring_counts=ring_counts, ck4_counts=ck4_counts, vint=vint_at, vprop=vprop_at,
-                power=power)
+    # output period spread over the last reference cycles: deterministic, since the devices are silent
+    jitter_start = ref_edges[max(0, ref_edges.size - 1 - JITTER_CYCLES)]
+    jitter = measure.period_spread_pp(time, waves["osc"], level, start=jitter_start)
+    result = dict(errors=errors, ref_edges=ref_edges, ring_counts=ring_counts, ck4_counts=ck4_counts, vint=vint_at, vprop=vprop_at,
+                  power=power, deterministic_jitter=jitter)
+    return result
 
 
 def transistor_run(folder, fit, n, vint_start, vprop_start, offset, buffer_delay, cycles=TRANSISTOR_CYCLES):
@@ -467,23 +817,48 @@ def transistor_run(folder, fit, n, vint_start, vprop_start, offset, buffer_delay
 
     The two runs start from the same state, so their difference is the loop's response to the step
     alone, whatever small drift the transistor loop has away from the behavioural one."""
-    first, second = probe_fb_edges(folder, fit, n, vint_start, vprop_start)
-    runs = {}
-    jobs = []
+    targets = dict(vint=vint_start, vprop=vprop_start, vprop_ref=fit.vprop0)
+    rest = pump_rest_state(folder, vint_start, vprop_start)
+
+    # The supply ramp's steps depend on whether the pumps run, so they are read from the loop as it
+    # will run, on reference edges placed from a run with the pumps off.
+    first, second = first_fb_edges(*probe_waves(folder, fit, n, targets, "probe_off"))
+    vint_at = min(VINT_SETTLED, first - 0.2e-9)
+    reference_edges, _ = reference_schedule(first, second, 1, offset, buffer_delay)
+    time, waves = probe_waves(folder, fit, n, targets, "probe_start", START_STOP, reference_edges, rest)
+    starts = compensated_starts(targets, start_steps(time, waves, targets, vint_at))
+
+    # fb's first edges from the corrected start, as the runs will see them, and the transistor
+    # ring's frequency there against its fit
+    time, waves = probe_waves(folder, fit, n, starts, "probe", PROBE_STOP, reference_edges, rest)
+    first, second = first_fb_edges(time, waves)
+    missed = start_steps(time, waves, targets, vint_at)
+    ring_offset = ring_frequency_offset(time, waves, fit)
+
+    runs, stops, cpu, simulated = {}, {}, 0.0, 0.0
     for name, step in (("step", STEP), ("base", 0.0)):
         reference_edges, last_fb = reference_schedule(first, second, cycles, offset, buffer_delay, step)
-        stop = last_fb + 0.5e-9
-        jobs.append((transistor_deck(fit, n, vint_start, vprop_start, reference_edges, 1, stop, name), folder, name))
-    before = cpu_seconds()
-    spice.run_many(jobs, 2)
-    cpu = cpu_seconds() - before
-    for name in ("step", "base"):
-        runs[name] = analyse_transistor_run(folder, name, stop)
+        stops[name] = last_fb + 0.5e-9
+        spice.run(transistor_deck(fit, n, starts["vint"], starts["vprop"], reference_edges, 1, stops[name], name,
+                                  ref_start=starts["vprop_ref"], rest=rest), folder, name)
+        cpu += spice.cpu_used(folder, name)
+        simulated += stops[name]
+        runs[name] = analyse_transistor_run(folder, name, stops[name])
     step, base = runs["step"], runs["base"]
     size = min(step["errors"].size, base["errors"].size)
     return dict(step=step, base=base, response=step["errors"][:size] - base["errors"][:size],
                 vint_response=step["vint"][:size] - base["vint"][:size], vprop_response=step["vprop"][:size] - base["vprop"][:size],
-                power=base["power"], cpu_per_ns=cpu / (2 * stop * 1e9), stop=stop, first_edges=(first, second))
+                power=base["power"], cpu_per_ns=cpu / (simulated * 1e9), stop=stops["base"], first_edges=(first, second),
+                targets=targets, starts=starts, missed=missed, ring_offset=ring_offset,
+                hold_drift=hold_drift(base["errors"]), deterministic_jitter=base["deterministic_jitter"])
+
+
+def hold_drift(errors):
+    """Largest distance of the phase error from its first value, s."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2:
+        raise measure.MeasureError("fewer than two cycles to judge the hold")
+    return float(np.max(np.abs(errors - errors[0])))
 
 
 def correction_right(response, vint_response, vprop_response, step=STEP, step_cycle=STEP_CYCLE):

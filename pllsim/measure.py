@@ -69,6 +69,12 @@ def period_jitter_pp(time, value, level, start=0.0):
     return float(error.max() - error.min())
 
 
+def period_spread_pp(time, value, level, start=0.0):
+    """Peak-to-peak spread of the periods between successive rising edges."""
+    periods = np.diff(edges(time, value, level, "rise", start, least=3))
+    return float(periods.max() - periods.min())
+
+
 def overlap_min_pct(bands, low_ghz=4.0, high_ghz=7.0):
     """Least overlap of adjacent bands inside low to high, as a share of the frequency where they meet.
 

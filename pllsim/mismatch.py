@@ -36,3 +36,36 @@ def with_mismatch(netlist, seed, cells=None):
     if count == 0:
         raise ValueError("no device of the named cells was found")
     return "\n".join(out) + "\n"
+
+
+LINE_NODES = 40
+
+
+def nominal_start(raw, skip=()):
+    """A .nodeset line from the first point of an ngspice ASCII raw file: the node voltages of the
+    nominal operating point.
+
+    The seeds leave the nominal operating point by millivolts, so from it Newton finds theirs in a few
+    iterations instead of a whole gmin stepping. Currents and the nodes in skip are left out."""
+    skip = {name.lower() for name in skip}
+    if "\nVariables:" not in raw or "\nValues:" not in raw:
+        raise ValueError("no operating point to start from")
+    head, values = raw.split("\nValues:", 1)
+    names = []
+    for line in head.split("\nVariables:", 1)[1].strip().splitlines():
+        words = line.split()
+        if len(words) >= 3:
+            names.append((words[1], words[2]))
+    numbers = values.split()
+    if len(numbers) < len(names) + 1:
+        raise ValueError("the operating point holds fewer values than names")
+    first = [float(number.split(",")[0]) for number in numbers[1:len(names) + 1]]
+    nodes = []
+    for (name, kind), value in zip(names, first):
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if kind == "voltage" and node.lower() not in skip and np.isfinite(value):
+            nodes.append(f"v({node})={value:.10e}")
+    if len(nodes) < 2:
+        raise ValueError("no node voltages to start from")
+    lines = [nodes[index:index + LINE_NODES] for index in range(0, len(nodes), LINE_NODES)]
+    return "".join(".nodeset " + " ".join(line) + "\n" for line in lines)

@@ -49,16 +49,47 @@ def value_at(voltage, current, at):
     return float(np.interp(at, voltage, current))
 
 
+def _nearest(time, at):
+    return int(np.argmin(np.abs(time - at)))
+
+
 def net_charge(time, current, start, stop):
-    """Integral of current from start to stop (trapezoids on the simulator's own points)."""
+    """Integral of current from start to stop, by trapezoids between the simulator's points nearest them.
+
+    Trap leaves a ringing of alternate sign on the current of a held node. It cancels over whole steps
+    but not over part of one, so the window ends on the simulator's own points."""
     time, (current,) = _curve(time, current)
     if not stop > start:
         raise PumpMeasureError("charge window is empty")
     if time[0] > start or time[-1] < stop:
         raise PumpMeasureError(f"waveform {time[0]:g} to {time[-1]:g} s does not cover {start:g} to {stop:g} s")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate([[start], time[inside], [stop]])
-    return float(np.trapezoid(np.interp(points, time, current), points))
+    first, last = _nearest(time, start), _nearest(time, stop)
+    if last <= first:
+        raise PumpMeasureError("charge window holds no simulator step")
+    return float(np.trapezoid(current[first:last + 1], time[first:last + 1]))
+
+
+def mean_current(time, current, start, stop):
+    """Mean of current from start to stop, on the simulator's points nearest them."""
+    time, (current,) = _curve(time, current)
+    first, last = _nearest(time, start), _nearest(time, stop)
+    return net_charge(time, current, start, stop) / (time[last] - time[first])
+
+
+def charge_per_period(time, current, start, stop, period, idle_span, tolerance):
+    """Net charge over one period that holds one pulse, from a run that covers only the pulse.
+
+    The run's charge from start to stop is taken as it is, and the rest of the period at the idle
+    current, the mean over idle_span before start. The mean over idle_span before stop must come back
+    to it, within tolerance charge over the rest of the period, or the pump has not settled."""
+    if not 0 < stop - start < period or idle_span <= 0:
+        raise PumpMeasureError("the window must be shorter than the period and the idle span positive")
+    idle = mean_current(time, current, start - idle_span, start)
+    settled = mean_current(time, current, stop - idle_span, stop)
+    rest = period - (stop - start)
+    if abs(settled - idle) * rest > tolerance:
+        raise PumpMeasureError(f"current {settled:.3g} A at the end of the run against {idle:.3g} A idle: not settled")
+    return net_charge(time, current, start, stop) + idle * rest
 
 
 def worst_magnitude(values):

@@ -1,4 +1,5 @@
-"""Ring oscillator measurements: band codes, run lengths, gains, supply power and the band table."""
+"""Ring oscillator measurements: band codes, run lengths, gains, supply power, bias start, drift, start-up
+and the band table."""
 import csv
 import re
 from pathlib import Path
@@ -43,11 +44,96 @@ def estimated_frequencies(first, last):
     return 1 / periods
 
 
-def cycle_frequency(time, value, level, settle, cycles):
-    """Mean frequency over whole cycles after the first settle rising edges."""
-    rise = edges(time, value, level, "rise", least=settle + cycles + 1)
+def nearby_codes(middles, target, reach):
+    """Codes within reach of the one whose estimated span middle lies nearest target."""
+    middles = np.asarray(middles, float)
+    if middles.ndim != 1 or middles.size == 0 or int(reach) != reach or reach < 0:
+        raise MeasureError("nearby codes need a list of middles and a whole reach of zero or more")
+    centre = int(np.argmin(np.abs(middles - target)))
+    return list(range(max(0, centre - reach), min(middles.size - 1, centre + reach) + 1))
+
+
+def cycle_frequency(time, value, level, settle, cycles, start=0.0):
+    """Mean frequency over whole cycles after the first settle rising edges that follow start."""
+    rise = edges(time, value, level, "rise", start, least=settle + cycles + 1)
     chosen = rise[settle:settle + cycles + 1]
     return cycles / (chosen[-1] - chosen[0]), chosen[0], chosen[-1]
+
+
+def window_frequencies(time, value, level, start, window, count, group=1):
+    """Mean frequency over the whole cycles inside each of count windows of length window after start.
+
+    Each window counts whole groups of cycles, so that a load repeating every group cycles (a divider)
+    adds no error from where the window starts."""
+    if not (window > 0 and count >= 1 and int(group) == group and group >= 1):
+        raise MeasureError("windows need a positive length, a count of one or more and a whole group")
+    rise = edges(time, value, level, "rise", start)
+    stop = start + count * window
+    if rise[-1] < stop - window / 4:
+        raise MeasureError(f"the run's last rising edge at {rise[-1]:g} s is short of {stop:g} s")
+    found = []
+    for index in range(count):
+        inside = rise[(rise >= start + index * window) & (rise < start + (index + 1) * window)]
+        cycles = (inside.size - 1) // group * group
+        if cycles < 2:
+            raise MeasureError(f"window {index} holds {inside.size} rising edges, too few for groups of {group}")
+        found.append(cycles / (inside[cycles] - inside[0]))
+    return np.array(found)
+
+
+def drift_ppm(frequencies):
+    """Largest deviation of any window's frequency from the first window's, in ppm, as a magnitude."""
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or not np.all(np.isfinite(frequencies) & (frequencies > 0)):
+        raise MeasureError("drift needs two or more positive window frequencies")
+    return float(1e6 * np.max(np.abs(frequencies[1:] / frequencies[0] - 1)))
+
+
+def startup_time(time, value, level, ramp, final_window, tolerance=0.01):
+    """Time from the supply ramp's start until every later cycle is within tolerance of the final frequency.
+
+    The final frequency is the mean over the last final_window of the run, and the run must go on for
+    at least twice final_window after the answer, or the start-up has not been seen."""
+    rise = edges(time, value, level, "rise", ramp, least=4)
+    end = time[-1]
+    tail = rise[rise >= end - final_window]
+    if tail.size < 3:
+        raise MeasureError(f"the last {final_window:g} s hold {tail.size} rising edges, 3 needed")
+    final = (tail.size - 1) / (tail[-1] - tail[0])
+    cycle = 1 / np.diff(rise)
+    outside = np.nonzero(np.abs(cycle / final - 1) > tolerance)[0]
+    settled = rise[outside[-1] + 1] if outside.size else rise[0]
+    if settled > end - 2 * final_window:
+        raise MeasureError(f"the ring settles at {settled:g} s, too near the run's end at {end:g} s")
+    return float(settled - ramp)
+
+
+def window_mean(time, value, start, stop):
+    """Mean of a waveform between start and stop, by the trapezoid rule."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise MeasureError("the waveform must be finite, one value a time point, two or more points")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate([[start], time[inside], [stop]])
+    held = np.interp(window, time, value)
+    return float(np.sum(0.5 * (held[1:] + held[:-1]) * np.diff(window)) / (stop - start))
+
+
+def bias_start(time, bias, osc, level, settle, cycles, tau):
+    """Initial vbias that cancels the step which a kicked ring couples onto its filtered bias.
+
+    bias[0] is the operating point. The mean of bias over cycles whole cycles of osc after settle rising
+    edges, taken back to the start with the filter's time constant tau, gives the step; the answer is the
+    operating point less that step, so that after the kick vbias sits where it will settle."""
+    if not (tau > 0 and int(settle) == settle and settle >= 0 and int(cycles) == cycles and cycles >= 1):
+        raise MeasureError("the bias start needs a positive time constant and whole settle and count cycles")
+    rise = edges(time, osc, level, "rise", least=settle + cycles + 1)
+    first, last = rise[settle], rise[settle + cycles]
+    operating = float(np.asarray(bias, float)[0])
+    step = (window_mean(time, bias, first, last) - operating) * np.exp(0.5 * (first + last) / tau)
+    return operating - float(step)
 
 
 def band_figures(bands, low_ghz=4.0, high_ghz=7.0):
@@ -69,6 +155,16 @@ def nearest_band(bands, target):
         if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
             raise MeasureError(f"band {code} has no rising span: {low} to {high}")
     return min(bands, key=lambda code: (abs(0.5 * sum(bands[code]) - target), code))
+
+
+def control_for(span, target, low, high):
+    """Control voltage for target by straight interpolation across a band's span, held inside low to high.
+
+    span is the band's (frequency at low, frequency at high)."""
+    start, end = span
+    if not (np.isfinite(start) and np.isfinite(end) and 0 < start < end and low < high):
+        raise MeasureError(f"span {start} to {end} does not rise over {low} to {high}")
+    return float(np.clip(low + (high - low) * (target - start) / (end - start), low, high))
 
 
 def worst_jitter(jitter):

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -70,7 +71,6 @@ def _environment(folder):
         kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
         start_up = folder / ".spiceinit"
         text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {kit}\n"
-        # Runs side by side share the folder, so the file is written once and never rewritten under a reader.
         if not start_up.exists() or start_up.read_text() != text:
             start_up.write_text(text)
         environment["SPICE_USERINIT_DIR"] = str(folder)
@@ -93,9 +93,36 @@ def start(deck, folder, name="run"):
     return process, log
 
 
-def finish(process, log):
-    process.wait()
+# CPU seconds of each finished run, by its log's path
+CPU_USED = {}
+
+
+def ended(process, log, wait=True):
+    """Whether the run has ended, reaping it with its own CPU time."""
+    if process.returncode is None:
+        pid, status, usage = os.wait4(process.pid, 0 if wait else os.WNOHANG)
+        if not pid:
+            return False
+        process.returncode = os.waitstatus_to_exitcode(status)
+        CPU_USED[str(log)] = usage.ru_utime + usage.ru_stime
+    return True
+
+
+def reap(process, log):
+    ended(process, log)
     process.log_handle.close()
+
+
+def cpu_used(folder, name):
+    """CPU seconds of a finished run; a run not seen to its end has none."""
+    key = str(Path(folder) / f"{name}.log")
+    if key not in CPU_USED:
+        raise SimulationError(f"no CPU time for {key}")
+    return CPU_USED[key]
+
+
+def finish(process, log):
+    reap(process, log)
     text = Path(log).read_text(errors="replace")
     problems = [line for line in ERRORS.findall(text) if "measure" not in line.lower()]
     if process.returncode != 0 or problems:
@@ -108,15 +135,50 @@ def run(deck, folder, name="run"):
     return finish(process, log)
 
 
-def run_many(jobs, width=1):
-    """Run (deck, folder, name) jobs, width at a time; gives each log's text by name."""
-    results, running, queue = {}, [], list(jobs)
-    while queue or running:
-        while queue and len(running) < width:
-            deck, folder, name = queue.pop(0)
-            running.append((name, *start(deck, folder, name)))
-        name, process, log = running.pop(0)
-        results[name] = finish(process, log)
+# seconds between looks at a chunked run's progress file
+PROGRESS_POLL = 0.5
+
+
+def run_chunked(deck, folder, name, should_stop):
+    """Run a deck that writes its data and then `progress TIME` into NAME.progress every chunk, and
+    `progress finished` at its end; end it early once should_stop() is true after a chunk.
+    Gives True when it was ended early, False when it ran to its end.
+
+    ngspice's standard output is block-buffered on a pipe, so its echo lines reach us only every few
+    hundred chunks. The progress therefore goes through a file of its own."""
+    marker = Path(folder) / f"{name}.progress"
+    marker.unlink(missing_ok=True)
+    stopped, seen = False, ""
+    process, log = start(deck, folder, name)
+    while not ended(process, log, wait=False):
+        time.sleep(PROGRESS_POLL)
+        progress = marker.read_text(errors="replace").strip() if marker.exists() else ""
+        if not progress.startswith("progress") or progress == seen:
+            continue
+        seen = progress
+        if "finished" not in progress and should_stop():
+            stopped = True
+            process.terminate()
+            break
+    reap(process, log)
+    text = log.read_text(errors="replace")
+    problems = [line for line in ERRORS.findall(text) if "measure" not in line.lower()]
+    if problems or (process.returncode != 0 and not stopped):
+        raise SimulationError(f"ngspice failed in {log}: {problems[:2] or process.returncode}")
+    finished = marker.exists() and marker.read_text(errors="replace").strip() == "progress finished"
+    if not stopped and not finished:
+        raise SimulationError(f"ngspice stopped before its end in {log}")
+    return stopped
+
+
+def run_many(jobs):
+    """Run (deck, folder, name) jobs one after another; gives each log's text by name.
+
+    signoff already runs the benches side by side, one core each, so a bench never starts a
+    second ngspice run beside its first."""
+    results = {}
+    for deck, folder, name in jobs:
+        results[name] = run(deck, folder, name)
     return results
 
 

@@ -19,9 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", type=Path, help="ring_bands.csv from a ring bench run")
-    parser.add_argument("output", type=Path, nargs="?", default=ROOT / "doc" / "plots" / "ring_tuning_tt.png")
-    parser.add_argument("--title", default="Ring bands at tt (schematic, ring bench)")
+    parser.add_argument("output", type=Path, nargs="?", help="default doc/plots/ring_tuning_CORNER.png")
+    parser.add_argument("--corner", default="tt", choices=("tt", "ss", "ff"))
     options = parser.parse_args()
+    output = options.output or ROOT / "doc" / "plots" / f"ring_tuning_{options.corner}.png"
     bands = ring.read_bands(options.table)
 
     codes = sorted(bands)
@@ -32,13 +33,13 @@ def main():
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")
     axes.set_xlim(0, ring.CODES - 1)
-    axes.set_title(options.title, fontsize=10)
+    axes.set_title(f"Ring bands at {options.corner} (schematic, ring bench)", fontsize=10)
     axes.grid(True, color="0.8", linewidth=0.5)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    options.output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(options.output)
-    print(f"wrote {options.output}")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    print(f"wrote {output}")
 
 
 if __name__ == "__main__":

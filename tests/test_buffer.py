@@ -152,3 +152,18 @@ def test_bench_deck_drives_and_loads_the_sample():
     assert text.count(f" {bench.WIRE_LOAD}\n") == 2
     # the driver inverts: the source is high for 60 % of the cycle to give a 40 % input
     assert f"{0.6 / 6e9 - bench.EDGE:.6g}" in text
+
+
+def test_worst_condition_is_farthest_from_half_in_either_direction():
+    low_worst = {("clkn", 7e9, 0.4): 46.0, ("clkp", 4e9, 0.6): 53.0, ("clkp", 6e9, 0.4): 49.5}
+    high_worst = {("clkp", 7e9, 0.4): 47.0, ("clkn", 4e9, 0.6): 54.0, ("clkn", 6e9, 0.4): 50.5}
+    for duty, worst in ((low_worst, (7e9, 0.4)), (high_worst, (4e9, 0.6))):
+        assert buffer.worst_condition(duty) == worst
+        assert buffer.worst_condition(dict(reversed(list(duty.items())))) == worst
+
+
+def test_worst_condition_of_nothing_or_not_a_number_fails():
+    with pytest.raises(MeasureError):
+        buffer.worst_condition({})
+    with pytest.raises(MeasureError):
+        buffer.worst_condition({("clkp", 4e9, 0.4): 48.0, ("clkn", 4e9, 0.4): float("nan")})

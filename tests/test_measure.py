@@ -77,3 +77,20 @@ def test_garbled_waveforms_fail():
         measure.frequency(np.arange(10.0), np.zeros(10), 0.5)
     with pytest.raises(MeasureError):
         measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")
+
+
+def test_period_spread_of_a_clean_clock_is_zero_and_of_one_long_cycle_is_its_excess():
+    time = np.linspace(0, 4e-9, 40001)
+    assert measure.period_spread_pp(time, np.sin(2 * np.pi * time / 200e-12), 0.0) == pytest.approx(0, abs=1e-15)
+    # one period stretched by 3 ps, the next one back to normal
+    edges = np.concatenate([np.arange(10) * 200e-12, 9 * 200e-12 + 203e-12 + np.arange(8) * 200e-12])
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + 100e-12)] = 1.0
+    assert measure.period_spread_pp(time, value, 0.5) == pytest.approx(3e-12, abs=0.2e-12)
+
+
+def test_period_spread_needs_three_edges():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.period_spread_pp(time, np.where(time > 0.5e-9, 1.0, 0.0), 0.5)

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from pllsim.mismatch import with_mismatch
+from pllsim.mismatch import nominal_start, with_mismatch
 
 NETLIST = """.subckt one a y vdd vss
 N1 y a vdd vdd pmos_lvt nfin=4 l=20n
@@ -51,3 +51,41 @@ def test_no_devices_or_a_second_offset_fails():
         with_mismatch(NETLIST, 1, cells={"nokit_cell"})
     with pytest.raises(ValueError):
         with_mismatch(with_mismatch(NETLIST, 1), 2)
+
+
+RAW = """Title: * bench
+Plotname: Transient Analysis
+No. Variables: 5
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(vint)	voltage
+	2	v(xint.xup)	voltage
+	3	v(xpfd.q_up)	voltage
+	4	i(vint)	current
+Values:
+ 0	0.000000000000000e+00
+	3.250000000000000e-01
+	3.705553707900000e-01
+	1.000000000000000e-06
+	-9.970000000000000e-11
+
+ 1	2.000000000000000e-12
+	3.250000000000000e-01
+	3.800000000000000e-01
+	2.000000000000000e-06
+	-9.970000000000000e-11
+"""
+
+
+def test_nominal_start_takes_the_first_point_and_skips():
+    line = nominal_start(RAW, skip=["xpfd.q_up"])
+    assert line == ".nodeset v(vint)=3.2500000000e-01 v(xint.xup)=3.7055537079e-01\n"
+    assert "v(xpfd.q_up)=1.0000000000e-06" in nominal_start(RAW)
+
+
+def test_nominal_start_without_an_operating_point_fails():
+    with pytest.raises(ValueError):
+        nominal_start("")
+    with pytest.raises(ValueError):
+        nominal_start(RAW.split("Values:")[0] + "Values:\n 0\t0.0\n")

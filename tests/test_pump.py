@@ -230,3 +230,109 @@ def test_netlist_without_a_pump_cell_fails():
     text += subckt("cp_prop", [2]) + subckt("cp_prop", [2])
     with pytest.raises(spice.SimulationError):
         mismatch_bench.split_pump_cells(text)
+
+
+# the built pump netlists and the bench's transient reading
+
+def test_every_pump_device_has_the_one_gate_length():
+    for leaf in ("pump_bias", "cp_int", "cp_prop"):
+        text = (spice.NETLISTS / f"{leaf}.spice").read_text()
+        devices = [line for line in text.splitlines() if line.startswith("N")]
+        assert devices, f"no devices in {leaf}"
+        lengths = {word for line in devices for word in line.split() if word.lower().startswith("l=")}
+        assert lengths == {"l=20n"}, f"{leaf}: {lengths}"
+
+
+def test_stacks_are_series_devices_with_tied_gates():
+    import sys
+    sys.path.insert(0, str(ROOT / "scripts" / "schematics"))
+    from cp_int import stack
+    from draw import pfet
+    devices = stack(pfet, "Nsource", "out", "bias", "vdd", "vdd", 8, "test", height=3)
+    chain = [(device.pins["s"], device.pins["d"]) for device in devices]
+    assert chain[0][0] == "vdd" and chain[-1][1] == "out"
+    assert all(first[1] == second[0] for first, second in zip(chain, chain[1:]))
+    assert {device.pins["g"] for device in devices} == {"bias"}
+    assert {device.attributes["nfin"] for device in devices} == {8}
+    assert {device.attributes["l"] for device in devices} == {"20n"}
+
+
+def write_transient(path, up_lead, up_trail, dn_lead, dn_trail, up_current, dn_current, idle=0.0, vdd=0.7,
+                    edge=10e-12):
+    """One UP and one DN pulse from the given edges, with UP and DN currents while they are on."""
+    time = np.arange(0, bench.LEAD + bench.WIDTH + bench.TAIL + 0.05e-12, 0.1e-12)
+
+    def ramp(t0):
+        return np.clip((time - t0) / edge + 0.5, 0, 1)
+
+    upb = vdd * (1 - ramp(up_lead) + ramp(up_trail))
+    dn = vdd * (ramp(dn_lead) - ramp(dn_trail))
+    current = np.full_like(time, idle)
+    current += np.where((time >= up_lead) & (time < up_trail), up_current, 0.0)
+    current -= np.where((time >= dn_lead) & (time < dn_trail), dn_current, 0.0)
+    np.savetxt(path / "waves.txt", np.column_stack([time, current, time, upb, time, dn]))
+
+
+def test_charge_and_drive_errors_of_a_known_transient(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    lead = bench.LEAD
+    write_transient(tmp_path, lead, lead + 40e-12, lead, lead + 40e-12, 40e-6, 39e-6)
+    charge, errors = bench.read_charge(tmp_path, 0.0)
+    assert charge == pytest.approx(0.04e-15, abs=0.003e-15)
+    assert max(abs(error) for error in errors) < 0.05e-12
+    write_transient(tmp_path, lead, lead + 42e-12, lead + 1e-12, lead + 40e-12, 40e-6, 40e-6)
+    charge, errors = bench.read_charge(tmp_path, 0.0)
+    assert charge == pytest.approx(40e-6 * 3e-12, abs=0.006e-15)
+    assert errors[1] - errors[0] == pytest.approx(2e-12, abs=0.05e-12)
+    assert errors[2] - errors[0] == pytest.approx(1e-12, abs=0.05e-12)
+
+
+def test_idle_current_counts_over_the_whole_period(tmp_path, monkeypatch):
+    # 1 nA for 4 ns is 0.004 fC on top of the pulses' 0.04 fC
+    monkeypatch.setenv("CORNER", "tt")
+    lead = bench.LEAD
+    write_transient(tmp_path, lead, lead + 40e-12, lead, lead + 40e-12, 40e-6, 39e-6, idle=-1e-9)
+    charge, _ = bench.read_charge(tmp_path, 0.0)
+    assert charge == pytest.approx(0.036e-15, abs=0.0005e-15)
+
+
+def test_transient_without_pulses_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("CORNER", "tt")
+    time = np.arange(0, bench.LEAD + bench.WIDTH + bench.TAIL + 1e-12, 1e-12)
+    flat = np.zeros_like(time)
+    np.savetxt(tmp_path / "waves.txt", np.column_stack([time, flat, time, flat + 0.7, time, flat]))
+    with pytest.raises(MeasureError):
+        bench.read_charge(tmp_path, 0.0)
+
+
+# one pulse and the rest of its period
+
+def idle_and_pulse(idle=-1e-10, amplitude=40e-6, start=0.3e-9, width=40e-12, stop=1.5e-9, step=1e-12):
+    time = np.arange(0, stop + step / 2, step)
+    return time, idle + np.where((time >= start) & (time < start + width), amplitude, 0.0)
+
+
+def test_period_charge_adds_the_idle_rest():
+    time, current = idle_and_pulse()
+    charge = pump.charge_per_period(time, current, 0.2e-9, 1.5e-9, 4e-9, 0.1e-9, 1e-19)
+    assert charge == pytest.approx(1.6e-15 - 1e-10 * 4e-9, rel=0.01)
+    time, current = idle_and_pulse(idle=2e-10, amplitude=-20e-6)
+    charge = pump.charge_per_period(time, current, 0.2e-9, 1.5e-9, 4e-9, 0.1e-9, 1e-19)
+    assert charge == pytest.approx(-0.8e-15 + 2e-10 * 4e-9, rel=0.01)
+
+
+def test_period_charge_with_an_unsettled_tail_fails():
+    time, current = idle_and_pulse()
+    current = current + np.where(time > 1.0e-9, -1e-9, 0.0)
+    with pytest.raises(pump.PumpMeasureError):
+        pump.charge_per_period(time, current, 0.2e-9, 1.5e-9, 4e-9, 0.1e-9, 1e-19)
+    with pytest.raises(pump.PumpMeasureError):
+        pump.charge_per_period(time, current, 0.2e-9, 5e-9, 4e-9, 0.1e-9, 1e-19)
+
+
+def test_charge_ignores_ringing_of_alternate_sign():
+    # 1 uA of ringing, one sign a step, which trap leaves on a held node's current
+    time, current = idle_and_pulse()
+    ringing = 1e-6 * (-1.0) ** np.arange(time.size)
+    clean = pump.net_charge(time, current, 0.2004e-9, 1.4996e-9)
+    assert pump.net_charge(time, current + ringing, 0.2004e-9, 1.4996e-9) == pytest.approx(clean, abs=1e-21)

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -161,3 +164,187 @@ def test_missing_or_garbled_band_table_fails(tmp_path):
         path.write_text("\n".join(broken) + "\n")
         with pytest.raises(MeasureError):
             ring.read_bands(path)
+
+
+def chirp(frequency, stop, points_per_cycle=60, swing=0.7):
+    """Sine wave whose frequency follows frequency(time); its mid-level crossings interpolate cleanly."""
+    fastest = max(frequency(np.linspace(0, stop, 1001)))
+    time = np.linspace(0, stop, int(stop * fastest * points_per_cycle) + 1)
+    phase = np.concatenate([[0], np.cumsum(0.5 * (frequency(time[1:]) + frequency(time[:-1])) * np.diff(time))])
+    return time, 0.5 * swing * (1 - np.cos(2 * np.pi * phase))
+
+
+def test_window_frequencies_follow_a_step():
+    time, value = chirp(lambda t: np.where(t < 50e-9, 6e9, 6.0012e9), 100e-9)
+    found = ring.window_frequencies(time, value, 0.35, 0.0, 20e-9, 5)
+    assert found[0] == pytest.approx(6e9, rel=2e-5)
+    assert found[-1] == pytest.approx(6.0012e9, rel=2e-5)
+    assert ring.drift_ppm(found) == pytest.approx(200, abs=20)
+
+
+def test_drift_is_a_magnitude_in_either_direction():
+    assert ring.drift_ppm([6e9, 6e9 * (1 + 1e-4), 6e9 * (1 - 1.5e-4)]) == pytest.approx(150)
+    assert ring.drift_ppm([6e9, 6e9 * (1 - 1.5e-4), 6e9 * (1 + 1e-4)]) == pytest.approx(150)
+    assert ring.drift_ppm([3e9, 3e9]) == 0
+    time, value = chirp(lambda t: np.where(t < 50e-9, 6e9, 6e9 * (1 - 3e-4)), 100e-9)
+    assert ring.drift_ppm(ring.window_frequencies(time, value, 0.35, 0.0, 20e-9, 5)) == pytest.approx(300, abs=20)
+
+
+def test_drift_of_a_steady_ring_is_nil():
+    time, value = chirp(lambda t: np.full_like(t, 5e9), 100e-9, points_per_cycle=50)
+    found = ring.window_frequencies(time, value, 0.35, 0.0, 20e-9, 4)
+    assert found == pytest.approx(5e9, rel=1e-6)
+    assert ring.drift_ppm(found) < 1
+
+
+@pytest.mark.parametrize("frequencies", [[6e9], [6e9, float("nan")], [6e9, 0.0], [[6e9, 6e9]]])
+def test_garbled_window_frequencies_fail(frequencies):
+    with pytest.raises(MeasureError):
+        ring.drift_ppm(frequencies)
+
+
+def test_windows_past_the_run_or_without_edges_fail():
+    time, value = square(6e9, 300)
+    with pytest.raises(MeasureError):
+        ring.window_frequencies(time, value, 0.35, 0.0, 20e-9, 5)
+    with pytest.raises(MeasureError):
+        ring.window_frequencies(time, np.zeros_like(time), 0.35, 0.0, 10e-9, 2)
+    with pytest.raises(MeasureError):
+        ring.window_frequencies(time, value, 0.35, 0.0, 0.0, 2)
+
+
+def settling(start, tau, final=6e9):
+    return lambda t: final * (1 + start * np.exp(-t / tau))
+
+
+@pytest.mark.parametrize("start", [-0.5, 0.5])
+def test_startup_time_of_a_known_settling(start):
+    # 1 % is reached at tau ln 50
+    time, value = chirp(settling(start, 20e-9), 300e-9)
+    found = ring.startup_time(time, value, 0.35, 0.0, 40e-9)
+    assert found == pytest.approx(20e-9 * np.log(50), abs=0.5e-9)
+    assert ring.startup_time(time, value, 0.35, 0.0, 40e-9, tolerance=0.02) == pytest.approx(
+        20e-9 * np.log(25), abs=0.5e-9)
+
+
+def test_startup_time_counts_from_the_ramp():
+    time, value = chirp(settling(-0.5, 20e-9), 300e-9)
+    assert ring.startup_time(time, value, 0.35, 10e-9, 40e-9) == pytest.approx(20e-9 * np.log(50) - 10e-9,
+                                                                               abs=0.5e-9)
+
+
+def test_startup_not_seen_in_the_run_fails():
+    time, value = chirp(settling(-0.5, 80e-9), 300e-9)
+    with pytest.raises(MeasureError):
+        ring.startup_time(time, value, 0.35, 0.0, 40e-9)
+    with pytest.raises(MeasureError):
+        ring.startup_time(time, np.zeros_like(time), 0.35, 0.0, 40e-9)
+
+
+def test_control_for_interpolates_across_the_span():
+    assert ring.control_for((5.7e9, 6.5e9), 6e9, 0.20, 0.45) == pytest.approx(0.20 + 0.25 * 0.3 / 0.8)
+    assert ring.control_for((5.7e9, 6.5e9), 6.1e9, 0.20, 0.45) == pytest.approx(0.325)
+    assert ring.control_for((6.2e9, 6.9e9), 6e9, 0.20, 0.45) == 0.20
+    assert ring.control_for((5.0e9, 5.8e9), 6e9, 0.20, 0.45) == 0.45
+    with pytest.raises(MeasureError):
+        ring.control_for((6.5e9, 5.7e9), 6e9, 0.20, 0.45)
+    with pytest.raises(MeasureError):
+        ring.control_for((float("nan"), 6.5e9), 6e9, 0.20, 0.45)
+
+
+def test_every_ring_device_is_drawable():
+    schematic = (Path(__file__).resolve().parent.parent / "analog" / "leaves" / "ring.sch").read_text()
+    devices = [line for line in schematic.splitlines() if line.startswith(("C {nfet.sym}", "C {pfet.sym}"))]
+    assert len(devices) > 50
+    for line in devices:
+        assert re.search(r"\bl=20n\b", line), line
+        assert not re.search(r"\bm=", line), line
+
+
+def test_cycle_frequency_skips_edges_before_its_start():
+    time, value = chirp(lambda t: np.where(t < 2e-9, 3e9, 6e9), 6e-9)
+    assert ring.cycle_frequency(time, value, 0.35, 2, 12, start=2e-9)[0] == pytest.approx(6e9, rel=1e-4)
+    assert ring.cycle_frequency(time, value, 0.35, 0, 6)[0] < 4e9
+
+
+def test_windows_count_whole_divider_groups():
+    # one long and three short periods repeat, as under a divide-by-4 load
+    period = 1 / 6.13e9
+    pattern = period * (1 + 1e-3 * np.array([3, -1, -1, -1]))
+    rise = np.concatenate([[0], np.cumsum(np.tile(pattern, 800))])
+    time = np.linspace(0, rise[-1], 60 * rise.size)
+    phase = np.interp(time, rise, np.arange(rise.size))
+    value = 0.35 * (1 - np.cos(2 * np.pi * phase))
+    grouped = ring.window_frequencies(time, value, 0.35, 0.0, 20e-9, 20, group=4)
+    assert ring.drift_ppm(grouped) < 1
+    assert ring.drift_ppm(ring.window_frequencies(time, value, 0.35, 0.0, 20e-9, 20)) > 5
+    with pytest.raises(MeasureError):
+        ring.window_frequencies(time, value, 0.35, 0.0, 20e-9, 20, group=0)
+
+
+def test_nearby_codes_surround_the_nearest_middle():
+    middles = 1 / (1 / 10e9 + (1 / 2.5e9 - 1 / 10e9) * np.arange(ring.CODES) / (ring.CODES - 1))
+    centre = int(np.argmin(np.abs(middles - 6e9)))
+    assert ring.nearby_codes(middles, 6e9, 2) == list(range(centre - 2, centre + 3))
+    assert ring.nearby_codes(middles, 20e9, 2) == [0, 1, 2]
+    assert ring.nearby_codes(middles, 1e9, 1) == [62, 63]
+    assert ring.nearby_codes(middles, 6e9, 0) == [centre]
+    with pytest.raises(MeasureError):
+        ring.nearby_codes([], 6e9, 2)
+    with pytest.raises(MeasureError):
+        ring.nearby_codes(middles, 6e9, 1.5)
+
+
+def test_window_mean_of_a_known_ramp():
+    time = np.linspace(0, 10e-9, 101)
+    value = 0.7 + 1e-3 * time / 10e-9
+    assert ring.window_mean(time, value, 2.5e-9, 7.5e-9) == pytest.approx(0.7005, abs=1e-12)
+    assert ring.window_mean(time, np.full_like(time, 0.3), 0.0, 10e-9) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 5e-9), (5e-9, 11e-9), (5e-9, 5e-9), (6e-9, 5e-9)])
+def test_window_mean_outside_the_run_fails(window):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        ring.window_mean(time, np.zeros_like(time), *window)
+    with pytest.raises(MeasureError):
+        ring.window_mean(time, np.full_like(time, np.nan), 1e-9, 2e-9)
+
+
+def kicked_bias(time, initial, step, tau, final=0.7, rise=30e-12, ripple=50e-6, frequency=6e9):
+    """vbias that starts at initial, takes a step within a few cycles, settles to final with tau, and
+    carries a ripple at the ring frequency, which a whole-cycle mean removes."""
+    kick = step * (1 - np.exp(-time / rise))
+    return (final + (initial + kick - final) * np.exp(-time / tau)
+            + ripple * np.sin(2 * np.pi * frequency * time))
+
+
+@pytest.mark.parametrize("step", [0.45e-3, -0.3e-3])
+def test_bias_start_cancels_a_known_kick(step):
+    time, osc = chirp(lambda t: np.full_like(t, 6e9), 3e-9, points_per_cycle=200)
+    bias = kicked_bias(time, 0.7, step, 20e-9)
+    start = ring.bias_start(time, bias, osc, 0.35, 2, 4, 20e-9)
+    assert start == pytest.approx(0.7 - step, abs=0.5e-6)
+    # started there, the bias sits where it settles
+    later = kicked_bias(time, start, step, 20e-9)
+    assert ring.window_mean(time, later, 1e-9, 3e-9) == pytest.approx(0.7, abs=0.5e-6)
+
+
+def test_bias_start_of_a_quiet_bias_is_its_operating_point():
+    time, osc = chirp(lambda t: np.full_like(t, 6e9), 3e-9)
+    assert ring.bias_start(time, np.full_like(time, 0.699994), osc, 0.35, 2, 4, 20e-9) == pytest.approx(0.699994)
+
+
+def test_garbled_bias_start_fails():
+    time, osc = chirp(lambda t: np.full_like(t, 6e9), 1e-9)
+    bias = np.full_like(time, 0.7)
+    with pytest.raises(MeasureError):
+        ring.bias_start(time, bias, osc, 0.35, 2, 4, 0.0)
+    with pytest.raises(MeasureError):
+        ring.bias_start(time, bias, osc, 0.35, 2, 40, 20e-9)
+    with pytest.raises(MeasureError):
+        ring.bias_start(time, bias, np.zeros_like(time), 0.35, 2, 4, 20e-9)
+    with pytest.raises(MeasureError):
+        ring.bias_start(time, bias, osc, 0.35, 1.5, 4, 20e-9)
+    with pytest.raises(MeasureError):
+        ring.bias_start(time, np.full_like(time, np.nan), osc, 0.35, 2, 4, 20e-9)

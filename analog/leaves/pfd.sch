@@ -194,30 +194,30 @@ C {lab_pin.sym} 2420 400 0 0 {name=l_Nup30_g lab=x_up}
 C {lab_pin.sym} 2460 430 0 1 {name=l_Nup30_s lab=vss}
 C {lab_pin.sym} 2460 400 0 1 {name=l_Nup30_b lab=vss}
 T {cross-coupling, 1 fin, weak, aligns the pair} 2400 445 0 0 0.2 0.2 {}
-C {pfet.sym} 100 600 0 0 {name=Nup31 model=pmos_lvt nfin=4 l=20n}
+C {pfet.sym} 100 600 0 0 {name=Nup31 model=pmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 120 570 0 1 {name=l_Nup31_s lab=vdd}
 C {lab_pin.sym} 80 600 0 0 {name=l_Nup31_g lab=x_up}
 C {lab_pin.sym} 120 630 0 1 {name=l_Nup31_d lab=up}
 C {lab_pin.sym} 120 600 0 1 {name=l_Nup31_b lab=vdd}
-T {output, 4 fins into both pumps' switch gates} 60 645 0 0 0.2 0.2 {}
-C {nfet.sym} 360 600 0 0 {name=Nup32 model=nmos_lvt nfin=4 l=20n}
+T {output, 8 fins into both pumps' switch gates} 60 645 0 0 0.2 0.2 {}
+C {nfet.sym} 360 600 0 0 {name=Nup32 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 380 570 0 1 {name=l_Nup32_d lab=up}
 C {lab_pin.sym} 340 600 0 0 {name=l_Nup32_g lab=x_up}
 C {lab_pin.sym} 380 630 0 1 {name=l_Nup32_s lab=vss}
 C {lab_pin.sym} 380 600 0 1 {name=l_Nup32_b lab=vss}
-T {output, 4 fins into both pumps' switch gates} 320 645 0 0 0.2 0.2 {}
-C {pfet.sym} 620 600 0 0 {name=Nup33 model=pmos_lvt nfin=4 l=20n}
+T {output, 8 fins into both pumps' switch gates} 320 645 0 0 0.2 0.2 {}
+C {pfet.sym} 620 600 0 0 {name=Nup33 model=pmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 640 570 0 1 {name=l_Nup33_s lab=vdd}
 C {lab_pin.sym} 600 600 0 0 {name=l_Nup33_g lab=y_up}
 C {lab_pin.sym} 640 630 0 1 {name=l_Nup33_d lab=upb}
 C {lab_pin.sym} 640 600 0 1 {name=l_Nup33_b lab=vdd}
-T {output, 4 fins into both pumps' switch gates} 580 645 0 0 0.2 0.2 {}
-C {nfet.sym} 880 600 0 0 {name=Nup34 model=nmos_lvt nfin=4 l=20n}
+T {complement output, 8/9 fins, upb falls sooner to match dn's width} 580 645 0 0 0.2 0.2 {}
+C {nfet.sym} 880 600 0 0 {name=Nup34 model=nmos_lvt nfin=9 l=20n}
 C {lab_pin.sym} 900 570 0 1 {name=l_Nup34_d lab=upb}
 C {lab_pin.sym} 860 600 0 0 {name=l_Nup34_g lab=y_up}
 C {lab_pin.sym} 900 630 0 1 {name=l_Nup34_s lab=vss}
 C {lab_pin.sym} 900 600 0 1 {name=l_Nup34_b lab=vss}
-T {output, 4 fins into both pumps' switch gates} 840 645 0 0 0.2 0.2 {}
+T {complement output, 8/9 fins, upb falls sooner to match dn's width} 840 645 0 0 0.2 0.2 {}
 T {Feedback latch and DN outputs} 60 710 0 0 0.4 0.4 {}
 C {nfet.sym} 100 800 0 0 {name=Ndn1 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 120 770 0 1 {name=l_Ndn1_d lab=a_dn}
@@ -399,30 +399,30 @@ C {lab_pin.sym} 2420 1200 0 0 {name=l_Ndn30_g lab=x_dn}
 C {lab_pin.sym} 2460 1230 0 1 {name=l_Ndn30_s lab=vss}
 C {lab_pin.sym} 2460 1200 0 1 {name=l_Ndn30_b lab=vss}
 T {cross-coupling, 1 fin, weak, aligns the pair} 2400 1245 0 0 0.2 0.2 {}
-C {pfet.sym} 100 1400 0 0 {name=Ndn31 model=pmos_lvt nfin=4 l=20n}
+C {pfet.sym} 100 1400 0 0 {name=Ndn31 model=pmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 120 1370 0 1 {name=l_Ndn31_s lab=vdd}
 C {lab_pin.sym} 80 1400 0 0 {name=l_Ndn31_g lab=x_dn}
 C {lab_pin.sym} 120 1430 0 1 {name=l_Ndn31_d lab=dn}
 C {lab_pin.sym} 120 1400 0 1 {name=l_Ndn31_b lab=vdd}
-T {output, 4 fins into both pumps' switch gates} 60 1445 0 0 0.2 0.2 {}
-C {nfet.sym} 360 1400 0 0 {name=Ndn32 model=nmos_lvt nfin=4 l=20n}
+T {output, 8 fins into both pumps' switch gates} 60 1445 0 0 0.2 0.2 {}
+C {nfet.sym} 360 1400 0 0 {name=Ndn32 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 380 1370 0 1 {name=l_Ndn32_d lab=dn}
 C {lab_pin.sym} 340 1400 0 0 {name=l_Ndn32_g lab=x_dn}
 C {lab_pin.sym} 380 1430 0 1 {name=l_Ndn32_s lab=vss}
 C {lab_pin.sym} 380 1400 0 1 {name=l_Ndn32_b lab=vss}
-T {output, 4 fins into both pumps' switch gates} 320 1445 0 0 0.2 0.2 {}
-C {pfet.sym} 620 1400 0 0 {name=Ndn33 model=pmos_lvt nfin=4 l=20n}
+T {output, 8 fins into both pumps' switch gates} 320 1445 0 0 0.2 0.2 {}
+C {pfet.sym} 620 1400 0 0 {name=Ndn33 model=pmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 640 1370 0 1 {name=l_Ndn33_s lab=vdd}
 C {lab_pin.sym} 600 1400 0 0 {name=l_Ndn33_g lab=y_dn}
 C {lab_pin.sym} 640 1430 0 1 {name=l_Ndn33_d lab=dnb}
 C {lab_pin.sym} 640 1400 0 1 {name=l_Ndn33_b lab=vdd}
-T {output, 4 fins into both pumps' switch gates} 580 1445 0 0 0.2 0.2 {}
-C {nfet.sym} 880 1400 0 0 {name=Ndn34 model=nmos_lvt nfin=4 l=20n}
+T {complement output, 8/9 fins, upb falls sooner to match dn's width} 580 1445 0 0 0.2 0.2 {}
+C {nfet.sym} 880 1400 0 0 {name=Ndn34 model=nmos_lvt nfin=9 l=20n}
 C {lab_pin.sym} 900 1370 0 1 {name=l_Ndn34_d lab=dnb}
 C {lab_pin.sym} 860 1400 0 0 {name=l_Ndn34_g lab=y_dn}
 C {lab_pin.sym} 900 1430 0 1 {name=l_Ndn34_s lab=vss}
 C {lab_pin.sym} 900 1400 0 1 {name=l_Ndn34_b lab=vss}
-T {output, 4 fins into both pumps' switch gates} 840 1445 0 0 0.2 0.2 {}
+T {complement output, 8/9 fins, upb falls sooner to match dn's width} 840 1445 0 0 0.2 0.2 {}
 T {Reset NAND and drivers} 60 1510 0 0 0.4 0.4 {}
 C {nfet.sym} 100 1600 0 0 {name=Nr1 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 120 1570 0 1 {name=l_Nr1_d lab=rd0}

@@ -2,19 +2,18 @@
 """Draw analog/leaves/cp_int.sch, the current-compensated integral pump with its dump buffer."""
 from draw import Sheet, Style, capacitor, nfet, output_path, pfet, resistor
 
-LONG = "40n"
-
-# sources and their mirrors, all at 40 nm
-UP_REFERENCE_FINS = 96
-UP_SOURCE_FINS = 96
-DN_FEED_FINS = 110
-DN_REFERENCE_FINS = 96
-DN_SOURCE_FINS = 96
+# sources, their mirrors and the sense pair
+SOURCE_STACK = 6
+UP_REFERENCE_FINS = 288
+UP_SOURCE_FINS = 288
+DN_FEED_FINS = 333
+DN_REFERENCE_FINS = 288
+DN_SOURCE_FINS = 288
 
 # compensation
-SENSE_BIAS_FINS = 16
-CORRECTION_RESISTOR = "42k"
-SENSE_FINS = 8
+SENSE_BIAS_FINS = 48
+CORRECTION_RESISTOR = "130k"
+SENSE_FINS = 24
 
 # switch drive, fins as (pfet, nfet)
 DRIVE_INVERTER = (5, 4)
@@ -23,8 +22,8 @@ UP_DRIVER = (2, 8)
 DN_DRIVER = (8, 2)
 
 # steering switches
-UP_SWITCH_FINS = 24
-DN_SWITCH_FINS = 14
+UP_SWITCH_FINS = 18
+DN_SWITCH_FINS = 12
 
 # dump buffer
 BUFFER_TAIL_FINS = 24
@@ -33,10 +32,20 @@ BUFFER_FOLD_FINS = 12
 BUFFER_OUTPUT = (120, 32)
 MILLER_CAPACITOR = "50f"
 
+# enable, static
+ENABLE_FINS = 2
+
 STYLE = Style(reason_drop=50, reason_indent=20, numbered_labels=True, sig_type="",
               flipped_pins=frozenset({"d", "s", "b", "P", "M"}), pin_order={"pfet": ("d", "g", "s", "b")})
-PORTS = [("ipin", "upb"), ("ipin", "dn"), ("iopin", "vint"), ("iopin", "ibias_int"), ("iopin", "vdd"),
-         ("iopin", "vss")]
+PORTS = [("ipin", "upb"), ("ipin", "dn"), ("ipin", "en"), ("iopin", "vint"), ("iopin", "ibias_int"),
+         ("iopin", "vdd"), ("iopin", "vss")]
+
+
+def stack(device, name, drain, gate, source, bulk, fins, reason, height=2):
+    """20 nm devices in series with their gates tied, for a longer channel; the first sits at the source."""
+    nodes = [source] + [f"{name[1:].lower()}_stack{index}" for index in range(1, height)] + [drain]
+    return [device(f"{name}_{index + 1}", nodes[index + 1], gate, nodes[index], bulk, fins, reason)
+            for index in range(height)]
 
 
 def inverter(name, data, out, fins, reason):
@@ -46,30 +55,30 @@ def inverter(name, data, out, fins, reason):
 
 def sources():
     return [
-        pfet("Nref_up", "ibias_int", "ibias_int", "vdd", "vdd", UP_REFERENCE_FINS,
-             f"{UP_REFERENCE_FINS} fins at 40 nm, 0.42 uA a fin: low saturation voltage", LONG),
-        pfet("Nsource_up", "xup", "ibias_int", "vdd", "vdd", UP_SOURCE_FINS,
-             "1:1 with its diode, saturated down to 0.2 V across it", LONG),
-        pfet("Ncopy", "nbias", "ibias_int", "vdd", "vdd", DN_FEED_FINS,
-             f"{DN_FEED_FINS} fins: the DN diode current plus what the correction takes", LONG),
-        nfet("Nref_dn", "nbias", "nbias", "vss", "vss", DN_REFERENCE_FINS,
-             f"{DN_REFERENCE_FINS} fins at 40 nm, 1:1 with the DN source", LONG),
-        nfet("Nsource_dn", "xdn", "nbias", "vss", "vss", DN_SOURCE_FINS,
-             "1:1 with its diode, saturated down to 0.18 V at vint 0.20 V", LONG),
+        *stack(pfet, "Nref_up", "ibias_int", "ibias_int", "vdd", "vdd", UP_REFERENCE_FINS,
+             f"{UP_REFERENCE_FINS} fins a device, six high: 0.14 uA a fin, subthreshold", SOURCE_STACK),
+        *stack(pfet, "Nsource_up", "xup", "ibias_int", "vdd", "vdd", UP_SOURCE_FINS,
+             "1:1 with its diode, saturated down to 0.2 V across the stack", SOURCE_STACK),
+        *stack(pfet, "Ncopy", "nbias", "ibias_int", "vdd", "vdd", DN_FEED_FINS,
+             f"{DN_FEED_FINS} fins: the DN diode current plus what the correction takes", SOURCE_STACK),
+        *stack(nfet, "Nref_dn", "nbias", "nbias", "vss", "vss", DN_REFERENCE_FINS,
+             f"{DN_REFERENCE_FINS} fins a device, 1:1 with the DN source", SOURCE_STACK),
+        *stack(nfet, "Nsource_dn", "xdn", "nbias", "vss", "vss", DN_SOURCE_FINS,
+             "1:1 with its diode, saturated down to 0.18 V across the stack", SOURCE_STACK),
     ]
 
 
 def compensation():
     return [
-        pfet("Nsense_bias", "sense", "ibias_int", "vdd", "vdd", SENSE_BIAS_FINS,
-             f"{SENSE_BIAS_FINS} fins, 6.7 uA keeps the sense diode on at vint 0.20 V", LONG),
+        *stack(pfet, "Nsense_bias", "sense", "ibias_int", "vdd", "vdd", SENSE_BIAS_FINS,
+             f"{SENSE_BIAS_FINS} fins, 6.7 uA keeps the sense diode on at vint 0.20 V", SOURCE_STACK),
         resistor("R4", "dump", "sense", CORRECTION_RESISTOR,
                  f"R4, {CORRECTION_RESISTOR}: delta V / R4 cancels the slope of Iup - Idn"),
-        nfet("Nsense", "sense", "sense", "vss", "vss", SENSE_FINS,
-             f"{SENSE_FINS} fins, its Vgs follows the DN diode over corners", LONG),
+        *stack(nfet, "Nsense", "sense", "sense", "vss", "vss", SENSE_FINS,
+             f"{SENSE_FINS} fins, its Vgs follows the DN diode over corners", SOURCE_STACK),
         # the correction comes out of the DN reference only
-        nfet("Ncorrect", "nbias", "sense", "vss", "vss", SENSE_FINS,
-             f"{SENSE_FINS} fins, 1:1 copy of the sense current out of nbias", LONG),
+        *stack(nfet, "Ncorrect", "nbias", "sense", "vss", "vss", SENSE_FINS,
+             f"{SENSE_FINS} fins, 1:1 copy of the sense current out of nbias", SOURCE_STACK),
     ]
 
 
@@ -100,29 +109,29 @@ def switches():
 
 def dump_buffer():
     tail, pair, fold = BUFFER_TAIL_FINS, BUFFER_PAIR_FINS, BUFFER_FOLD_FINS
-    mirror = f"{fold} fins at 40 nm, folding mirror"
-    summing = f"{fold} fins at 40 nm, summing diode"
-    first = f"{fold} fins at 40 nm, first-stage output"
+    mirror = f"{fold} fins a device, folding mirror"
+    summing = f"{fold} fins a device, summing diode"
+    first = f"{fold} fins a device, first-stage output"
     return [
-        pfet("Nbuffer_bias_p", "buffer_nbias", "ibias_int", "vdd", "vdd", tail,
-             f"{tail} fins, 10 uA into the tail diode", LONG),
-        nfet("Nbuffer_bias_n", "buffer_nbias", "buffer_nbias", "vss", "vss", tail, f"{tail} fins, tail diode", LONG),
-        nfet("Ntail_n", "tail_n", "buffer_nbias", "vss", "vss", tail, f"{tail} fins, 10 uA tail", LONG),
+        *stack(pfet, "Nbuffer_bias_p", "buffer_nbias", "ibias_int", "vdd", "vdd", tail,
+             f"{tail} fins, 10 uA into the tail diode"),
+        *stack(nfet, "Nbuffer_bias_n", "buffer_nbias", "buffer_nbias", "vss", "vss", tail, f"{tail} fins, tail diode"),
+        *stack(nfet, "Ntail_n", "tail_n", "buffer_nbias", "vss", "vss", tail, f"{tail} fins, 10 uA tail"),
         nfet("Npair_n_in", "fold_p_in", "vint", "tail_n", "vss", pair,
              f"{pair} fins, subthreshold: on from vint 0.3 V up"),
         nfet("Npair_n_out", "fold_p_out", "dump", "tail_n", "vss", pair, f"{pair} fins, matches its pair"),
-        pfet("Ntail_p", "tail_p", "ibias_int", "vdd", "vdd", tail, f"{tail} fins, 10 uA tail", LONG),
+        *stack(pfet, "Ntail_p", "tail_p", "ibias_int", "vdd", "vdd", tail, f"{tail} fins, 10 uA tail"),
         pfet("Npair_p_in", "fold_n_in", "vint", "tail_p", "vdd", pair,
              f"{pair} fins, subthreshold: on up to vint 0.35 V"),
         pfet("Npair_p_out", "fold_n_out", "dump", "tail_p", "vdd", pair, f"{pair} fins, matches its pair"),
-        pfet("Nfold_p_in", "fold_p_in", "fold_p_in", "vdd", "vdd", fold, mirror, LONG),
-        pfet("Nfold_p_cross", "fold_n_out", "fold_p_in", "vdd", "vdd", fold, mirror, LONG),
-        nfet("Nfold_n_in", "fold_n_in", "fold_n_in", "vss", "vss", fold, mirror, LONG),
-        nfet("Nfold_n_cross", "fold_p_out", "fold_n_in", "vss", "vss", fold, mirror, LONG),
-        pfet("Nfold_p_out", "fold_p_out", "fold_p_out", "vdd", "vdd", fold, summing, LONG),
-        pfet("Nfirst_up", "first", "fold_p_out", "vdd", "vdd", fold, first, LONG),
-        nfet("Nfold_n_out", "fold_n_out", "fold_n_out", "vss", "vss", fold, summing, LONG),
-        nfet("Nfirst_down", "first", "fold_n_out", "vss", "vss", fold, first, LONG),
+        *stack(pfet, "Nfold_p_in", "fold_p_in", "fold_p_in", "vdd", "vdd", fold, mirror),
+        *stack(pfet, "Nfold_p_cross", "fold_n_out", "fold_p_in", "vdd", "vdd", fold, mirror),
+        *stack(nfet, "Nfold_n_in", "fold_n_in", "fold_n_in", "vss", "vss", fold, mirror),
+        *stack(nfet, "Nfold_n_cross", "fold_p_out", "fold_n_in", "vss", "vss", fold, mirror),
+        *stack(pfet, "Nfold_p_out", "fold_p_out", "fold_p_out", "vdd", "vdd", fold, summing),
+        *stack(pfet, "Nfirst_up", "first", "fold_p_out", "vdd", "vdd", fold, first),
+        *stack(nfet, "Nfold_n_out", "fold_n_out", "fold_n_out", "vss", "vss", fold, summing),
+        *stack(nfet, "Nfirst_down", "first", "fold_n_out", "vss", "vss", fold, first),
         pfet("Noutput_p", "dump", "ibias_int", "vdd", "vdd", BUFFER_OUTPUT[0],
              f"{BUFFER_OUTPUT[0]} fins, 60 uA: sources Idn at ff"),
         nfet("Noutput_n", "dump", "first", "vss", "vss", BUFFER_OUTPUT[1],
@@ -131,12 +140,32 @@ def dump_buffer():
     ]
 
 
+def disable():
+    """pump_bias lifts ibias_int to vdd when en is low, and the DN side, the sense pair and the buffer are
+    then left with no current. Each of their bias lines is held at its off rail."""
+    fins = ENABLE_FINS
+    return [
+        *inverter("enable_inv", "en", "enable_b", (fins, fins), f"{fins} fins, static"),
+        nfet("Ndisable_dn", "nbias", "enable_b", "vss", "vss", fins, f"{fins} fins, holds the DN mirror off"),
+        nfet("Ndisable_sense", "sense", "enable_b", "vss", "vss", fins,
+             f"{fins} fins, holds the sense pair off and ends R4 at vss"),
+        nfet("Ndisable_buffer", "buffer_nbias", "enable_b", "vss", "vss", fins,
+             f"{fins} fins, holds the buffer's NMOS tail off"),
+        pfet("Ndisable_fold_p_in", "fold_p_in", "en", "vdd", "vdd", fins, f"{fins} fins, folding mirror off"),
+        pfet("Ndisable_fold_p_out", "fold_p_out", "en", "vdd", "vdd", fins, f"{fins} fins, summing diode off"),
+        nfet("Ndisable_fold_n_in", "fold_n_in", "enable_b", "vss", "vss", fins, f"{fins} fins, folding mirror off"),
+        nfet("Ndisable_fold_n_out", "fold_n_out", "enable_b", "vss", "vss", fins, f"{fins} fins, summing diode off"),
+        pfet("Ndisable_first", "first", "en", "vdd", "vdd", fins,
+             f"{fins} fins: the output NMOS then holds dump at vss"),
+    ]
+
+
 def cp_int():
     sheet = Sheet(__file__, PORTS, STYLE)
     devices = (sources() + compensation()
                + switch_drive("up", "upb", UP_DRIVER, "slow rise, so both UP switches overlap on")
                + switch_drive("dn", "dn", DN_DRIVER, "slow fall, so both DN switches overlap on")
-               + switches() + dump_buffer())
+               + switches() + dump_buffer() + disable())
     sheet.grid(devices, columns=6, pitch=(420, 220))
     return sheet
 

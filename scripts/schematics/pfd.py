@@ -19,7 +19,12 @@ SECOND_BUFFER_FINS = 4
 TRUE_BRANCH = (4, 4)  # (pfet, nfet)
 PASS_GATE_FINS = 3
 CROSS_COUPLING_FINS = 1
-OUTPUT_FINS = 4
+# 8 fins drive the 24 fins of switch gates on each output with edges fast enough that the UP and
+# DN widths at the pumps no longer part with the corner (4 fins: +0.8 ps at ss, -0.6 ps at ff)
+OUTPUT = (8, 8)  # (pfet, nfet)
+# upb and dnb behind the pass gate: with equal 6-fin outputs UP reached the pumps 0.6 ps narrower than DN
+# at every corner, so their NMOS has one fin more and upb falls sooner
+COMPLEMENT_OUTPUT = (8, 9)  # (pfet, nfet)
 
 # reset
 RESET_NAND_NFET_FINS = 1
@@ -46,7 +51,8 @@ def side(tag, clock, up, upb):
     true_branch = "true branch, 4 fins match the pass gate delay"
     pass_gate = "always-on pass gate, 3 fins match one inverter"
     cross = "cross-coupling, 1 fin, weak, aligns the pair"
-    output = "output, 4 fins into both pumps' switch gates"
+    output = "output, 8 fins into both pumps' switch gates"
+    complement_output = "complement output, 8/9 fins, upb falls sooner to match dn's width"
     return [
         # arming gate: a = not(rst or (clock and ab))
         nfet(f"{k}1", a, "rst", "vss", "vss", ARMING_NFET_FINS, "arming reset, 1 fin, arming is off the timing path"),
@@ -82,10 +88,10 @@ def side(tag, clock, up, upb):
         nfet(f"{k}28", x, y, "vss", "vss", CROSS_COUPLING_FINS, cross),
         pfet(f"{k}29", y, x, "vdd", "vdd", CROSS_COUPLING_FINS, cross),
         nfet(f"{k}30", y, x, "vss", "vss", CROSS_COUPLING_FINS, cross),
-        pfet(f"{k}31", up, x, "vdd", "vdd", OUTPUT_FINS, output),
-        nfet(f"{k}32", up, x, "vss", "vss", OUTPUT_FINS, output),
-        pfet(f"{k}33", upb, y, "vdd", "vdd", OUTPUT_FINS, output),
-        nfet(f"{k}34", upb, y, "vss", "vss", OUTPUT_FINS, output),
+        pfet(f"{k}31", up, x, "vdd", "vdd", OUTPUT[0], output),
+        nfet(f"{k}32", up, x, "vss", "vss", OUTPUT[1], output),
+        pfet(f"{k}33", upb, y, "vdd", "vdd", COMPLEMENT_OUTPUT[0], complement_output),
+        nfet(f"{k}34", upb, y, "vss", "vss", COMPLEMENT_OUTPUT[1], complement_output),
     ]
 
 

@@ -2,8 +2,6 @@
 """Draw analog/leaves/pump_bias.sch, the 2/7 vdd across R0 reference that sinks both pump currents."""
 from draw import Sheet, Style, capacitor, nfet, output_path, pfet, resistor
 
-LONG = "40n"
-
 # reference divider, 2/7 of vdd
 DIVIDER_TOP = "500k"
 DIVIDER_BOTTOM = "200k"
@@ -34,6 +32,13 @@ STYLE = Style(reason_drop=50, reason_indent=20, numbered_labels=True, sig_type="
 PORTS = [("iopin", "ibias_int"), ("iopin", "ibias_prop"), ("ipin", "en"), ("iopin", "vdd"), ("iopin", "vss")]
 
 
+def stack(device, name, drain, gate, source, bulk, fins, reason, height=2):
+    """20 nm devices in series with their gates tied, for a longer channel; the first sits at the source."""
+    nodes = [source] + [f"{name[1:].lower()}_stack{index}" for index in range(1, height)] + [drain]
+    return [device(f"{name}_{index + 1}", nodes[index + 1], gate, nodes[index], bulk, fins, reason)
+            for index in range(height)]
+
+
 def divider():
     share = "2/7 of vdd at the reference, 1 uA"
     return [
@@ -46,19 +51,19 @@ def divider():
 
 def amplifier():
     return [
-        pfet("Ntail_diode", "tail_bias", "tail_bias", "vdd", "vdd", TAIL_DIODE_FINS,
-             f"{TAIL_DIODE_FINS} fins, about 4 uA set by Rtail", LONG),
+        *stack(pfet, "Ntail_diode", "tail_bias", "tail_bias", "vdd", "vdd", TAIL_DIODE_FINS,
+             f"{TAIL_DIODE_FINS} fins, about 4 uA set by Rtail"),
         resistor("Rtail", "tail_bias", "tail_low", TAIL_RESISTOR, f"{TAIL_RESISTOR}, the tail needs no precision"),
         nfet("Nenable_tail", "tail_low", "en", "vss", "vss", ENABLE_FINS, f"{ENABLE_FINS} fins, off when disabled"),
-        pfet("Ntail", "amp_tail", "tail_bias", "vdd", "vdd", TAIL_FINS, f"{TAIL_FINS} fins, about 8 uA", LONG),
-        pfet("Npair_reference", "amp_mirror", "reference", "amp_tail", "vdd", PAIR_FINS,
-             f"{PAIR_FINS} fins at 40 nm, input common mode 0.2 V", LONG),
-        pfet("Npair_feedback", "amp_out", "feedback", "amp_tail", "vdd", PAIR_FINS,
-             f"{PAIR_FINS} fins at 40 nm, matches its pair", LONG),
-        nfet("Nload_diode", "amp_mirror", "amp_mirror", "vss", "vss", LOAD_FINS,
-             f"{LOAD_FINS} fins at 40 nm, mirror load", LONG),
-        nfet("Nload_out", "amp_out", "amp_mirror", "vss", "vss", LOAD_FINS,
-             f"{LOAD_FINS} fins at 40 nm, mirror load", LONG),
+        *stack(pfet, "Ntail", "amp_tail", "tail_bias", "vdd", "vdd", TAIL_FINS, f"{TAIL_FINS} fins, about 8 uA"),
+        *stack(pfet, "Npair_reference", "amp_mirror", "reference", "amp_tail", "vdd", PAIR_FINS,
+             f"{PAIR_FINS} fins a device, input common mode 0.2 V"),
+        *stack(pfet, "Npair_feedback", "amp_out", "feedback", "amp_tail", "vdd", PAIR_FINS,
+             f"{PAIR_FINS} fins a device, matches its pair"),
+        *stack(nfet, "Nload_diode", "amp_mirror", "amp_mirror", "vss", "vss", LOAD_FINS,
+             f"{LOAD_FINS} fins a device, mirror load"),
+        *stack(nfet, "Nload_out", "amp_out", "amp_mirror", "vss", "vss", LOAD_FINS,
+             f"{LOAD_FINS} fins a device, mirror load"),
         capacitor("Ccompensation", "amp_out", "vss", COMPENSATION_CAPACITOR, "0.5 pF, dominant pole of the loop"),
     ]
 
@@ -66,11 +71,11 @@ def amplifier():
 def current_loop():
     """The amplifier holds the reference across R0."""
     return [
-        nfet("Npass", "loop_diode", "amp_out", "vss", "vss", PASS_FINS, f"{PASS_FINS} fins at 40 nm, 10 uA", LONG),
-        pfet("Nloop_diode", "loop_diode", "loop_diode", "vdd", "vdd", MIRROR_FINS,
-             f"{MIRROR_FINS} fins at 40 nm, 10 uA", LONG),
-        pfet("Nloop_mirror", "feedback", "loop_diode", "vdd", "vdd", MIRROR_FINS,
-             f"{MIRROR_FINS} fins at 40 nm, 10 uA into R0", LONG),
+        *stack(nfet, "Npass", "loop_diode", "amp_out", "vss", "vss", PASS_FINS, f"{PASS_FINS} fins a device, 10 uA"),
+        *stack(pfet, "Nloop_diode", "loop_diode", "loop_diode", "vdd", "vdd", MIRROR_FINS,
+             f"{MIRROR_FINS} fins a device, 10 uA"),
+        *stack(pfet, "Nloop_mirror", "feedback", "loop_diode", "vdd", "vdd", MIRROR_FINS,
+             f"{MIRROR_FINS} fins a device, 10 uA into R0"),
         resistor("R0", "feedback", "vss", LOOP_RESISTOR,
                  f"{LOOP_RESISTOR}: 2/7 vdd / R0, so Ip Rp carries no resistor spread"),
     ]
@@ -79,14 +84,14 @@ def current_loop():
 def outputs():
     """Both outputs sink from the pumps' reference diodes."""
     return [
-        pfet("Noutput_mirror", "output_bias", "loop_diode", "vdd", "vdd", MIRROR_FINS,
-             f"{MIRROR_FINS} fins at 40 nm, 10 uA", LONG),
-        nfet("Noutput_diode", "output_bias", "output_bias", "vss", "vss", OUTPUT_DIODE_FINS,
-             f"{OUTPUT_DIODE_FINS} fins at 40 nm, 10 uA", LONG),
-        nfet("Noutput_int", "ibias_int", "output_bias", "vss", "vss", INTEGRAL_OUTPUT_FINS,
-             f"{INTEGRAL_OUTPUT_FINS} fins: 40 uA, less 5 percent for its higher drain voltage", LONG),
-        nfet("Noutput_prop", "ibias_prop", "output_bias", "vss", "vss", PROPORTIONAL_OUTPUT_FINS,
-             f"{PROPORTIONAL_OUTPUT_FINS} fins: 26 uA, two units of the proportional pump", LONG),
+        *stack(pfet, "Noutput_mirror", "output_bias", "loop_diode", "vdd", "vdd", MIRROR_FINS,
+             f"{MIRROR_FINS} fins a device, 10 uA"),
+        *stack(nfet, "Noutput_diode", "output_bias", "output_bias", "vss", "vss", OUTPUT_DIODE_FINS,
+             f"{OUTPUT_DIODE_FINS} fins a device, 10 uA"),
+        *stack(nfet, "Noutput_int", "ibias_int", "output_bias", "vss", "vss", INTEGRAL_OUTPUT_FINS,
+             f"{INTEGRAL_OUTPUT_FINS} fins: 40 uA, less 5 percent for its higher drain voltage"),
+        *stack(nfet, "Noutput_prop", "ibias_prop", "output_bias", "vss", "vss", PROPORTIONAL_OUTPUT_FINS,
+             f"{PROPORTIONAL_OUTPUT_FINS} fins: 26 uA, two units of the proportional pump"),
     ]
 
 
@@ -102,6 +107,12 @@ def enable():
              f"{ENABLE_FINS} fins, turns the integral pump's sources fully off"),
         pfet("Ndisable_prop", "ibias_prop", "en", "vdd", "vdd", ENABLE_FINS,
              f"{ENABLE_FINS} fins, turns the proportional pump's sources fully off"),
+        pfet("Ndisable_tail", "tail_bias", "en", "vdd", "vdd", ENABLE_FINS,
+             f"{ENABLE_FINS} fins, holds the tail diode and the tail off"),
+        nfet("Ndisable_pair", "amp_tail", "enable_b", "vss", "vss", ENABLE_FINS,
+             f"{ENABLE_FINS} fins, grounds the input pair's sources"),
+        nfet("Ndisable_mirror", "amp_mirror", "enable_b", "vss", "vss", ENABLE_FINS,
+             f"{ENABLE_FINS} fins, holds the load mirror off"),
     ]
 
 

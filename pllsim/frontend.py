@@ -1,0 +1,47 @@
+"""Detector-and-pump measurements: pulse skew at the pump switches and net charge as a phase offset."""
+import numpy as np
+
+from pllsim.measure import edges
+
+
+class FrontendMeasureError(ValueError):
+    pass
+
+
+def pulse_edges(time, up_low, dn_high, level, start):
+    """50 % crossings of the first UP and DN pulses after start: UP lead, UP trail, DN lead, DN trail.
+
+    UP is active low (it falls to lead) and DN active high, as at the pumps' switch gates."""
+    up_lead = edges(time, up_low, level, "fall", start, least=1)[0]
+    up_trail = edges(time, up_low, level, "rise", up_lead, least=1)[0]
+    dn_lead = edges(time, dn_high, level, "rise", start, least=1)[0]
+    dn_trail = edges(time, dn_high, level, "fall", dn_lead, least=1)[0]
+    return up_lead, up_trail, dn_lead, dn_trail
+
+
+def skews(up_lead, up_trail, dn_lead, dn_trail):
+    """Leading and trailing skew (DN less UP) and width difference (UP less DN), in seconds."""
+    if not (up_trail > up_lead and dn_trail > dn_lead):
+        raise FrontendMeasureError("a pulse ends before it starts")
+    return dn_lead - up_lead, dn_trail - up_trail, (up_trail - up_lead) - (dn_trail - dn_lead)
+
+
+def phase_offset(charge_aligned, charge_early, lead):
+    """Net charge with aligned inputs as a phase offset, from the charge gained with ref lead early.
+
+    Positive means UP delivers more; the loop then settles with fb that much early."""
+    values = np.array([charge_aligned, charge_early, lead], float)
+    if not np.all(np.isfinite(values)) or lead <= 0:
+        raise FrontendMeasureError("phase offset needs finite charges and a positive lead")
+    gain = (charge_early - charge_aligned) / lead
+    if gain <= 0:
+        raise FrontendMeasureError("the charge does not rise with the reference lead")
+    return charge_aligned / gain
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise FrontendMeasureError("no figures to judge")
+    return float(values[np.argmax(np.abs(values))])

@@ -17,31 +17,50 @@ ref ----->|       |--------->| cp_int |---+-->|      |        +--------+
             ^ ndiv[1:0]
 ```
 
-The loop divides by N = 4 x (4 + ndiv), so N is 16, 20, 24 or 28 for 4, 5, 6 or 7 GHz. The ring's integral input `vint` sits on a grounded 40 pF capacitor, and its proportional input `vprop` on 10 kOhm to a reference with a 0.4 pF ripple capacitor, so the loop's zero lives in the oscillator and the proportional gain can be trimmed alone.
+The loop divides by N = 4 x (4 + ndiv), so N is 16, 20, 24 or 28 for 4, 5, 6 or 7 GHz. The ring's integral input `vint` sits on a grounded 40 pF capacitor, and its proportional input `vprop` on 10 kOhm to a reference with a 0.4 pF ripple capacitor, so the loop's zero lives in the oscillator and the proportional gain can be trimmed alone. Every device has the kit's one drawable gate length, 20 nm, and a longer channel is a series stack (tests/test_netlist.py fails on any other length in a built netlist). The control logic, its real-number models, the model bench and the noise budget are not built yet, and they stand in signoff/pending.
 
 ## Results
 
-Every figure is from the schematic netlists (no layout exists), except where the run says model. Rows that are not met stand in signoff/pending with their figures. The figures come from the whole sign-off run of this revision (`signoff run signoff/txpll.toml`, schematic netlists, three corners). The loop figures name their run within the loop bench.
+Every figure comes from the schematic netlists (no layout exists), from `signoff sim signoff/txpll.toml BENCH --corner C` of this revision, one bench and corner at a time on a machine shared with other runs. Rows that are not met, and parts not built, stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low, fmin_ghz | at most 4.0 GHz | 2.45 | 1.63 | 3.77 | ring bench | met |
-| range_high, fmax_ghz | at least 7.0 GHz | 10.14 | 7.72 | 13.32 | ring bench | met |
-| band_overlap, overlap_min_pct | at least 5 % | 9.56 | 7.51 | 10.71 | ring bench | met |
-| supply_jitter_pp_ps (5 mVpp, 100 MHz on vddosc, controls held) | at most 20 ps | 10.19 | 12.59 | 9.40 | ring bench, noiseless transient | met |
-| pump_mismatch, mismatch_pct (0.20 to 0.45 V, no trim) | at most 3 % | 0.57 | 0.47 | 0.53 | pump bench | met |
-| pump_charge_offset, charge_offset_ps (project row) | at most 0.7 ps | 0.37 | 0.22 | 0.31 | pump bench | met |
-| pump_mismatch_spread, mismatch_sigma_pct (stretch, reported) | none | 6.58 | 5.44 | 7.82 | pump_mc bench, 32 seeds | reported |
-| duty_low, duty_min_pct | at least 45 % | 47.56 | 47.21 | 46.75 | buffer bench, nominal and 50 seeds | met |
-| duty_high, duty_max_pct | at most 55 % | 53.07 | 53.35 | 53.63 | buffer bench, nominal and 50 seeds | met |
-| lock_typical and lock_corners, locked | 1 | 1 | 1 | 1 | loop bench: settling run and both transistor runs | met |
-| static_phase_error, spe_ps | -2 to 2 ps | -1.11 | -3.05 | +0.56 | loop bench, settling run (behavioural ring and dividers) | missed at ss, pending |
-| power, power_mw (6.0 GHz) | at most 20 mW | 4.91 | 3.32 | 7.42 | loop bench, transistor run without the step | met (tt row) |
-| model_agreement, model_error_pct | at most 20 % | 11.5 | 17.5 | 8.6 | loop bench, transistor runs against the Python loop model | met |
+| range_low, fmin_ghz | at most 4.0 GHz | 2.305 | 1.604 | 3.408 | ring bench | met |
+| range_high, fmax_ghz | at least 7.0 GHz | 11.08 | 8.772 | 14.18 | ring bench | met |
+| band_overlap, overlap_min_pct | at least 5 % | 8.19 | 5.77 | 9.61 | ring bench | met |
+| supply_jitter_pp_ps (5 mVpp, 100 MHz on vddosc, controls held) | at most 20 ps | 13.52 | 14.31 | 13.16 | ring bench, noiseless transient of two ripple periods | met |
+| ring_drift, drift_ppm (project row) | at most 20 ppm | 0.49 | 1.71 | 0.87 | ring bench, 20 ns windows over 200 ns | met |
+| pump_mismatch, mismatch_pct (0.20 to 0.45 V, no trim) | at most 3 % | 0.383 | 0.302 | 1.127 | pump bench | met |
+| pump_charge_offset, charge_offset_ps (project row) | at most 0.7 ps | 0.134 | 0.645 | 0.685 | pump bench | met, thin at ff |
+| pump rows at -40 C and 0.665 V (project rows) | 3 % and 0.7 ps | 0.700, 0.154 | 0.652, 0.262 | 0.791, 0.547 | pump bench with `at` | met |
+| pump_mismatch_sigma, mismatch_sigma_pct (project row) | at most 3 % | 1.208 | 1.002 | 1.448 | pump_mc bench, 32 seeds | met |
+| front_end_charge_offset, charge_offset_ps (project row) | at most 1.0 ps | 0.27 | 0.40 | 0.56 | front_end bench, nominal | met |
+| duty_low and duty_high | 45 to 55 % | 47.56 to 53.07 | 47.60 to 52.85 | 46.75 to 53.63 | buffer bench, nominal and 50 seeds at the worst condition | met |
+| lock_typical and lock_corners, locked | 1 | 1 | 1 | 1 | loop bench | met |
+| static_phase_error, spe_ps | -2 to 2 ps | +0.036 | -0.097 | +2.042 | loop bench, settling run (behavioural ring and dividers) | missed at ff, pending |
+| loop_hold, hold_drift_ps (project row) | at most 2 ps | 0.25 | 1.00 | 0.77 | loop bench, transistor run without the step | met |
+| power, power_mw (6.0 GHz) | at most 20 mW | 4.487 | 3.180 | 6.404 | loop bench, transistor run without the step | met (tt row) |
+| model_agreement, model_error_pct | at most 20 % | 6.14 | 2.82 | 8.18 | loop bench, step response against model/loop.py | met |
 | bandwidth, peaking, random jitter, lock time | | | | | model bench | not built, pending |
-| logic_bench, logic_reset, logic slack and routing | | | | | logic and flow benches | not built, pending |
+| logic bench, reset test, slack and routing | | | | | logic and flow benches | not built, pending |
 
-The loop bench's transistor runs show 24 ring cycles and 6 ck4 cycles between every pair of fb edges at each corner. With the step, the error rises by 20 ps and falls back within 12 cycles, and vprop and vint both move up. The loop model is Python for now (model/loop.py). Its agreement is judged on the step response, the step run less the run without the step, from the same settled start. Without the step the transistor loop drifts away from the settling run's state (to -10.1 ps at tt and +28.1 ps at ss after 30 cycles), so the settling run's spe_ps is a figure of that run only. doc/loop_runs.md has the whole-transistor run of `make loop`.
+Also printed, not rows: the pump_mc spread of the integral pump's charge offset (2.27, 2.66 and 1.85 ps at one sigma, pending as check.charge_offset_spread), the front_end seeds' spread of the same offset with the detector (1.71, 2.14 and 1.34 ps), the proportional pump's net charge per cycle with overlapping 40 ps pulses (-0.61, -0.44 and -0.89 fC) and the deterministic jitter of the locked transistor run (0.449, 0.420 and 0.458 ps peak to peak of the ring period, a noiseless run, so no random jitter). doc/design_review.rst keeps every review finding with the run that covers it.
+
+## Verification time
+
+Each bench runs its ngspice runs one after another, and signoff runs the benches side by side, one core each. The table gives the CPU minutes (user and system) of each bench at each corner from the `signoff sim` runs above, against the plan's share, and each bench's `minutes` in signoff/txpll.toml is three times its longest wall time.
+
+| Bench | tt | ss | ff | Share a corner | minutes |
+|---|---|---|---|---|---|
+| ring | 9.8 | 8.5 | 12.0 | 14 | 36 |
+| pump (with its -40 C, 0.665 V run) | 1.5 | 1.4 | 1.4 | 2, and 6 for rows with `at` | 3 |
+| pump_mc | 2.6 | 2.3 | 2.5 | 3 | 8 |
+| front_end | 1.8 | 1.6 | 1.8 | 4 | 6 |
+| buffer | 2.2 | 2.5 | 2.9 | 4 | 9 |
+| loop | 21.7 | 23.9 | 33.2 | 22 | 100 |
+| total | 39.6 | 40.2 | 53.8 | | |
+
+The fault cp_sense_swapped reruns the pump bench at three corners after every bench has ended. The loop bench's times are from `signoff sim signoff/txpll.toml loop -j 3` of this revision with the three corners side by side and nothing else running, and every other bench's from `signoff sim` one corner at a time with other benches beside it. The loop is over its 22 minutes at ss and ff, because its settling run needs 190 and 240 reference cycles there (3 s of CPU each), and it takes the 13 minutes from the shares that the ring, front_end, buffer and pump_mc benches leave (about 26). Together the benches come to about 134 CPU-minutes, and about 138 with the fault, inside the 160 of this landing's share.
 
 ## Blocks
 
@@ -54,17 +73,37 @@ The loop bench's transistor runs show 24 ring cycles and 6 ck4 cycles between ev
 | div_tspc, div_count | analog/leaves/div_tspc.sch, div_count.sch | doc/div.md |
 | outbuf | analog/leaves/outbuf.sch | doc/outbuf.md |
 
-The upper level analog/txpll.sp is hand-written SPICE. `make netlist` netlists every leaf with xschem (scripts/netlist.py), which writes each resistor as R*{rscale} and each capacitor as C*{cscale}, adds junction areas to every device and puts a wire load of 0.15 fF (the parameter cwire_BLOCK) from every leaf net to vss.
+The upper level analog/txpll.sp is hand-written SPICE. `make netlist` netlists every leaf with xschem (scripts/netlist.py), which writes each resistor as R*{rscale} and each capacitor as C*{cscale}, adds junction areas to every device and puts a wire load of 0.15 fF (the parameter cwire_BLOCK) from every leaf net to vss. The leaves are still written by the scripts in scripts/schematics rather than drawn, which is listed in signoff/pending.
 
 ## The loop bench
 
-The closed loop of about 350 BSIM-CMG devices costs several seconds of CPU per simulated nanosecond, so a run from presets to a settled static phase error on transistors alone takes hours a corner. The sign-off therefore uses two runs at each corner, and every figure names its run.
+The closed loop of about 600 BSIM-CMG devices costs about 5 s of CPU per simulated nanosecond at 50 points a ring cycle, so a run from presets to a settled static phase error on transistors alone takes hours a corner. The sign-off therefore uses two runs at each corner, and every figure names its run.
 
-1. Block fits at the corner: the ring with its dividers and loads open loop (band for 6.0 GHz and vint for 6.0 GHz to 5e-5, Kvi and Kvp), the pump currents at the lock point, and Ci, Rp, Cp and vprop_ref from an operating point and AC runs of the filter.
-2. The settling run: pfd, pumps, bias and filter on transistors, the ring and dividers as a fitted phase integrator that emits fb. It starts from the preset voltages with the reference 20 ps early and runs 500 reference cycles. The static phase error (spe_ps) is the mean of the last ten cycles, and the run counts as settled when the tail still to come, from the movement between the last two ten-cycle windows and the model's slow time constant, is under 0.1 ps.
-3. The transistor run: every block on transistors, started in lock from the settled voltages, with a 20 ps reference phase step after two cycles and 30 cycles in all. It must show 24 ring cycles and 6 ck4 cycles between every pair of fb edges and a correction of the right sign (the error falls after the step and vint rises). It gives power_mw and the model's agreement (model_error_pct, the largest difference between its error trajectory and the model's from the same start, as a share of the step).
+1. Block fits at the corner. The filter gives Ci, Rp, Cp and vprop_ref from an operating point and two AC runs. The ring with its dividers and loads runs open loop, its band and ndiv lines on the logic's driver cells (INVx2_ASAP7_75t_L), its bias started at its running level and its off bank plates at the level that a 16 ns run reads once they have settled. A binary search picks the band nearest 6.0 GHz, and Newton steps bring vint for 6.0 GHz to 1e-5, read from 4 to 11 ns, with Kvi, Kvp and the divider delay from the same runs. The pump currents come from operating points at the lock point.
+2. Two held-ring runs. The settling run's deck with fb held at exactly 250 MHz runs six reference cycles twice, with fb on the reference and at the error that the first run predicts. Their net charges per cycle on vint and vprop give the static phase error at which the integral pump's charge balances, the proportional node's level there, and so the vint that puts the ring on 6.0 GHz in lock. They also show how far the supply ramp and the detector's first cycle move vint (the line of vint back to the first edge) and vprop.
+3. The settling run. The pfd, pumps, bias and filter are on transistors, and the ring and dividers are a fitted phase integrator that emits fb through the same kit drivers as ref. It starts with the reference 20 ps early, from the predicted lock state with vint offset by the charge that the loop model (model/loop.py) says the correction of those 20 ps will add, so no slow tail is left. It runs in chunks of ten reference cycles at a 5 ps step limit and stops once the tail still to come (the movement between the last two ten-cycle windows over exp(10 T / tau) - 1, with tau the model's slow time constant) is under 0.1 ps at two checks in a row, no earlier than ten cycles after the model's own trajectory from the same start is within 0.05 ps. The static phase error (spe_ps) is the mean of the last ten cycles.
+4. The transistor runs. Every block is on transistors, with every control line on the driver cells. They start from the settling run's last state, with the ring's bias and bank plates started as in the fit. The pump bias and both pumps start at their operating point with the pulses off, and the initial conditions of vint, vprop and vprop_ref are offset by the steps that the supply ramp puts on them in a 1 ns run of the same deck (doc/failure_loop_start.md, and doc/failure_settle_start.md for the settling run's start). A run with the pumps off gives the first two fb edges, and a second one from the corrected start gives them as the runs will see them. One run has a 20 ps reference phase step after three cycles, the other has none, and both last 20 reference cycles at a 3.3 ps step limit (50 points a ring cycle at 6 GHz). Both must show 24 ring cycles and 6 ck4 cycles between every pair of fb edges, and their difference, the response to the step alone, must correct with the right sign. They give power_mw, hold_drift_ps (the largest move of the error of the run without the step from its first cycle), deterministic_jitter_pp_ps and model_error_pct (the largest difference between the step response and that of model/loop.py from the same start, as a share of the step).
 
-`locked` is 1 when the settling run has settled with every error of its last 40 cycles under 10 ps, and the transistor run shows the right counts and sign. `make loop CORNER=tt` runs the whole loop on transistors from presets until the tail is under 0.1 ps, with progress printed; doc/loop_runs.md records its runs.
+`locked` is 1 when the settling run has met its tail rule with every error of its last 40 cycles under 10 ps, and the transistor runs show the right counts and sign. The fit uses the transistor runs' own 3.3 ps step, so the ring's numerical frequency error is the same in both. The settling run keeps 5 ps, because at 10 ps its phase error moved by up to 2 ps in the first cycles against a 2 ps run, and past 15 ps the kit drivers stop ngspice on a too small step.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settle_cycles, settling run | 90 | 190 | 240 |
+| spe_ps, settling run | +0.036 | -0.097 | +2.042 |
+| settle_tail_ps, tail still to come | 0.052 | 0.088 | 0.079 |
+| held-ring prediction of the static phase error (ps) | -0.041 | -0.180 | +1.207 |
+| vint_lock_v, fit | 0.33153 | 0.29723 | 0.31422 |
+| Kvi, Kvp (GHz/V), fit | 3.405, 0.807 | 2.510, 0.678 | 2.882, 0.956 |
+| Ii, Ip (uA), pumps at the lock point | 38.78, 125.3 | 30.95, 99.18 | 50.72, 164.0 |
+| hold_drift_ps, transistor run without the step | 0.25 | 1.00 | 0.77 |
+| step response one cycle after the step (ps) | 18.06 | 18.74 | 17.48 |
+| model_error_pct | 6.14 | 2.82 | 8.18 |
+| power_mw | 4.487 | 3.180 | 6.404 |
+| deterministic_jitter_pp_ps, ring period over the last ten cycles | 0.449 | 0.420 | 0.458 |
+| settling run CPU (s per simulated ns) | 0.73 | 0.74 | 0.75 |
+| transistor run CPU (s per simulated ns) | 3.96 | 3.30 | 4.84 |
+
+`make loop CORNER=tt` runs the whole loop on transistors from presets until the tail is under 0.1 ps, with progress printed; doc/loop_runs.md records its runs.
 
 ## Use
 
@@ -78,7 +117,8 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | Target | Bench |
 |---|---|
 | `make pump-bench` | integral pump mismatch over 0.20 to 0.45 V, net charge per cycle, leakage, and the 32-seed mismatch run |
-| `make vco-bench SUPPLY_RIPPLE=5mVpp@100MHz` | ring bands, overlap, gains and supply-induced jitter |
+| `make frontend-bench` | the detector driving both pumps and the filter, net charge per cycle and its 32-seed spread |
+| `make vco-bench SUPPLY_RIPPLE=5mVpp@100MHz` | ring bands, overlap, gains, supply-induced jitter, drift and start-up |
 | `make buffer-bench` | output duty cycle, nominal and 50 mismatch seeds |
 | `make loop-bench` | the two-run loop bench at one corner |
 | `make div-bench`, `make pfd-bench`, `make lpf-bench` | block benches outside the sign-off |
@@ -88,4 +128,4 @@ Each bench takes CORNER=tt, ss or ff.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, xschem, Python 3.11 with the packages in requirements.txt, the ASAP7 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). The sign-off is `signoff run signoff/txpll.toml`, and only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. CI (.ci/run) installs the packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+The project needs ngspice 45 with OSDI, xschem, Python 3.11 with the packages in requirements.txt, the ASAP7 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). The sign-off is `signoff run signoff/txpll.toml`, and only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. CI (.ci/run) installs the packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and ends with its wall time and CPU time.

@@ -4,9 +4,9 @@ The PFD is a static edge-triggered detector built from two resettable edge latch
 
 The reset path itself is the delay that sets the on-time. From the rising states through the NAND, the two reset drivers, the state gate and the state inverter it takes about 34 ps at tt, so no separate delay chain is needed. With aligned inputs both outputs are high for t_on, which lies between 25 and 50 ps at every corner. The NAND is made of two series stacks in parallel, one with `q_up` on top and one with `q_dn` on top, so both states see the same load and the same reset timing.
 
-Each state drives its outputs through two buffers (2 and 4 fins), which keep the state node light, and then a phase splitter. The true branch is a 4-fin inverter, the complement branch a 3-fin always-on pass gate, and a 1-fin cross-coupled pair between the two pulls their edges together. Equal 4-fin inverters then drive `up` and `upb` (and `dn` and `dnb`) into the switch gates of both pumps. Where a pump switches UP with `upb` on a PMOS and DN with `dn` on an NMOS, the skew that matters is the one between `upb` and `dn`. Because `up` and `dn` come from the same circuit, that skew equals the complement skew.
+Each state drives its outputs through two buffers (2 and 4 fins), which keep the state node light, and then a phase splitter. The true branch is a 4-fin inverter, the complement branch a 3-fin always-on pass gate, and a 1-fin cross-coupled pair between the two pulls their edges together. Output inverters of 8 fins (8 and 9 fins on the NMOS of `upb` and `dnb`) then drive `up` and `upb` (and `dn` and `dnb`) into the switch gates of both pumps, 24 fins of gate on each output. The extra fin on the complement outputs evens the widths of `upb` and `dn` under that load, which sets the front end's net charge per cycle (doc/notes/pfd.md). Where a pump switches UP with `upb` on a PMOS and DN with `dn` on an NMOS, the skew that matters is the one between `upb` and `dn`. Because `up` and `dn` come from the same circuit, that skew equals the complement skew.
 
-The leaf has 76 devices, all at 20 nm, and is captured in analog/leaves/pfd.sch.
+The leaf has 78 devices, all at 20 nm, and is captured in analog/leaves/pfd.sch.
 
 ## Ports
 
@@ -40,17 +40,17 @@ Every figure below is from benches/pfd.py on the schematic netlist (build/netlis
 
 | Figure | tt | ss | ff | Requirement |
 |---|---|---|---|---|
-| t_on_ps | 34.42 | 45.41 | 26.76 | 25 to 50 |
+| t_on_ps | 34.34 | 45.40 | 26.61 | 25 to 50 |
 | skew_ps | 0.000 | 0.000 | 0.000 | under 0.5 |
-| switch_skew_ps | 0.111 | 0.122 | 0.153 | under 0.5 |
-| complement_skew_ps | 0.111 | 0.122 | 0.153 | |
-| up_minus_dn_early_ps | 20.25 | 20.36 | 20.21 | about +20 |
-| up_minus_dn_late_ps | -20.25 | -20.36 | -20.21 | about -20 |
-| pfd_power_uw | 3.45 | 3.09 | 4.05 | |
+| switch_skew_ps | 0.541 | 1.005 | 0.346 | under 0.5 into 1.2 fF, listed |
+| complement_skew_ps | 0.541 | 1.005 | 0.346 | |
+| up_minus_dn_early_ps | 20.45 | 20.65 | 20.38 | about +20 |
+| up_minus_dn_late_ps | -20.45 | -20.65 | -20.38 | about -20 |
+| pfd_power_uw | 3.96 | 3.56 | 4.65 | |
 
-The skew between up and dn is zero to the printed 1 fs because both halves are the same circuit with the same loads. It will only become meaningful once the pumps' own gates replace the 1.2 fF loads, and it guards against an asymmetric change such as a single-stack NAND, which gave 0.25 ps.
+The skew between up and dn is zero to the printed 1 fs because both halves are the same circuit with the same loads, and it guards against an asymmetric change such as a single-stack NAND, which gave 0.25 ps. The switch skew into the bench's 1.2 fF loads is over the 0.5 ps aimed at tt and ss, because the 9-fin complement NMOS is sized for the pumps' 24 fins of gate. Under that load, in the front_end bench, UP is 0.19, 0.32 and 0.11 ps narrower than DN at tt, ss and ff, and the net charge per cycle is -0.27, +0.40 and -0.56 ps. The bench's load and aim should become the pumps', which is listed in signoff/pending (check.pfd_switch_skew).
 
-The same bench was also run once at three crossings of the corners, with the models, temperature and supply set through its header (schematic netlist, outside CI):
+The same bench was also run once at three crossings of the corners, with the models, temperature and supply set through its header (schematic netlist, 4-fin output stage, outside CI, not rerun with the 8-fin stage):
 
 | Crossing | t_on_ps | switch_skew_ps | up_minus_dn_early_ps | pfd_power_uw |
 |---|---|---|---|---|

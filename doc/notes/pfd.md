@@ -21,3 +21,17 @@ At ff, ngspice found no DC operating point for the PFD, with gmin stepping, sour
 ## Time step at a crossing
 
 A trial splitter with a 4-fin pass gate and 5-fin inverters ended with "timestep too small" at 6 ns (the sources' falling edges) at ss, -40 C, 0.665 V. The sizing in use ran every corner and every crossing listed in the block description, with a 0.5 ps maximum step. A step of 0.25 ps changes t_on by 0.01 ps and the complement skew by 0.004 ps at tt.
+
+## Output stage under the pump load
+
+With 4-fin outputs the front end left +0.53, +2.18 and -0.88 ps of net charge per cycle at tt, ss and ff (front-end bench, nominal, worst of the three control points), because `upb` and `dn` part in width under the 24 fins of switch gates on each output (+0.76 ps at ss, -0.59 ps at ff at the pump inputs). We tried four output stages, each with the front-end bench without its mismatch run (`--no-mismatch`, `CORNER` set, schematic netlists from the sized script) and benches/pfd.py for t_on.
+
+| Outputs (pfet, nfet) | tt | ss | ff | UP less DN width at the pumps, tt, ss, ff | t_on, tt, ss, ff |
+|---|---|---|---|---|---|
+| 4, 4 on all four (before) | +0.53 | +2.18 | -0.88 | -0.07, +0.76, -0.59 | 34.4, 45.4, 26.8 |
+| 6, 6 on all four | -0.56 | +0.29 | -1.12 | -0.65, -0.57, -0.61 | 34.4, 45.5, 26.7 |
+| 5, 7 on all four | not run | not run | +3.33 | not run, not run, +2.25 | not run |
+| 6, 6, and 6, 7 on `upb` and `dnb` | not run | +1.74 | +0.26 | not run, +0.63, +0.08 | not run, not run, 26.8 |
+| 8, 8, and 8, 9 on `upb` and `dnb` | -0.27 | +0.40 | -0.56 | -0.19, -0.32, -0.11 | 34.3, 45.4, 26.6 |
+
+The figures are offsets in ps, positive where UP delivers more. Six fins even out the corners, since faster edges leave less room for the PMOS and NMOS strengths to part, but UP then arrives 0.6 ps narrower than DN everywhere. A stronger NMOS on all four outputs moves the balance by about 4 ps, far too much. One fin more on the NMOS of the complement outputs alone moves it by about 1 to 1.5 ps at 6 fins. At 8 fins the same fin leaves all three corners within 0.6 ps, and that stage is the one taken. With it the front-end bench's mismatch run gives 1.71, 2.14 and 1.34 ps at one sigma at tt, ss and ff, against 1.70, 2.15 and 1.31 ps with the 4-fin outputs (`signoff sim` of the front_end bench on a copy of the project with the resized leaf). In benches/pfd.py, with its 1.2 fF loads in place of the pumps, the complement skew rises to 0.54, 1.01 and 0.35 ps at tt, ss and ff, since the 9-fin NMOS is sized for the pumps' load and not for that one.
