@@ -16,7 +16,7 @@ STEP = 20e-12
 STEP_CYCLE = 3
 TRANSISTOR_CYCLES = 20
 JITTER_CYCLES = 10
-# 1e-5 of 6 GHz drifts 0.04 ps a reference cycle, well inside the 2 ps hold row over 30 cycles
+# 1e-5 of 6 GHz drifts 0.04 ps a reference cycle, well inside the 2 ps hold row over 20 cycles
 FIT_TOLERANCE = 1e-5
 SETTLE_CYCLES = 500
 WINDOW = 10
@@ -552,8 +552,8 @@ def lock_state(fit, offsets, n, ip, rp):
 
 
 def held_run(folder, fit, vint, vprop, n, ci, rp, vprop_at, rest, early=0.0, name="held"):
-    """A held-ring run from vint and vprop with fb early more late: the pumps' net charges, and the
-    steps that the start puts on vint and vprop.
+    """A held-ring run from vint and vprop with fb later than the reference by early: the pumps' net
+    charges, and the steps that the start puts on vint and vprop.
 
     The supply ramp and the detector's first cycle together move vint by about 0.1 mV at ss, which
     would alone leave over a picosecond of slow tail, so vint's step is taken from its line back at
@@ -807,9 +807,8 @@ def analyse_transistor_run(folder, name, stop=None):
     # output period spread over the last reference cycles: deterministic, since the devices are silent
     jitter_start = ref_edges[max(0, ref_edges.size - 1 - JITTER_CYCLES)]
     jitter = measure.period_spread_pp(time, waves["osc"], level, start=jitter_start)
-    result = dict(errors=errors, ref_edges=ref_edges, ring_counts=ring_counts, ck4_counts=ck4_counts, vint=vint_at, vprop=vprop_at,
-                  power=power, deterministic_jitter=jitter)
-    return result
+    return dict(errors=errors, ref_edges=ref_edges, ring_counts=ring_counts, ck4_counts=ck4_counts, vint=vint_at, vprop=vprop_at,
+                power=power, deterministic_jitter=jitter)
 
 
 def transistor_run(folder, fit, n, vint_start, vprop_start, offset, buffer_delay, cycles=TRANSISTOR_CYCLES):

@@ -121,10 +121,15 @@ def cpu_used(folder, name):
     return CPU_USED[key]
 
 
+def log_problems(text):
+    """Error lines of an ngspice log, failed measures left to the bench."""
+    return [line for line in ERRORS.findall(text) if "measure" not in line.lower()]
+
+
 def finish(process, log):
     reap(process, log)
     text = Path(log).read_text(errors="replace")
-    problems = [line for line in ERRORS.findall(text) if "measure" not in line.lower()]
+    problems = log_problems(text)
     if process.returncode != 0 or problems:
         raise SimulationError(f"ngspice failed in {log}: {problems[:2] or process.returncode}")
     return text
@@ -161,8 +166,7 @@ def run_chunked(deck, folder, name, should_stop):
             process.terminate()
             break
     reap(process, log)
-    text = log.read_text(errors="replace")
-    problems = [line for line in ERRORS.findall(text) if "measure" not in line.lower()]
+    problems = log_problems(log.read_text(errors="replace"))
     if problems or (process.returncode != 0 and not stopped):
         raise SimulationError(f"ngspice failed in {log}: {problems[:2] or process.returncode}")
     finished = marker.exists() and marker.read_text(errors="replace").strip() == "progress finished"
