@@ -8,6 +8,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/kit.spice
 CONFIG := signoff/txpll.toml
 export CORNER
 
+include mk/logic.mk mk/model.mk
+
 .PHONY: all schematics netlist test loop loop-bench pump-bench frontend-bench vco-bench buffer-bench div-bench pfd-bench lpf-bench plots signoff clean
 
 all: netlist

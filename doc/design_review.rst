@@ -54,8 +54,11 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - Bandwidth and peaking can't both hold: the Kv measurement resolves only 10 %, and Ii/Ci
        spreads 0.72x to 1.46x, so peaking reaches 2.1 dB at ff.
      - high
-     - Count ck4 instead of fb, crossover retargeted to 5.5 MHz, Ci raised to 40 pF.
-     - Pending: the logic's trim and the ``model`` bench are not built yet.
+     - Count ck4 instead of fb over 256-cycle Kv windows, crossover retargeted (6.6 MHz in
+       txpll_trim), Ci raised to 40 pF.
+     - ``logic`` bench case r5_trim_edges_tt (icp at every rounding edge, counts off by up to 2)
+       and the icp check of every cold start. The bandwidth and peaking rows wait for the ``model``
+       bench (pending).
    * - R6
      - The planted Cp fault could not move a model row, because the model took Ci, Rp and Cp as
        typed constants.
@@ -69,12 +72,16 @@ finding, the fix that the plan or the design took, and the test or run that cove
        locked, and edge coincidence gives a false loss of lock.
      - high
      - Compare each window with its expected count and accumulate slip.
-     - Pending: the logic is not built yet.
+     - ``logic`` bench case r7_lock_detect (ck4 at 80/64 of target and stopped: no lock; on target
+       with 3 ps of edge jitter about the reference edge: lock held for 200 windows), and the
+       loss cases.
    * - R8
      - cal_fail built on counts at the search point rejects a reachable target.
      - medium
-     - cal_fail from the measured Kv slope extended to the window ends.
-     - Pending: the logic is not built yet.
+     - cal_fail from a parabola through the counts at the three preset taps, extended to the
+       window ends.
+     - ``logic`` bench cases r8_* (target 1 % inside and outside each end: lock, cal_fail) and
+       cal_fail_*.
    * - R9
      - Lock time by the plan's own terms is 3.8 to 5.3 us against the 3 us stretch row.
      - medium
@@ -93,7 +100,8 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - high
      - Before lock, a failing window clears the slip; a slip of 2 or more counts as loss only after
        lock. Starting phases across the whole period get a logic case.
-     - Pending: the logic is not built yet.
+     - ``logic`` bench cases phase_137ps_tt to phase_3637ps_tt (eight starting phases 500 ps
+       apart), each locking at N = 24.
    * - S2
      - Stopping when the ten-cycle mean moves less than 0.1 ps leaves up to 1.1 ps of tail at ss,
        because the windows are 40 ns apart and the slow pole is 450 ns.
@@ -168,15 +176,18 @@ separate decks. These cases come from simulation, each under the conditions it n
        band.
      - medium
      - Bias filter of 10 kOhm and 2 pF (20 ns).
-     - ``ring`` bench startup_ns (86.8, 107.6 and 61.6 ns at tt, ss and ff). The sequencer's wait
-       and its logic case are pending with the logic.
+     - ``ring`` bench startup_ns (86.8, 107.6 and 61.6 ns at tt, ss and ff). The sequencer waits
+       304 ns and then until two 128-cycle counts agree within one; ``logic`` bench case
+       v6_slow_start_ss runs the ss model with a 528 ns start-up time constant and locks in the
+       right band (9.75 us).
    * - V7
      - ck4 reaches 3.33 GHz in the top bands at ff, above the counting domain's timing.
      - medium
      - The ring's top band at ff is now 14.18 GHz (ck4 3.55 GHz), and div_tspc and div_count divide
-       there (``make div-bench`` at ff, 14.5 and 3.6 GHz). The counting domain is timed with the
-       logic.
-     - Pending with the logic (its V7 case) and the flow (its SDC).
+       there (``make div-bench`` at ff, 14.5 and 3.6 GHz). The ck4 domain holds only a 5-bit
+       counter and its Gray register.
+     - ``logic`` bench case v7_fastest_band_ff (ck4 at 3.59 GHz in band 0 at the 0.40 V tap, every
+       edge counted). The flow's SDC for 3.6 GHz is pending with the flow.
    * - V8
      - static_phase_error of -3.05 ps at ss while the pump bench gave 0.22 ps.
      - high

@@ -1,0 +1,101 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic as bench  # noqa: E402
+
+LOG = """case cold_n24_tt starts: ndiv 2, reference phase 0 ps, f_scale 1.000
+  lock at N = 24 after 5.75 us
+  check failed at 9.0 ns: something
+case cold_n24_tt {verdict}
+- Verilator: $finish at 10us
+"""
+
+
+def test_case_verdicts():
+    assert bench.parse_case(LOG.format(verdict="PASS"), "cold_n24_tt") is True
+    assert bench.parse_case(LOG.format(verdict="FAIL"), "cold_n24_tt") is False
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "case cold_n24_tt starts: ndiv 2\n",
+    LOG.format(verdict="PAS"),
+    LOG.format(verdict="PASS") + "case cold_n24_tt PASS\n",
+    LOG.format(verdict="PASS").replace("cold_n24_tt PASS", "cold_n24 PASS"),
+])
+def test_missing_or_garbled_verdict_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.parse_case(text, "cold_n24_tt")
+
+
+def test_unknown_outputs():
+    assert bench.parse_unknown("unknown output: band\nunknown_outputs = 3\n") == 3
+    assert bench.parse_unknown("unknown_outputs = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "unknown_outputs = \n", "unknown_outputs = x\n",
+                                  "unknown_outputs = 0\nunknown_outputs = 0\n"])
+def test_unknown_outputs_missing_or_garbled(text):
+    with pytest.raises(bench.BenchError):
+        bench.parse_unknown(text)
+
+
+def test_tally_counts_failures():
+    assert bench.tally({"a": True, "b": False, "c": False}) == (3, 2)
+    assert bench.tally({"a": False, "b": True}) == (2, 1)
+    assert bench.tally({"a": True}) == (1, 0)
+
+
+def test_slow_start_sets_the_start_up(tmp_path):
+    source = tmp_path / "model_ss.txt"
+    source.write_text("ring_p0 1e-10\nring_startup_s 23e-9\nci 4e-11\n")
+    destination = tmp_path / "slow.txt"
+    assert bench.slow_start(source, destination) == pytest.approx(528e-9)
+    written = bench.read_parameters(destination)
+    assert float(written["ring_startup_s"]) == pytest.approx(528e-9)
+    assert written["ring_p0"] == "1e-10" and written["ci"] == "4e-11"
+    # a start already slower than the case's is no slow-start case
+    source.write_text("ring_startup_s 1e-6\n")
+    with pytest.raises(bench.BenchError):
+        bench.slow_start(source, destination)
+
+
+def test_slow_start_needs_the_parameter(tmp_path):
+    source = tmp_path / "model_ss.txt"
+    source.write_text("ring_p0 1e-10\n")
+    with pytest.raises(bench.BenchError):
+        bench.slow_start(source, tmp_path / "slow.txt")
+    source.write_text("ring_startup_s 0\n")
+    with pytest.raises(bench.BenchError):
+        bench.slow_start(source, tmp_path / "slow.txt")
+
+
+def test_parameter_file_shape(tmp_path):
+    path = tmp_path / "model.txt"
+    path.write_text("# comment\nvdd 0.7\n\nci 4e-11\n")
+    assert bench.read_parameters(path) == {"vdd": "0.7", "ci": "4e-11"}
+    path.write_text("vdd 0.7 V\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_parameters(path)
+
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_parameters(tmp_path / "none.txt")
+
+
+def test_case_verdict_of_a_run():
+    text = LOG.format(verdict="PASS")
+    assert bench.case_verdict(0, text, "cold_n24_tt") == (True, None)
+    assert bench.case_verdict(0, LOG.format(verdict="FAIL"), "cold_n24_tt") == (False, None)
+    passed, cause = bench.case_verdict(1, "%Error: tests/logic/x.sv:3: parameter ci missing\n", "cold_n24_tt")
+    assert passed is False and "exit code 1" in cause and "parameter ci missing" in cause
+    passed, cause = bench.case_verdict(134, "", "cold_n24_tt")
+    assert passed is False and "no output" in cause
+    with pytest.raises(bench.BenchError):
+        bench.case_verdict(0, "", "cold_n24_tt")

@@ -17,7 +17,7 @@ ref ----->|       |--------->| cp_int |---+-->|      |        +--------+
             ^ ndiv[1:0]
 ```
 
-The loop divides by N = 4 x (4 + ndiv), so N is 16, 20, 24 or 28 for 4, 5, 6 or 7 GHz. The ring's integral input `vint` sits on a grounded 40 pF capacitor, and its proportional input `vprop` on 10 kOhm to a reference with a 0.4 pF ripple capacitor, so the loop's zero lives in the oscillator and the proportional gain can be trimmed alone. Every device has the kit's one drawable gate length, 20 nm, and a longer channel is a series stack (tests/test_netlist.py fails on any other length in a built netlist). The control logic, its real-number models, the model bench and the noise budget are not built yet, and they stand in signoff/pending.
+The loop divides by N = 4 x (4 + ndiv), so N is 16, 20, 24 or 28 for 4, 5, 6 or 7 GHz. The ring's integral input `vint` sits on a grounded 40 pF capacitor, and its proportional input `vprop` on 10 kOhm to a reference with a 0.4 pF ripple capacitor, so the loop's zero lives in the oscillator and the proportional gain can be trimmed alone. Every device has the kit's one drawable gate length, 20 nm, and a longer channel is a series stack (tests/test_netlist.py fails on any other length in a built netlist). The control logic txpll_ctrl (rtl/, doc/logic.md) starts the PLL, searches the band, measures Kv, trims icp and watches lock; its real-number models (model/) close the loop around it in the logic bench. The model bench, the noise budget and the logic in the transistor runs are not built yet, and they stand in signoff/pending.
 
 ## Results
 
@@ -42,7 +42,9 @@ Every figure comes from the schematic netlists (no layout exists), from `signoff
 | power, power_mw (6.0 GHz) | at most 20 mW | 4.487 | 3.180 | 6.404 | loop bench, transistor run without the step | met (tt row) |
 | model_agreement, model_error_pct | at most 20 % | 6.14 | 2.82 | 8.18 | loop bench, step response against model/loop.py | met |
 | bandwidth, peaking, random jitter, lock time | | | | | model bench | not built, pending |
-| logic bench, reset test, slack and routing | | | | | logic and flow benches | not built, pending |
+| logic_bench, failures | 0 | 0 of 38 cases (tt, ss and ff parameters in one run) | | | logic bench, RTL around the real-number models | met |
+| logic_reset, unknown_outputs | 0 | 0 | | | logic bench, Icarus reset test | met |
+| logic slack and routing | | | | | flow bench | not built, pending |
 
 Also printed, not rows: the pump_mc spread of the integral pump's charge offset (2.27, 2.66 and 1.85 ps at one sigma, pending as check.charge_offset_spread), the front_end seeds' spread of the same offset with the detector (1.71, 2.14 and 1.34 ps), the proportional pump's net charge per cycle with overlapping 40 ps pulses (-0.61, -0.44 and -0.89 fC) and the deterministic jitter of the locked transistor run (0.449, 0.420 and 0.458 ps peak to peak of the ring period, a noiseless run, so no random jitter). doc/design_review.rst keeps every review finding with the run that covers it.
 
@@ -58,9 +60,10 @@ Each bench runs its ngspice runs one after another, and signoff runs the benches
 | front_end | 1.8 | 1.6 | 1.8 | 4 | 6 |
 | buffer | 2.2 | 2.5 | 2.9 | 4 | 9 |
 | loop | 21.7 | 23.9 | 33.2 | 22 | 100 |
+| logic (once, no corners) | 0.57 | | | 3 | 2 |
 | total | 39.6 | 40.2 | 53.8 | | |
 
-The fault cp_sense_swapped reruns the pump bench at three corners after every bench has ended. The loop bench's times are from `signoff sim signoff/txpll.toml loop -j 3` of this revision with the three corners side by side and nothing else running, and every other bench's from `signoff sim` one corner at a time with other benches beside it. The loop is over its 22 minutes at ss and ff, because its settling run needs 190 and 240 reference cycles there (3 s of CPU each), and it takes the 13 minutes from the shares that the ring, front_end, buffer and pump_mc benches leave (about 26). Together the benches come to about 134 CPU-minutes, and about 138 with the fault, inside the 160 of this landing's share. `time bash .ci/run` on a clean clone of commit c972707 with an empty HOME, nothing else running on the 8 cores, took 42.5 minutes and 149.5 CPU-minutes (user and system, pip and the tests included), ended SIGNOFF OPEN and printed the same figures as the tables here. Its longest path was the loop bench at ff, which started about 3 minutes in and ran about 38 minutes beside the others.
+The fault cp_sense_swapped reruns the pump bench at three corners after every bench has ended, and band_search_sign reruns the logic bench once. The logic bench's time is from `signoff sim signoff/txpll.toml logic` of this revision (34 s wall, 0.57 CPU-minutes, a fresh Verilator build on one core). The loop bench's times are from `signoff sim signoff/txpll.toml loop -j 3` of this revision with the three corners side by side and nothing else running, and every other bench's from `signoff sim` one corner at a time with other benches beside it. The loop is over its 22 minutes at ss and ff, because its settling run needs 190 and 240 reference cycles there (3 s of CPU each), and it takes the 13 minutes from the shares that the ring, front_end, buffer and pump_mc benches leave (about 26). Together the benches come to about 134 CPU-minutes, and about 138 with the fault, inside the 160 of this landing's share. `time bash .ci/run` on a clean clone of commit c972707 with an empty HOME, nothing else running on the 8 cores, took 42.5 minutes and 149.5 CPU-minutes (user and system, pip and the tests included), ended SIGNOFF OPEN and printed the same figures as the tables here. Its longest path was the loop bench at ff, which started about 3 minutes in and ran about 38 minutes beside the others.
 
 ## Blocks
 
@@ -72,6 +75,8 @@ The fault cp_sense_swapped reruns the pump bench at three corners after every be
 | ring | analog/leaves/ring.sch | doc/ring.md |
 | div_tspc, div_count | analog/leaves/div_tspc.sch, div_count.sch | doc/div.md |
 | outbuf | analog/leaves/outbuf.sch | doc/outbuf.md |
+| txpll_ctrl (logic) | rtl/*.sv, one module a file | doc/logic.md |
+| real-number models | model/txpll_*.sv, parameters in tests/cases/model_tt.txt, model_ss.txt, model_ff.txt | doc/logic.md |
 
 The upper level analog/txpll.sp is hand-written SPICE. `make netlist` netlists every leaf with xschem (scripts/netlist.py), which writes each resistor as R*{rscale} and each capacitor as C*{cscale}, adds junction areas to every device and puts a wire load of 0.15 fF (the parameter cwire_BLOCK) from every leaf net to vss. The leaves are still written by the scripts in scripts/schematics rather than drawn, which is listed in signoff/pending.
 
@@ -121,6 +126,8 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | `make vco-bench SUPPLY_RIPPLE=5mVpp@100MHz` | ring bands, overlap, gains, supply-induced jitter, drift and start-up |
 | `make buffer-bench` | output duty cycle, nominal and 50 mismatch seeds |
 | `make loop-bench` | the two-run loop bench at one corner |
+| `make logic` | Verilator lint of rtl/, the Icarus reset test and the logic bench around the real-number models |
+| `make model` | a cold start of the logic around the real-number models at one corner and N (CORNER, MODEL_NDIV), printing the lock time and the settled static phase error |
 | `make div-bench`, `make pfd-bench`, `make lpf-bench` | block benches outside the sign-off |
 | `make signoff` | the whole sign-off |
 
@@ -128,4 +135,4 @@ Each bench takes CORNER=tt, ss or ff.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, xschem, Python 3.11 with the packages in requirements.txt, the ASAP7 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). The sign-off is `signoff run signoff/txpll.toml`, and only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. CI (.ci/run) installs the packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and ends with its wall time and CPU time.
+The project needs ngspice 45 with OSDI, xschem, Verilator 5 and Icarus Verilog, Python 3.11 with the packages in requirements.txt, the ASAP7 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). The sign-off is `signoff run signoff/txpll.toml`, and only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. CI (.ci/run) installs the packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and ends with its wall time and CPU time.
