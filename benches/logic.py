@@ -9,6 +9,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import params  # noqa: E402
+
 # the sign-off's run folder when there is one, so that every run builds afresh
 BUILD = Path(os.environ["SIGNOFF_DIR"]) / "logic" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
 BENCH_TOP = ROOT / "tests" / "logic" / "txpll_logic_tb.sv"
@@ -65,33 +69,13 @@ def bench_cases():
     return cases
 
 
-def read_parameters(path):
-    """The model's `name value` lines as a dict of strings; a line of another shape is an error."""
-    if not Path(path).is_file():
-        raise BenchError(f"no parameter file {path}")
-    parameters = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise BenchError(f"{path}:{number}: expected `name value`, got {line!r}")
-        parameters[words[0]] = words[1]
-    return parameters
-
-
 def slow_start(source, destination, seconds=SLOW_START_S):
     """Copy a parameter file with ring_startup_s set to seconds, which must be slower than its own."""
-    text = Path(source).read_text()
-    pattern = re.compile(r"^(\s*ring_startup_s\s+)(\S+)(.*)$", re.MULTILINE)
-    found = pattern.search(text)
-    if not found:
-        raise BenchError(f"{source} has no ring_startup_s")
-    value = float(found.group(2))
-    if not 0 < value < seconds:
-        raise BenchError(f"{source}: ring_startup_s is {value:g} s, not between 0 and {seconds:g} s")
-    text = pattern.sub(lambda match: f"{match.group(1)}{seconds:.6g}{match.group(3)}", text, count=1)
-    Path(destination).write_text(text)
+    values = params.read_params(source)
+    if not 0 < values["ring_startup_s"] < seconds:
+        raise BenchError(f"{source}: ring_startup_s is {values['ring_startup_s']:g} s, not between 0 and {seconds:g} s")
+    values["ring_startup_s"] = seconds
+    params.write_params(destination, values, [f"{source} with ring_startup_s set to {seconds:g} s (slow start)"])
     return seconds
 
 
@@ -178,10 +162,8 @@ def build_bench(model):
 
 def run_cases(binary, cases_folder):
     parameters = {corner: Path(cases_folder) / f"model_{corner}.txt" for corner in ("tt", "ss", "ff")}
-    for corner, path in parameters.items():
-        if not path.is_file():
-            raise BenchError(f"model parameters {path} not found")
-        read_parameters(path)
+    for path in parameters.values():
+        params.read_params(path)
     parameters["ss_slow_start"] = BUILD / "model_ss_slow_start.txt"
     slow_start(parameters["ss"], parameters["ss_slow_start"])
 
@@ -251,7 +233,7 @@ def main():
         binary = build_bench(arguments.model)
         results = run_cases(binary, arguments.cases)
         results = {"lint_rtl": clean, **results}
-    except BenchError as error:
+    except (BenchError, params.ParameterError) as error:
         print(f"logic bench: {error}", file=sys.stderr, flush=True)
         return 1
     cases, failures = tally(results)

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic as bench  # noqa: E402
+from model import params  # noqa: E402
 
 LOG = """case cold_n24_tt starts: ndiv 2, reference phase 0 ps, f_scale 1.000
   lock at N = 24 after 5.75 us
@@ -52,41 +53,27 @@ def test_tally_counts_failures():
 
 
 def test_slow_start_sets_the_start_up(tmp_path):
-    source = tmp_path / "model_ss.txt"
-    source.write_text("ring_p0 1e-10\nring_startup_s 23e-9\nci 4e-11\n")
+    source = ROOT / "tests" / "cases" / "model_ss.txt"
     destination = tmp_path / "slow.txt"
     assert bench.slow_start(source, destination) == pytest.approx(528e-9)
-    written = bench.read_parameters(destination)
-    assert float(written["ring_startup_s"]) == pytest.approx(528e-9)
-    assert written["ring_p0"] == "1e-10" and written["ci"] == "4e-11"
-    # a start already slower than the case's is no slow-start case
-    source.write_text("ring_startup_s 1e-6\n")
-    with pytest.raises(bench.BenchError):
-        bench.slow_start(source, destination)
+    original, written = params.read_params(source), params.read_params(destination)
+    assert written["ring_startup_s"] == pytest.approx(528e-9)
+    assert {name: value for name, value in written.items() if name != "ring_startup_s"} == pytest.approx(
+        {name: value for name, value in original.items() if name != "ring_startup_s"}, rel=1e-8)
 
 
-def test_slow_start_needs_the_parameter(tmp_path):
+def test_slow_start_needs_a_faster_start_in_a_whole_file(tmp_path):
     source = tmp_path / "model_ss.txt"
-    source.write_text("ring_p0 1e-10\n")
+    # a start already slower than the case's is no slow-start case
+    source.write_text((ROOT / "tests" / "cases" / "model_ss.txt").read_text().replace("ring_startup_s", "#"))
+    source.write_text(source.read_text() + "ring_startup_s 1e-6\n")
     with pytest.raises(bench.BenchError):
         bench.slow_start(source, tmp_path / "slow.txt")
-    source.write_text("ring_startup_s 0\n")
-    with pytest.raises(bench.BenchError):
+    source.write_text("ring_startup_s 2e-8\n")
+    with pytest.raises(params.ParameterError):
         bench.slow_start(source, tmp_path / "slow.txt")
-
-
-def test_parameter_file_shape(tmp_path):
-    path = tmp_path / "model.txt"
-    path.write_text("# comment\nvdd 0.7\n\nci 4e-11\n")
-    assert bench.read_parameters(path) == {"vdd": "0.7", "ci": "4e-11"}
-    path.write_text("vdd 0.7 V\n")
-    with pytest.raises(bench.BenchError):
-        bench.read_parameters(path)
-
-
-def test_missing_parameter_file(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.read_parameters(tmp_path / "none.txt")
+    with pytest.raises(params.ParameterError):
+        bench.slow_start(tmp_path / "none.txt", tmp_path / "slow.txt")
 
 
 def test_case_verdict_of_a_run():
