@@ -63,7 +63,7 @@ Each bench runs its ngspice runs one after another, and signoff runs the benches
 | logic (once, no corners) | 0.57 | | | 3 | 2 |
 | total | 39.6 | 40.2 | 53.8 | | |
 
-The fault cp_sense_swapped reruns the pump bench at three corners after every bench has ended, and band_search_sign reruns the logic bench once. The logic bench's time is from `signoff sim signoff/txpll.toml logic` of this revision (34 s wall, 0.57 CPU-minutes, a fresh Verilator build on one core). The loop bench's times are from `signoff sim signoff/txpll.toml loop -j 3` of this revision with the three corners side by side and nothing else running, and every other bench's from `signoff sim` one corner at a time with other benches beside it. The loop is over its 22 minutes at ss and ff, because its settling run needs 190 and 240 reference cycles there (3 s of CPU each), and it takes the 13 minutes from the shares that the ring, front_end, buffer and pump_mc benches leave (about 26). Together the benches come to about 134 CPU-minutes, and about 138 with the fault, inside the 160 of this landing's share. `time bash .ci/run` on a clean clone of commit ec57c10 with an empty HOME, nothing else running on the 8 cores, took 36.7 minutes and 131.7 CPU-minutes (user and system, pip and the tests included), ended SIGNOFF OPEN with both faults caught, and printed the same figures as the tables here.
+The fault cp_sense_swapped reruns the pump bench at three corners after every bench has ended, and band_search_sign reruns the logic bench once. The logic bench's time is from `signoff sim signoff/txpll.toml logic` of this revision (34 s wall, 0.57 CPU-minutes, a fresh Verilator build on one core). The loop bench's times are from `signoff sim signoff/txpll.toml loop -j 3` of this revision with the three corners side by side and nothing else running, and every other bench's from `signoff sim` one corner at a time with other benches beside it. The loop is over its 22 minutes at ss and ff, because its settling run needs 190 and 240 reference cycles there (3 s of CPU each), and it takes the 13 minutes from the shares that the ring, front_end, buffer and pump_mc benches leave (about 26). Together the benches come to about 134 CPU-minutes, and about 138 with the fault, inside the 160 of this landing's share. `time bash .ci/run` on clean clones of commits ec57c10 and 1ab27f0 with an empty HOME, nothing else running on the 8 cores, took 36.7 minutes and 131.7 and 131.8 CPU-minutes (user and system, pip and the tests included), ended SIGNOFF OPEN with both faults caught, and printed the same figures as the tables here.
 
 ## Blocks
 
