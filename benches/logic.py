@@ -113,9 +113,7 @@ def run(command, log):
 def run_case(command, log):
     """Run one case and return its exit code. The testbench's watchdog ends a case after 30000
     reference cycles, so every case ends by count."""
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    Path(log).write_text(result.stdout + result.stderr)
-    return result.returncode
+    return run(command, log).returncode
 
 
 def case_verdict(code, text, name):
@@ -209,8 +207,9 @@ def reset_test():
         result = run(["vvp", "-n", str(binary)], log)
         if result.returncode != 0:
             raise BenchError(f"reset test exited with {result.returncode}, see {log}")
-        count = parse_unknown(log.read_text())
-        for line in log.read_text().splitlines():
+        text = log.read_text()
+        count = parse_unknown(text)
+        for line in text.splitlines():
             if line.startswith("unknown output:"):
                 print(f"  SKIP_CAL={skip} {line}", flush=True)
         total += count

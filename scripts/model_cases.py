@@ -78,8 +78,8 @@ def band_rows(bands_csv, ring_log):
         for record in csv.DictReader(handle):
             for column, vint in BAND_VINT.items():
                 rows.append((int(record["code"]), vint, 1e9 * float(record[column])))
-    text = Path(ring_log).read_text()
-    match = next((BANDS_LINE.match(line.strip()) for line in text.splitlines() if BANDS_LINE.match(line.strip())), None)
+    lines = Path(ring_log).read_text().splitlines()
+    match = next(filter(None, (BANDS_LINE.match(line.strip()) for line in lines)), None)
     if not match:
         raise ParameterError(f"{ring_log} does not name its bands nearest 4, 6 and 7 GHz")
     codes = [int(word) for word in match.group(2).split(",")]
