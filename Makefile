@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/kit.spice
 CONFIG := signoff/txpll.toml
 export CORNER
 
-include mk/logic.mk mk/model.mk
+include mk/logic.mk mk/model.mk mk/budget.mk
 
 .PHONY: all schematics netlist test loop loop-bench pump-bench frontend-bench vco-bench buffer-bench div-bench pfd-bench lpf-bench plots signoff clean
 

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner: block fits, settling run, transistor runs and the model beside them."""
+"""Closed loop at one corner. As the model bench: the blocks, the real-number loop around the real logic
+at N = 16 to 28 and the noise budget. As the loop bench: the ring fit, the settling run, the transistor
+runs and the real-number loop from their start."""
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -8,8 +11,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.loop import LoopParameters, phase_error_trajectory, quiet_start, settled_cycle, slow_time_constant  # noqa: E402
-from pllsim import loop, spice  # noqa: E402
+from model import budget, closed_loop, params  # noqa: E402
+from model.loop import LoopParameters, bandwidth_and_peaking, phase_error_trajectory, quiet_start, settled_cycle  # noqa: E402
+from model.loop import slow_time_constant  # noqa: E402
+from model.verilate import children_cpu  # noqa: E402
+from pllsim import blocks, loop, noise, spice  # noqa: E402
 
 N = 24
 REMAINDER_LIMIT = 1e-13
@@ -22,7 +28,94 @@ def log(message):
     print(f"* {message}", file=sys.stderr, flush=True)
 
 
+def model_bench(record=None):
+    folder = spice.run_folder("model")
+    corner = spice.corner_name()
+    values, _ = blocks.measure(folder, log=log)
+    parameter_file = folder / "params.txt"
+    params.write_params(parameter_file, values, [f"model bench at {corner}, from the schematic netlists"])
+    measured = children_cpu()
+
+    results = closed_loop.calibrated(folder, parameter_file, log=log)
+    linear = {n: closed_loop.loop_parameters(values, n, result) for n, result in results.items()}
+    for n, parameters in linear.items():
+        bandwidth, peaking = bandwidth_and_peaking(parameters)
+        log(f"linear loop at N = {n} with the same codes: bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
+    verilated = children_cpu()
+
+    # noise budget at the band of N = 24
+    chosen = results[24]
+    sources = noise.measure_sources(folder, band=chosen["band"], vint=chosen["vint"], vprop=values["vprop_ref"], icp=chosen["icp"])
+    jitter = {n: budget.jitter(sources, parameters, t_on=values["t_on"]) for n, parameters in linear.items()}
+    for n, found in jitter.items():
+        log(f"random jitter estimate at N = {n}: {found['rms_s'] * 1e12:.3f} ps rms, "
+            + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in found["sources"].items()))
+    if record:
+        budget.write_record(record, sources, {n: (parameters, values["t_on"]) for n, parameters in linear.items()}, corner=corner,
+                            notes=[f"model bench at {corner}, schematic netlists"])
+    log(f"CPU seconds: blocks {measured:.1f}, real-number runs {verilated - measured:.1f}, noise {children_cpu() - verilated:.1f}")
+
+    spice.figure("bw_min_mhz", min(result["bandwidth"] for result in results.values()) / 1e6)
+    spice.figure("bw_max_mhz", max(result["bandwidth"] for result in results.values()) / 1e6)
+    spice.figure("peaking_max_db", max(result["peaking"] for result in results.values()))
+    spice.figure("lock_us", max(result["lock_s"] for result in results.values()) * 1e6)
+    spice.figure("rj_rms_ps", max(found["rms_s"] for found in jitter.values()) * 1e12)
+    spice.figure("band_n24", chosen["band"])
+    spice.figure("icp_n24", chosen["icp"])
+    spice.figure("cpu_s", children_cpu())
+
+
+def loop_values(folder, ring, currents, icp, ci, rp, cp, vprop0, delay):
+    """A parameter file's values from the loop bench's own block runs, with the given ring constants.
+
+    Only one Ip was measured, so the whole of it is taken as (7 + icp) units."""
+    ip = 0.5 * (currents["up"][1] - currents["down"][1])
+    values = dict(f_ref=loop.F_REF, vdd=spice.corner_value("vdd"), ring_startup_s=blocks.ring_bias_tau(), ii_up=currents["up"][0],
+                  ii_dn=-currents["down"][0], ii_slope=0.0, iu=ip / (7 + icp), ip_offset=0.0,
+                  ip_mismatch=(currents["up"][1] + currents["down"][1]) / ip, ci=ci, rp=rp, cp=cp, vprop_ref=vprop0,
+                  t_on=blocks.on_time(folder), div_delay=delay)
+    values.update(ring)
+    values.update(blocks.preset_values(folder, ci, vprop0))
+    return {name: values[name] for name in params.NAMES}
+
+
+def calibrated_icp(folder, fit, currents, ci, rp, cp, n):
+    """icp as the logic trims it, from a cold start of the real logic around the real-number models
+    whose ring is the fitted band's own sweep across the preset taps."""
+    values = loop_values(folder, closed_loop.swept_ring(fit.sweep, fit.kvp), currents, loop.ICP_DEFAULT, ci, rp, cp, fit.vprop0,
+                         fit.delay)
+    parameter_file = folder / "calibration_params.txt"
+    params.write_params(parameter_file, values, ["loop bench: the fitted band's sweep as the ring of every band"])
+    # Every band of this ring is the fitted one, so the band search ends at a table end; only icp is kept.
+    result = closed_loop.calibrated(folder / "calibration", parameter_file, ratios=(n,),
+                                    log=lambda line: log(f"{line} (one-band ring: only icp is kept)"))[n]
+    return result["icp"]
+
+
+def model_from_start(folder, fit, currents, icp, ci, rp, cp, state, response, n):
+    """The real-number loop's response to the transistor runs' step, from their start."""
+    ring = closed_loop.local_ring(fit.f0, fit.vint0, fit.kvi, fit.kvi2, fit.kvp)
+    values = loop_values(folder, ring, currents, icp, ci, rp, cp, fit.vprop0, fit.delay)
+    codes = dict(band=fit.band, icp=icp, ndiv=n // 4 - 4)
+    predicted, _ = closed_loop.step_from_lock(folder / "real_number", values, codes, state["vint"], state["vprop"], state["error"],
+                                              loop.STEP, loop.STEP_CYCLE, response.size - 1)
+    if predicted.size < response.size:
+        raise spice.SimulationError(f"the real-number run gives {predicted.size} cycles, {response.size} needed")
+    return predicted[:response.size]
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", action="store_true", help="run as the model bench")
+    parser.add_argument("--record", type=Path, help="model bench: write the noise budget's record here")
+    options = parser.parse_args()
+    if options.model:
+        model_bench(options.record)
+    else:
+        loop_bench()
+
+
+def loop_bench():
     folder = spice.run_folder("loop")
     corner = spice.corner_name()
     target = N * loop.F_REF
@@ -31,13 +124,23 @@ def main():
     ci, rp, cp, vprop_ref = loop.filter_values(folder, 0.325)
     log(f"filter: Ci {ci * 1e12:.3f} pF, Rp {rp / 1e3:.3f} kOhm, Cp {cp * 1e15:.1f} fF, vprop_ref {vprop_ref:.4f} V")
 
-    # ring and dividers, open loop
-    fit = loop.fit_ring(folder, vprop_ref, target)
+    # band searched at the preset tap as the logic searches it, then the ring and dividers open loop
+    preset = blocks.preset_values(folder, ci, vprop_ref)["preset_mid"]
+    oscillator = blocks.Ring(vprop_ref)
+    band, found = oscillator.nearest(target, preset)
+    taps = oscillator.taps(band, found[band])
+    log(f"band {band} nearest {target / 1e9:g} GHz at the preset tap {preset:.4f} V, table runs "
+        + ", ".join(f"{code} {found[code] / 1e9:.4f}" for code in sorted(found)) + " GHz, taps "
+        + ", ".join(f"{frequency / 1e9:.4f}" for frequency in taps) + " GHz")
+    fit = loop.fit_ring(folder, vprop_ref, target, band, list(zip(blocks.GAIN_VINT, taps)))
     log(f"ring: band {fit.band}, vint {fit.vint0:.5f} V for {fit.f0 / 1e9:.6f} GHz, Kvi {fit.kvi / 1e9:.3f} GHz/V, "
         f"Kvp {fit.kvp / 1e9:.3f} GHz/V, divider delay {fit.delay * 1e12:.1f} ps")
 
+    # icp from the logic's own trim, for every run that follows
+    _, _, currents = loop.pump_currents(folder, fit.vint0, vprop_ref)
+    loop.ICP = calibrated_icp(folder, fit, currents, ci, rp, cp, N)
     ii, ip, currents = loop.pump_currents(folder, fit.vint0, vprop_ref)
-    log(f"pumps at the lock point: Ii {ii * 1e6:.2f} uA (up {currents['up'][0] * 1e6:.3f}, down {-currents['down'][0] * 1e6:.3f}), "
+    log(f"pumps at the lock point with icp {loop.ICP}: Ii {ii * 1e6:.2f} uA (up {currents['up'][0] * 1e6:.3f}, down {-currents['down'][0] * 1e6:.3f}), "
         f"Ip {ip * 1e6:.2f} uA")
 
     parameters = LoopParameters(n=N, f_ref=loop.F_REF, f0=target, kvi=fit.kvi, kvp=fit.kvp, ii=ii, ip=ip, ci=ci, rp=rp, cp=cp,
@@ -78,16 +181,25 @@ def main():
         f"{node} {run['starts'][node]:.5f} V for {run['targets'][node]:.5f} V (off by {run['missed'][node] * 1e6:+.0f} uV after the ramp)"
         for node in loop.START_NODES))
     counts = np.concatenate([run[name][key] for name in ("step", "base") for key in ("ring_counts", "ck4_counts")])
+    logic_counts = np.concatenate([run[name]["logic_counts"] for name in ("step", "base")])
+    logic_misses = int(np.count_nonzero(logic_counts != N // 4))
     counts_right = bool(np.all(run["step"]["ring_counts"] == N) and np.all(run["base"]["ring_counts"] == N)
-                        and np.all(run["step"]["ck4_counts"] == N // 4) and np.all(run["base"]["ck4_counts"] == N // 4))
+                        and np.all(run["step"]["ck4_counts"] == N // 4) and np.all(run["base"]["ck4_counts"] == N // 4)
+                        and logic_misses == 0)
     sign_right = loop.correction_right(run["response"], run["vint_response"], run["vprop_response"])
-    log(f"transistor runs: counts between fb edges {sorted(set(counts.tolist()))}, "
+    log(f"transistor runs: counts between fb edges {sorted(set(counts.tolist()))}, the logic's counts of reference cycles "
+        f"{run['base']['logic_cycles'][0]} to {run['base']['logic_cycles'][-1]} {run['step']['logic_counts'].tolist()} and "
+        f"{run['base']['logic_counts'].tolist()} (library built in {run['logic_build_cpu']:.1f} CPU-s), "
         f"errors without the step {np.round(run['base']['errors'] * 1e12, 2).tolist()} ps, "
         f"move from the first cycle {run['hold_drift'] * 1e12:.2f} ps, "
         f"response to the step {np.round(run['response'] * 1e12, 2).tolist()} ps, {run['cpu_per_ns']:.2f} s CPU per simulated ns")
+    spice.figure("logic_count_misses", logic_misses)
 
-    # model from the same start, the step alone
-    predicted = phase_error_trajectory(parameters, 0.0, loop.STEP, loop.STEP_CYCLE, run["response"].size - 1)
+    # real-number models from the same start, the step alone
+    predicted = model_from_start(folder, fit, currents, loop.ICP, ci, rp, cp, state, run["response"], N)
+    linear = phase_error_trajectory(parameters, 0.0, loop.STEP, loop.STEP_CYCLE, run["response"].size - 1)
+    log(f"real-number response {np.round(predicted * 1e12, 2).tolist()} ps, linear model "
+        f"{100 * float(np.max(np.abs(run['response'] - linear))) / loop.STEP:.2f} % off the transistors")
     model_error = 100 * float(np.max(np.abs(run["response"] - predicted))) / loop.STEP
     with open(folder / "step_response.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -106,6 +218,7 @@ def main():
     spice.figure("kvp_ghz_per_v", fit.kvp / 1e9)
     spice.figure("ii_ua", ii * 1e6)
     spice.figure("ip_ua", ip * 1e6)
+    spice.figure("icp", loop.ICP)
     spice.figure("hold_drift_ps", run["hold_drift"] * 1e12)
     spice.figure("deterministic_jitter_pp_ps", run["deterministic_jitter"] * 1e12)
     spice.figure("ring_offset_ppm", run["ring_offset"] / target * 1e6)

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.loop import LoopParameters, slow_time_constant  # noqa: E402
-from pllsim import loop, measure, spice  # noqa: E402
+from pllsim import cosim, loop, measure, spice  # noqa: E402
 
 CHUNK_CYCLES = 10
 
@@ -35,13 +35,17 @@ def main():
     print(f"{spice.corner_name()}: band {fit.band}, vint preset {fit.vint0:.5f} V, vprop preset {vprop_ref:.5f} V, "
           f"slow time constant {tau * 1e9:.0f} ns", flush=True)
 
+    logic = cosim.build(folder, fit.band, loop.ICP, options.n // 4 - 4)
+    print(f"txpll_ctrl built for band {logic.band}, icp {logic.icp}, ndiv {logic.ndiv} in {logic.build_cpu:.1f} CPU-s", flush=True)
+
     first, second = loop.probe_fb_edges(folder, fit, options.n, fit.vint0, vprop_ref)
     reference, last_fb = loop.reference_schedule(first, second, options.cycles, options.early * 1e-12, 12e-12)
     stop = last_fb + 0.5e-9
     chunk = CHUNK_CYCLES * loop.PERIOD
-    deck = loop.transistor_deck(fit, options.n, fit.vint0, vprop_ref, reference, 1, stop, "full", chunk=chunk)
+    deck = loop.transistor_deck(fit, options.n, fit.vint0, vprop_ref, reference, 1, stop, "full", chunk=chunk, logic=logic)
     started, cpu_start = clock.time(), loop.cpu_seconds()
-    result = {"corner": spice.corner_name(), "n": options.n, "band": fit.band, "tau_ns": tau * 1e9, "settled": False}
+    result = {"corner": spice.corner_name(), "n": options.n, "band": fit.band, "tau_ns": tau * 1e9, "settled": False,
+              "logic_build_cpu_s": logic.build_cpu, "logic_lock": 0, "logic_lock_cycle": None}
 
     def progress():
         try:
@@ -52,11 +56,16 @@ def main():
         errors = run["errors"]
         spe, remainder = loop.settled_remainder(errors, tau) if errors.size >= 2 * loop.WINDOW else (float("nan"), float("inf"))
         elapsed = clock.time() - started
+        if run["logic_lock"] and result["logic_lock_cycle"] is None:
+            result["logic_lock_cycle"] = int(errors.size)
         print(f"progress: cycle {errors.size}, last error {errors[-1] * 1e12:.2f} ps, ten-cycle mean {spe * 1e12:.3f} ps, "
-              f"tail {remainder * 1e12:.3f} ps, {elapsed / 60:.1f} min", flush=True)
+              f"tail {remainder * 1e12:.3f} ps, logic lock {run['logic_lock']}, logic counts {sorted(set(run['logic_counts'].tolist()))}, "
+              f"{elapsed / 60:.1f} min", flush=True)
         result.update(cycles=int(errors.size), spe_ps=spe * 1e12, tail_ps=remainder * 1e12, minutes=elapsed / 60,
                       power_mw=run["power"] * 1e3, ring_counts=sorted(set(run["ring_counts"].tolist())),
-                      vint_v=float(run["vint"][-1]))
+                      vint_v=float(run["vint"][-1]), logic_lock=run["logic_lock"],
+                      logic_counts=sorted(set(run["logic_counts"].tolist())),
+                      logic_count_misses=int(np.count_nonzero(run["logic_counts"] != options.n // 4)))
         result["settled"] = bool(remainder < 1e-13 and errors.size >= 100)
         return result["settled"]
 

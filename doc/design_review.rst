@@ -57,16 +57,17 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - Count ck4 instead of fb over 256-cycle Kv windows, crossover retargeted (6.6 MHz in
        txpll_trim), Ci raised to 40 pF.
      - ``logic`` bench case r5_trim_edges_tt (icp at every rounding edge, counts off by up to 2)
-       and the icp check of every cold start. The bandwidth and peaking rows wait for the ``model``
-       bench (pending).
+       and the icp check of every cold start; ``model`` bench rows bandwidth_low, bandwidth_high
+       and peaking after the logic's own trim at N = 16 to 28 (7.54 to 8.54 MHz and at most
+       0.76 dB over tt, ss and ff).
    * - R6
      - The planted Cp fault could not move a model row, because the model took Ci, Rp and Cp as
        typed constants.
      - high
      - The model measures Ci, Rp, Cp and vprop_ref from runs of the lpf netlist at the corner.
-     - The ``loop`` bench measures the filter at each corner (filter_values); the test
-       ``test_a_ten_times_ripple_capacitor_raises_the_peaking`` shows Cp x 10 raising peaking by over
-       2 dB in the model. The fault entry itself is pending.
+     - The ``model`` bench measures the filter at each corner from the lpf netlist; the fault
+       ``cp_ten_times`` (Cp entered as 4 pF) raises peaking_max_db to 4.53 dB at tt in a patched
+       copy and fails the peaking row.
    * - R7
      - The lock detector compared windows with each other, so a ring stuck off frequency reads as
        locked, and edge coincidence gives a false loss of lock.
@@ -87,13 +88,17 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - medium
      - Honest budget of 3.25 us; lock_time stays an unmet stretch row until the model shows
        otherwise.
-     - Pending: the ``model`` bench is not built yet.
+     - ``model`` bench lock_us: 7.18 us at tt, ss and ff (the sequence with its start-up wait,
+       steady windows, three 256-cycle Kv windows, pull-in and four lock windows), a missed
+       stretch row.
    * - R10
      - The ring's random jitter term is 2.3 to 2.6 ps once the loop's high-pass is applied, over the
        3 ps stretch at ss with flicker and pumps.
      - medium
      - Ring budgeted at 4 mW.
-     - Pending: the noise budget is not built yet.
+     - ``model`` bench rj_rms_ps, an estimate from .noise and charge-kick runs (doc/budget.md):
+       0.93, 1.27 and 0.64 ps at tt, ss and ff, the ring's white noise 0.32 to 0.72 ps and its
+       bias filter 0.49 to 0.94 ps of it.
    * - S1
      - Nothing aligns div_count to the reference, so the slip accumulated from pump enable keeps the
        initial phase (up to three ck4 cycles) and lock is never raised.

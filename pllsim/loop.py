@@ -5,16 +5,20 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from pllsim import measure, spice
+from pllsim import cosim, measure, spice
 from pllsim.spice import SimulationError
 
 F_REF = 250e6
 PERIOD = 1.0 / F_REF
 M_DEFAULT = 6
 ICP_DEFAULT = 3
+# pump current code of every run here; the loop bench sets it from the logic's trim
+ICP = ICP_DEFAULT
 STEP = 20e-12
 STEP_CYCLE = 3
 TRANSISTOR_CYCLES = 20
+# The step response's largest model difference falls within eight cycles of the step at every corner.
+STEP_RUN_CYCLES = 14
 JITTER_CYCLES = 10
 # 1e-5 of 6 GHz drifts 0.04 ps a reference cycle, well inside the 2 ps hold row over 20 cycles
 FIT_TOLERANCE = 1e-5
@@ -120,8 +124,13 @@ def driven_lines(levels, cell=DRIVER_CELL):
     lines = []
     for name, bit in levels.items():
         lines.append(f"v{name}_b {name}_b 0 {{{1 - bit}*vdd}}")
-        lines.append(f"xdrive_{name} 0 drive {name}_b {name} {cell}")
+        lines.append(driver_cell(name, cell))
     return "\n".join(lines) + "\n"
+
+
+def driver_cell(name, cell=DRIVER_CELL):
+    """A kit inverter on the drive supply from <name>_b to the line."""
+    return f"xdrive_{name} 0 drive {name}_b {name} {cell}"
 
 
 def code_levels(band, ndiv):
@@ -154,6 +163,11 @@ def driven_controls(band, ndiv, icp, enable, cell=DRIVER_CELL):
     return driven_codes(band, ndiv, cell) + front_controls(icp, enable, cell)
 
 
+def logic_controls(logic, cell=DRIVER_CELL):
+    """Every control line of the whole PLL from txpll_ctrl in d_cosim, on the same driver cells."""
+    return cosim.deck_lines(logic) + "".join(driver_cell(name, cell) + "\n" for name in cosim.LINES)
+
+
 def plate_nodes(band):
     """The bank's bottom plates whose switches are off in this band, held to their stage node."""
     return [f"bank{stage}b{bit}" for stage in (1, 2, 3) for bit in range(6) if not (band >> bit) & 1]
@@ -182,6 +196,8 @@ PLATE_FROM = 12e-9
 # With the plates started there the ring still moves by about 90 ppm over its first 4 ns
 FIT_START = 4e-9
 FIT_STOP = 11e-9
+# The gain points need their frequency to about 2e-5, half the centre's window gives it.
+FIT_GAIN_STOP = 7.5e-9
 
 
 def settled_plates(folder, band, vint, vprop, bias_step, name="plates"):
@@ -230,6 +246,7 @@ class RingFit:
     points: list = field(default_factory=list)
     bias_step: float = 0.0
     plates: dict = field(default_factory=dict)
+    sweep: list = field(default_factory=list)
 
     def frequency(self, vint, vprop):
         dv = vint - self.vint0
@@ -241,8 +258,11 @@ def newton_step(vint, frequency, target, kvi, kvi2):
     return vint + (target - frequency) / kvi - kvi2 * ((target - frequency) / kvi) ** 2 / kvi
 
 
-def fit_ring(folder, vprop0, target):
-    """Band nearest the target at mid-window, then vint for the target, to FIT_TOLERANCE."""
+def fit_ring(folder, vprop0, target, band=None, sweep=None):
+    """Band nearest the target at mid-window unless given, then vint for the target, to FIT_TOLERANCE.
+
+    sweep, if given, is three (vint, frequency) points of the band from cheaper runs, which then
+    replace this deck's own sweep as the first estimate."""
     coarse_stop = 3.5e-9
 
     found = {}
@@ -254,21 +274,26 @@ def fit_ring(folder, vprop0, target):
             found[band] = osc_frequency(folder, name, coarse_stop, start=1.5e-9, with_fb=False)[0]
         return found[band]
 
-    low, high = 0, 63
-    while high - low > 1:
-        middle = (low + high) // 2
-        if coarse(middle) > target:
-            low = middle
-        else:
-            high = middle
-    f_low, f_high = coarse(low), coarse(high)
-    band = low if abs(f_low - target) <= abs(f_high - target) else high
+    if band is None:
+        low, high = 0, 63
+        while high - low > 1:
+            middle = (low + high) // 2
+            if coarse(middle) > target:
+                low = middle
+            else:
+                high = middle
+        f_low, f_high = coarse(low), coarse(high)
+        band = low if abs(f_low - target) <= abs(f_high - target) else high
 
     stop = 9e-9
-    probes = [0.26, 0.325, 0.39]
-    jobs = [(osc_deck(band, vint, vprop0, stop, f"sweep{index}"), folder, f"sweep{index}") for index, vint in enumerate(probes)]
-    spice.run_many(jobs)
-    sweep = [osc_frequency(folder, f"sweep{index}", stop, with_fb=False)[0] for index in range(len(probes))]
+    if sweep is None:
+        probes = [0.26, 0.325, 0.39]
+        jobs = [(osc_deck(band, vint, vprop0, stop, f"sweep{index}"), folder, f"sweep{index}") for index, vint in enumerate(probes)]
+        spice.run_many(jobs)
+        sweep = [osc_frequency(folder, f"sweep{index}", stop, with_fb=False)[0] for index in range(len(probes))]
+    else:
+        probes, sweep = (list(values) for values in zip(*sweep))
+        spice.run(osc_deck(band, 0.325, vprop0, stop, "sweep1"), folder, "sweep1")
     quadratic = np.polyfit(probes, sweep, 2)
     roots = [root.real for root in np.roots(quadratic - np.array([0, 0, target])) if abs(root.imag) < 1e-12 and 0.15 < root.real < 0.5]
     if not roots:
@@ -278,10 +303,11 @@ def fit_ring(folder, vprop0, target):
     plates = settled_plates(folder, band, vint0, vprop0, bias_step)
 
     points = [(vint0, vprop0), (vint0 - 0.01, vprop0), (vint0 + 0.01, vprop0), (vint0, vprop0 + 0.02), (vint0, vprop0 - 0.02)]
-    jobs = [(osc_deck(band, vint, vprop, FIT_STOP, f"fit0_{index}", bias_step=bias_step, plates=plates), folder, f"fit0_{index}")
+    stops = [FIT_STOP] + [FIT_GAIN_STOP] * (len(points) - 1)
+    jobs = [(osc_deck(band, vint, vprop, stops[index], f"fit0_{index}", bias_step=bias_step, plates=plates), folder, f"fit0_{index}")
             for index, (vint, vprop) in enumerate(points)]
     spice.run_many(jobs)
-    results = [osc_frequency(folder, f"fit0_{index}", FIT_STOP, start=FIT_START) for index in range(len(points))]
+    results = [osc_frequency(folder, f"fit0_{index}", stops[index], start=FIT_START) for index in range(len(points))]
     f = [result[0] for result in results]
     kvi = (f[2] - f[1]) / 0.02
     kvi2 = (f[2] + f[1] - 2 * f[0]) / (2 * 0.01 ** 2)
@@ -300,7 +326,7 @@ def fit_ring(folder, vprop0, target):
         f[0] = results[0][0]
     if abs(f[0] / target - 1) < FIT_TOLERANCE:
         return RingFit(band, vint0, vprop0, f[0], kvi + 2 * kvi2 * (vint0 - measured_at), kvi2, kvp, results[0][1], results[0][2],
-                       list(zip(points, f)), bias_step, plates)
+                       list(zip(points, f)), bias_step, plates, list(zip(probes, sweep)))
     raise SimulationError(f"vint for {target / 1e9:.4f} GHz did not settle to {FIT_TOLERANCE:g} in band {band}")
 
 
@@ -327,13 +353,13 @@ print i(vint) i(vprop)
 """
 
 
-def pump_currents(folder, vint, vprop):
+def pump_currents(folder, vint, vprop, icp=None):
     """Integral and proportional pump currents, up and down, at the given outputs (A, into the node)."""
     vdd = spice.corner_value("vdd")
     states = {"up": dict(up=vdd, upb=0, dn=0, dnb=vdd), "down": dict(up=0, upb=vdd, dn=vdd, dnb=0)}
     jobs = []
     for name, levels in states.items():
-        deck = deck_head(f"pump currents, {name}") + PUMP_BENCH.format(codes=code_sources(0, 0, ICP_DEFAULT), vint=vint, vprop=vprop, **levels)
+        deck = deck_head(f"pump currents, {name}") + PUMP_BENCH.format(codes=code_sources(0, 0, ICP if icp is None else icp), vint=vint, vprop=vprop, **levels)
         jobs.append((deck, folder, f"pump_{name}"))
     logs = spice.run_many(jobs)
     currents = {}
@@ -360,7 +386,7 @@ def pump_rest_state(folder, vint, vprop):
     integral pump's sense loop take about 20 ns to come up, during which the pumps give a fraction of
     their charge. The transistor runs start these nodes here instead."""
     vdd = spice.corner_value("vdd")
-    deck = deck_head("pumps at rest") + REST_BENCH.format(codes=code_sources(0, 0, ICP_DEFAULT), vint=vint, vprop=vprop,
+    deck = deck_head("pumps at rest") + REST_BENCH.format(codes=code_sources(0, 0, ICP), vint=vint, vprop=vprop,
                                                           up=0, upb=vdd, dn=0, dnb=vdd)
     log = spice.run(deck, folder, "pump_rest")
     nodes = {name: float(value) for name, value in REST_NODE.findall(log)}
@@ -504,7 +530,7 @@ def settling_deck(fit, vint_start, vprop_start, n, early, cycles, rest=None, hel
         gains = dict(f0=fit.f0, kvi=fit.kvi, kvi2=fit.kvi2, kvp=fit.kvp)
     control = (rest_lines(rest, "xfront") if rest else "") + control
     deck = deck_head("settling run, behavioural ring and dividers") + SETTLE_BENCH.format(
-        codes=front_controls(ICP_DEFAULT), ref_delay=first_ref - 10e-12, high=PERIOD / 2 - 20e-12, period=PERIOD,
+        codes=front_controls(ICP), ref_delay=first_ref - 10e-12, high=PERIOD / 2 - 20e-12, period=PERIOD,
         vint0=fit.vint0, vprop0=fit.vprop0, f_target=n * F_REF, n=n,
         f_ref=F_REF, steepness=2 * np.arctanh(0.6) / (2 * np.pi * F_REF * fit.fb_rise), vint_start=vint_start,
         vprop_start=vprop_start, phase_start=phase_start, control=control, **gains)
@@ -686,14 +712,29 @@ echo progress finished > {name}.progress
 """
 
 TRANSISTOR_COLUMNS = ["ref", "fb", "ck4", "osc", "vint", "vprop", "ivdd", "ivosc", "vprop_ref", "vbias"]
+# with txpll_ctrl in the deck, its count of each reference cycle and its lock flag as well
+LOGIC_SAVES = f"{TRANSISTOR_SAVES} {cosim.SAVES}"
+LOGIC_COLUMNS = TRANSISTOR_COLUMNS + cosim.COLUMNS
 
 
-def transistor_deck(fit, n, vint_start, vprop_start, reference_edges, enable, stop, name, chunk=None, ref_start=None, rest=None):
+def transistor_deck(fit, n, vint_start, vprop_start, reference_edges, enable, stop, name, chunk=None, ref_start=None, rest=None,
+                    logic=None):
+    """The whole PLL on transistors, its control lines from txpll_ctrl (logic) or from fixed levels."""
     reference = pwl_clock(reference_edges, PERIOD / 2) if len(reference_edges) else "0 0"
-    control = (CHUNKED_CONTROL if chunk else TRANSISTOR_CONTROL).format(stop=stop, name=name, saves=TRANSISTOR_SAVES, chunk=chunk or 0,
+    if logic:
+        if not enable:
+            raise ValueError("txpll_ctrl enables the pumps from reset")
+        if (logic.band, logic.ndiv) != (fit.band, n // 4 - 4):
+            raise ValueError(f"the logic holds band {logic.band} and ndiv {logic.ndiv}, not band {fit.band} and N {n}")
+        if len(reference_edges) and reference_edges[0] - 10e-12 <= cosim.RESET_RELEASE + cosim.RISE:
+            raise ValueError(f"the first reference edge at {reference_edges[0]:g} s comes before the logic's reset release")
+        codes, saves = logic_controls(logic), LOGIC_SAVES
+    else:
+        codes, saves = driven_controls(fit.band, n // 4 - 4, ICP, enable), TRANSISTOR_SAVES
+    control = (CHUNKED_CONTROL if chunk else TRANSISTOR_CONTROL).format(stop=stop, name=name, saves=saves, chunk=chunk or 0,
                                                                           step=RING_STEP, limit=RING_STEP)
     return deck_head(f"whole loop on transistors, {name}") + TRANSISTOR_BENCH.format(
-        codes=driven_controls(fit.band, n // 4 - 4, ICP_DEFAULT, enable), reference=reference,
+        codes=codes, reference=reference,
         vint_start=vint_start, vprop_start=vprop_start, ref_start=vprop_start if ref_start is None else ref_start,
         control=control, kick=ring_kick("xpll.xosc.xring"),
         bias=ring_bias_start("xpll.xosc.xring", fit.bias_step) + "\n" + ring_plate_start("xpll.xosc.xring", fit.plates)
@@ -711,17 +752,19 @@ VINT_SETTLED = 0.9e-9
 START_NODES = ("vint", "vprop", "vprop_ref")
 
 
-def probe_waves(folder, fit, n, starts, name="probe", stop=PROBE_STOP, reference_edges=(), rest=None):
-    """The whole PLL from the given vint, vprop and vprop_ref: with reference edges and the pumps at
-    rest as in the runs that follow, or with the pumps off and no reference.
+def probe_waves(folder, fit, n, starts, name="probe", stop=PROBE_STOP, reference_edges=(), rest=None, logic=None):
+    """The whole PLL from the given vint, vprop and vprop_ref: with reference edges, the pumps at
+    rest and the lines from the logic as in the runs that follow, or with the pumps off and no reference.
 
     The code lines come from the same drivers as in the runs that follow, because they settle over
-    the first few hundred picoseconds and move the ring's first edges."""
+    the first few hundred picoseconds and move the ring's first edges. With the pumps off they come
+    from fixed levels, since the logic enables the pumps from reset. Its other lines sit at the
+    same levels from the operating point on."""
     enable = int(len(reference_edges) > 0)
     deck = transistor_deck(fit, n, starts["vint"], starts["vprop"], reference_edges, enable, stop, name,
-                           ref_start=starts["vprop_ref"], rest=rest)
+                           ref_start=starts["vprop_ref"], rest=rest, logic=logic)
     spice.run(deck, folder, name)
-    return spice.read_wrdata(folder / f"{name}.txt", TRANSISTOR_COLUMNS, stop_time=stop)
+    return spice.read_wrdata(folder / f"{name}.txt", LOGIC_COLUMNS if logic else TRANSISTOR_COLUMNS, stop_time=stop)
 
 
 # the ring's first nanoseconds after its kick are left out, as in the fit
@@ -787,8 +830,9 @@ def reference_schedule(first, second, cycles, offset, buffer_delay, step=0.0, st
 
 
 def analyse_transistor_run(folder, name, stop=None):
-    """Detector errors, ring and ck4 counts between fb edges, control voltages and supply power."""
-    time, waves = spice.read_wrdata(folder / f"{name}.txt", TRANSISTOR_COLUMNS, stop_time=stop)
+    """Detector errors, ring and ck4 counts between fb edges, the logic's ck4 count of each reference
+    cycle, control voltages and supply power."""
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", LOGIC_COLUMNS, stop_time=stop)
     level = 0.5 * spice.corner_value("vdd")
     ref_edges = measure.crossings(time, waves["ref"], level, "rise")
     fb_edges = measure.crossings(time, waves["fb"], level, "rise")
@@ -807,39 +851,43 @@ def analyse_transistor_run(folder, name, stop=None):
     # output period spread over the last reference cycles: deterministic, since the devices are silent
     jitter_start = ref_edges[max(0, ref_edges.size - 1 - JITTER_CYCLES)]
     jitter = measure.period_spread_pp(time, waves["osc"], level, start=jitter_start)
+    logic_cycles, logic_counts = cosim.logic_counts(time, waves, ref_edges, 2 * level)
     return dict(errors=errors, ref_edges=ref_edges, ring_counts=ring_counts, ck4_counts=ck4_counts, vint=vint_at, vprop=vprop_at,
-                power=power, deterministic_jitter=jitter)
+                power=power, deterministic_jitter=jitter, logic_cycles=logic_cycles, logic_counts=logic_counts,
+                logic_lock=cosim.logic_lock(time, waves, 2 * level))
 
 
-def transistor_run(folder, fit, n, vint_start, vprop_start, offset, buffer_delay, cycles=TRANSISTOR_CYCLES):
-    """Every block on transistors from the settled state, with and without a reference phase step.
+def transistor_run(folder, fit, n, vint_start, vprop_start, offset, buffer_delay, cycles=TRANSISTOR_CYCLES, logic=None):
+    """Every block on transistors from the settled state, with and without a reference phase step,
+    and txpll_ctrl driving the control lines from the fit's band (built here unless given).
 
     The two runs start from the same state, so their difference is the loop's response to the step
     alone, whatever small drift the transistor loop has away from the behavioural one."""
     targets = dict(vint=vint_start, vprop=vprop_start, vprop_ref=fit.vprop0)
     rest = pump_rest_state(folder, vint_start, vprop_start)
+    logic = logic or cosim.build(folder, fit.band, ICP, n // 4 - 4)
 
     # The supply ramp's steps depend on whether the pumps run, so they are read from the loop as it
     # will run, on reference edges placed from a run with the pumps off.
     first, second = first_fb_edges(*probe_waves(folder, fit, n, targets, "probe_off"))
     vint_at = min(VINT_SETTLED, first - 0.2e-9)
     reference_edges, _ = reference_schedule(first, second, 1, offset, buffer_delay)
-    time, waves = probe_waves(folder, fit, n, targets, "probe_start", START_STOP, reference_edges, rest)
+    time, waves = probe_waves(folder, fit, n, targets, "probe_start", START_STOP, reference_edges, rest, logic)
     starts = compensated_starts(targets, start_steps(time, waves, targets, vint_at))
 
     # fb's first edges from the corrected start, as the runs will see them, and the transistor
     # ring's frequency there against its fit
-    time, waves = probe_waves(folder, fit, n, starts, "probe", PROBE_STOP, reference_edges, rest)
+    time, waves = probe_waves(folder, fit, n, starts, "probe", PROBE_STOP, reference_edges, rest, logic)
     first, second = first_fb_edges(time, waves)
     missed = start_steps(time, waves, targets, vint_at)
     ring_offset = ring_frequency_offset(time, waves, fit)
 
     runs, stops, cpu, simulated = {}, {}, 0.0, 0.0
-    for name, step in (("step", STEP), ("base", 0.0)):
-        reference_edges, last_fb = reference_schedule(first, second, cycles, offset, buffer_delay, step)
+    for name, step, length in (("step", STEP, min(cycles, STEP_RUN_CYCLES)), ("base", 0.0, cycles)):
+        reference_edges, last_fb = reference_schedule(first, second, length, offset, buffer_delay, step)
         stops[name] = last_fb + 0.5e-9
         spice.run(transistor_deck(fit, n, starts["vint"], starts["vprop"], reference_edges, 1, stops[name], name,
-                                  ref_start=starts["vprop_ref"], rest=rest), folder, name)
+                                  ref_start=starts["vprop_ref"], rest=rest, logic=logic), folder, name)
         cpu += spice.cpu_used(folder, name)
         simulated += stops[name]
         runs[name] = analyse_transistor_run(folder, name, stops[name])
@@ -849,7 +897,7 @@ def transistor_run(folder, fit, n, vint_start, vprop_start, offset, buffer_delay
                 vint_response=step["vint"][:size] - base["vint"][:size], vprop_response=step["vprop"][:size] - base["vprop"][:size],
                 power=base["power"], cpu_per_ns=cpu / (simulated * 1e9), stop=stops["base"], first_edges=(first, second),
                 targets=targets, starts=starts, missed=missed, ring_offset=ring_offset,
-                hold_drift=hold_drift(base["errors"]), deterministic_jitter=base["deterministic_jitter"])
+                hold_drift=hold_drift(base["errors"]), deterministic_jitter=base["deterministic_jitter"], logic_build_cpu=logic.build_cpu)
 
 
 def hold_drift(errors):

@@ -1,12 +1,17 @@
 `timescale 1ps/1fs
 // Cold start of the real logic around the real-number models: reset release, band search, Kv
 // measurement, trim and lock at one divide ratio. Prints the lock time and the settled static
-// phase error (fb minus the nearest reference edge, mean of the last 20 cycles).
+// phase error (fb minus the nearest reference edge, mean of the last 20 cycles). With +response=K
+// the reference steps +step_ps earlier settle cycles after lock, and the reference and fb edges
+// from four cycles before the step to K cycles after it are printed.
 module cold_start;
   real period_ps, release_ps, locked_at, pumps_at, vint_sum, vprop_sum;
   localparam logic [3:0] NDIV_REGISTER = 4'h1;
 
-  int ndiv_code, limit, settle, cycle, after_lock, samples;
+  int ndiv_code, limit, settle, cycle, after_lock, samples, response;
+  real step_ps, early_ps;
+  bit recording = 1'b0;
+  bit fb_recording = 1'b0;
 
   logic ref_clk = 1'b0;
   logic rst_n = 1'b0;
@@ -35,14 +40,28 @@ module cold_start;
     if (!$value$plusargs("ndiv=%d", ndiv_code)) $fatal(1, "no +ndiv=CODE given");
     if (!$value$plusargs("cycles=%d", limit)) limit = 4000;
     if (!$value$plusargs("settle=%d", settle)) settle = 1000;
+    if (!$value$plusargs("response=%d", response)) response = 0;
+    if (!$value$plusargs("step_ps=%g", step_ps)) step_ps = 0.0;
+    if (response > 0 && settle < 8) $fatal(1, "+response needs +settle of 8 or more");
     release_ps = 10.0 * period_ps + 0.25 * period_ps;
   end
 
-  // reference, first rising edge half a period in
-  initial forever begin
+  // reference, first rising edge half a period in; a step shortens one low phase
+  initial begin
+    early_ps = 0.0;
     #(period_ps / 2.0);
-    ref_clk = !ref_clk;
+    forever begin
+      real low_ps;
+      ref_clk = 1'b1;
+      #(period_ps / 2.0);
+      ref_clk = 1'b0;
+      low_ps = period_ps / 2.0 - early_ps;
+      early_ps = 0.0;
+      #(low_ps);
+    end
   end
+
+  always @(posedge fb) if (fb_recording) $display("fb %.4f", $realtime);
 
   // Reset release, then the divide ratio through the register block. The write waits out the
   // logic's reset synchroniser and lands while the sequencer still waits for the ring.
@@ -114,7 +133,11 @@ module cold_start;
         samples = samples + 1;
       end
     end
-    if (after_lock == settle || cycle == limit || cal_fail) begin
+    if (response > 0 && after_lock == settle - 5) fb_recording = 1'b1;
+    if (response > 0 && after_lock == settle - 4) recording = 1'b1;
+    if (recording) $display("ref %.4f", $realtime);
+    if (response > 0 && after_lock == settle - 1) early_ps = step_ps;
+    if (after_lock == settle + response || cycle == limit || cal_fail) begin
       int edges;
       real spe;
       spe = static_phase_error_ps(edges);

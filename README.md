@@ -17,7 +17,7 @@ ref ----->|       |--------->| cp_int |---+-->|      |        +--------+
             ^ ndiv[1:0]
 ```
 
-The loop divides by N = 4 x (4 + ndiv), so N is 16, 20, 24 or 28 for 4, 5, 6 or 7 GHz. The ring's integral input `vint` sits on a grounded 40 pF capacitor, and its proportional input `vprop` on 10 kOhm to a reference with a 0.4 pF ripple capacitor, so the loop's zero lives in the oscillator and the proportional gain can be trimmed alone. Every device has the kit's one drawable gate length, 20 nm, and a longer channel is a series stack (tests/test_netlist.py fails on any other length in a built netlist). The control logic txpll_ctrl (rtl/, doc/logic.md) starts the PLL, searches the band, measures Kv, trims icp and watches lock; its real-number models (model/) close the loop around it in the logic bench. The model bench, the noise budget and the logic in the transistor runs are not built yet, and they stand in signoff/pending.
+The loop divides by N = 4 x (4 + ndiv), so N is 16, 20, 24 or 28 for 4, 5, 6 or 7 GHz. The ring's integral input `vint` sits on a grounded 40 pF capacitor, and its proportional input `vprop` on 10 kOhm to a reference with a 0.4 pF ripple capacitor, so the loop's zero lives in the oscillator and the proportional gain can be trimmed alone. Every device has the kit's one drawable gate length, 20 nm, and a longer channel is a series stack (tests/test_netlist.py fails on any other length in a built netlist). The control logic txpll_ctrl (rtl/, doc/logic.md) starts the PLL, searches the band, measures Kv, trims icp and watches lock; its real-number models (model/) close the loop around it in the logic bench. The model bench (doc/model.md) measures every block at each corner into those models, lets the logic calibrate itself at N = 16 to 28 and reads the bandwidth, peaking and lock time, and its noise budget (doc/budget.md) estimates the random jitter. In the loop bench's transistor runs the logic itself drives every control line through d_cosim (doc/cosim.md).
 
 ## Results
 
@@ -41,7 +41,11 @@ Every figure comes from the schematic netlists (no layout exists), from `signoff
 | loop_hold, hold_drift_ps (project row) | at most 2 ps | 0.25 | 1.00 | 0.77 | loop bench, transistor run without the step | met |
 | power, power_mw (6.0 GHz) | at most 20 mW | 4.487 | 3.180 | 6.404 | loop bench, transistor run without the step | met (tt row) |
 | model_agreement, model_error_pct | at most 20 % | 6.14 | 2.82 | 8.18 | loop bench, step response against model/loop.py | met |
-| bandwidth, peaking, random jitter, lock time | | | | | model bench | not built, pending |
+| bandwidth_low, bw_min_mhz (N = 16 to 28, after the logic's trim) | at least 6 MHz | 7.834 | 7.536 | 8.504 | model bench, real-number models of the schematic | met |
+| bandwidth_high, bw_max_mhz | at most 12 MHz | 7.907 | 7.549 | 8.539 | model bench | met |
+| peaking, peaking_max_db | at most 2 dB | 0.625 | 0.452 | 0.764 | model bench | met |
+| random_jitter, rj_rms_ps (100 kHz to 100 MHz, worst N) | at most 4 ps (3 stretch) | 0.934 | 1.268 | 0.641 | model bench, estimate from .noise and charge-kick runs (doc/budget.md) | met |
+| lock_time, lock_us (stretch, band search included) | at most 3 us | 7.177 | 7.177 | 7.177 | model bench, real logic around the real-number models | missed, stretch (gates nothing) |
 | logic_bench, failures | 0 | 0 of 38 cases (tt, ss and ff parameters in one run) | | | logic bench, RTL around the real-number models | met |
 | logic_reset, unknown_outputs | 0 | 0 | | | logic bench, Icarus reset test | met |
 | logic slack and routing | | | | | flow bench | not built, pending |
@@ -60,6 +64,7 @@ Each bench runs its ngspice runs one after another, and signoff runs the benches
 | front_end | 1.8 | 1.6 | 1.8 | 4 | 6 |
 | buffer | 2.2 | 2.5 | 2.9 | 4 | 9 |
 | loop | 21.7 | 23.9 | 33.2 | 22 | 100 |
+| model | 3.65 | 3.19 | 3.87 | 6 | 18 |
 | logic (once, no corners) | 0.57 | | | 3 | 2 |
 | total | 39.6 | 40.2 | 53.8 | | |
 
@@ -77,6 +82,9 @@ The fault cp_sense_swapped reruns the pump bench at three corners after every be
 | outbuf | analog/leaves/outbuf.sch | doc/outbuf.md |
 | txpll_ctrl (logic) | rtl/*.sv, one module a file | doc/logic.md |
 | real-number models | model/txpll_*.sv, parameters in tests/cases/model_tt.txt, model_ss.txt, model_ff.txt | doc/logic.md |
+| model bench | benches/loop.py --model, pllsim/blocks.py, model/closed_loop.py | doc/model.md |
+| noise budget | pllsim/noise.py, model/budget.py | doc/budget.md |
+| co-simulation of the logic | rtl/cosim/txpll_cosim.v, pllsim/cosim.py | doc/cosim.md |
 
 The upper level analog/txpll.sp is hand-written SPICE. `make netlist` netlists every leaf with xschem (scripts/netlist.py), which writes each resistor as R*{rscale} and each capacitor as C*{cscale}, adds junction areas to every device and puts a wire load of 0.15 fF (the parameter cwire_BLOCK) from every leaf net to vss. The leaves are still written by the scripts in scripts/schematics rather than drawn, which is listed in signoff/pending.
 
@@ -84,10 +92,10 @@ The upper level analog/txpll.sp is hand-written SPICE. `make netlist` netlists e
 
 The closed loop of about 600 BSIM-CMG devices costs about 5 s of CPU per simulated nanosecond at 50 points a ring cycle, so a run from presets to a settled static phase error on transistors alone takes hours a corner. The sign-off therefore uses two runs at each corner, and every figure names its run.
 
-1. Block fits at the corner. The filter gives Ci, Rp, Cp and vprop_ref from an operating point and two AC runs. The ring with its dividers and loads runs open loop, its band and ndiv lines on the logic's driver cells (INVx2_ASAP7_75t_L), its bias started at its running level and its off bank plates at the level that a 16 ns run reads once they have settled. A binary search picks the band nearest 6.0 GHz, and Newton steps bring vint for 6.0 GHz to 1e-5, read from 4 to 11 ns, with Kvi, Kvp and the divider delay from the same runs. The pump currents come from operating points at the lock point.
+1. Block fits at the corner. The filter gives Ci, Rp, Cp and vprop_ref from an operating point and two AC runs. The ring with its dividers and loads runs open loop, its band and ndiv lines on the logic's driver cells (INVx2_ASAP7_75t_L), its bias started at its running level and its off bank plates at the level that a 16 ns run reads once they have settled. The band is the one nearest 6.0 GHz at the preset's middle tap in the model bench's own table runs (the two end bands and a binary search, on the ring bench's deck), as the logic searches it, and Newton steps bring vint for 6.0 GHz to 1e-5, read from 4 to 11 ns, with Kvi, Kvp and the divider delay from the same deck (the four gain points read from 4 to 7.5 ns). The first estimate of vint comes from the model bench's own gain runs at the preset taps, which also give the logic's calibration its ring. The pump currents come from operating points at the lock point, with the icp that the logic's own trim chooses in a cold start of the real-number models around this band's sweep (doc/model.md).
 2. Two held-ring runs. The settling run's deck with fb held at exactly 250 MHz runs six reference cycles twice, with fb on the reference and at the error that the first run predicts. Their net charges per cycle on vint and vprop give the static phase error at which the integral pump's charge balances, the proportional node's level there, and so the vint that puts the ring on 6.0 GHz in lock. They also show how far the supply ramp and the detector's first cycle move vint (the line of vint back to the first edge) and vprop.
 3. The settling run. The pfd, pumps, bias and filter are on transistors, and the ring and dividers are a fitted phase integrator that emits fb through the same kit drivers as ref. It starts with the reference 20 ps early, from the predicted lock state with vint offset by the charge that the loop model (model/loop.py) says the correction of those 20 ps will add, so no slow tail is left. It runs in chunks of ten reference cycles at a 5 ps step limit and stops once the tail still to come (the movement between the last two ten-cycle windows over exp(10 T / tau) - 1, with tau the model's slow time constant) is under 0.1 ps at two checks in a row, no earlier than ten cycles after the model's own trajectory from the same start is within 0.05 ps. The static phase error (spe_ps) is the mean of the last ten cycles.
-4. The transistor runs. Every block is on transistors, with every control line on the driver cells. They start from the settling run's last state, with the ring's bias and bank plates started as in the fit. The pump bias and both pumps start at their operating point with the pulses off, and the initial conditions of vint, vprop and vprop_ref are offset by the steps that the supply ramp puts on them in a 1 ns run of the same deck (doc/failure_loop_start.md, and doc/failure_settle_start.md for the settling run's start). A run with the pumps off gives the first two fb edges, and a second one from the corrected start gives them as the runs will see them. One run has a 20 ps reference phase step after three cycles, the other has none, and both last 20 reference cycles at a 3.3 ps step limit (50 points a ring cycle at 6 GHz). Both must show 24 ring cycles and 6 ck4 cycles between every pair of fb edges, and their difference, the response to the step alone, must correct with the right sign. They give power_mw, hold_drift_ps (the largest move of the error of the run without the step from its first cycle), deterministic_jitter_pp_ps and model_error_pct (the largest difference between the step response and that of model/loop.py from the same start, as a share of the step).
+4. The transistor runs. Every block is on transistors, and txpll_ctrl itself, in d_cosim, drives every control line through the driver cells, holding the band, icp and ndiv of the calibration as its overrides from reset (doc/cosim.md). They start from the settling run's last state, with the ring's bias and bank plates started as in the fit. The pump bias and both pumps start at their operating point with the pulses off, and the initial conditions of vint, vprop and vprop_ref are offset by the steps that the supply ramp puts on them in a 1 ns run of the same deck (doc/failure_loop_start.md, and doc/failure_settle_start.md for the settling run's start). A run with the pumps off gives the first two fb edges, and a second one from the corrected start gives them as the runs will see them. One run has a 20 ps reference phase step after three cycles and lasts 14 reference cycles, since the largest difference from the models falls within eight cycles of the step, and the other has none and lasts 20, both at a 3.3 ps step limit (50 points a ring cycle at 6 GHz). Both must show 24 ring cycles and 6 ck4 cycles between every pair of fb edges, and the logic's own ck4 count of every reference cycle it counts whole must be 6 (logic_count_misses), and their difference, the response to the step alone, must correct with the right sign. They give power_mw, hold_drift_ps (the largest move of the error of the run without the step from its first cycle), deterministic_jitter_pp_ps and model_error_pct (the largest difference between the step response and that of the real-number models around the logic from the same start, as a share of the step).
 
 `locked` is 1 when the settling run has met its tail rule with every error of its last 40 cycles under 10 ps, and the transistor runs show the right counts and sign. The fit uses the transistor runs' own 3.3 ps step, so the ring's numerical frequency error is the same in both. The settling run keeps 5 ps, because at 10 ps its phase error moved by up to 2 ps in the first cycles against a 2 ps run, and past 15 ps the kit drivers stop ngspice on a too small step.
 
@@ -128,6 +136,7 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | `make loop-bench` | the two-run loop bench at one corner |
 | `make logic` | Verilator lint of rtl/, the Icarus reset test and the logic bench around the real-number models |
 | `make model` | a cold start of the logic around the real-number models at one corner and N (CORNER, MODEL_NDIV), printing the lock time and the settled static phase error |
+| `make budget` | the model bench at tt with its noise budget, and doc/plots/phase_noise_tt.png from its record |
 | `make div-bench`, `make pfd-bench`, `make lpf-bench` | block benches outside the sign-off |
 | `make signoff` | the whole sign-off |
 
