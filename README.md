@@ -21,7 +21,7 @@ The loop divides by N = 4 x (4 + ndiv), so N is 16, 20, 24 or 28 for 4, 5, 6 or 
 
 ## Results
 
-Every figure comes from the schematic netlists (no layout exists), from `signoff sim signoff/txpll.toml BENCH --corner C` of this revision, one bench and corner at a time on a machine shared with other runs. Rows that are not met, and parts not built, stand in signoff/pending.
+Every figure comes from the schematic netlists (no layout exists), from the clean-clone `.ci/run` of commit 583d0d4 (signoff run of every bench at every corner). The block benches gave the same figures as in the landing before, whose blocks this revision left unchanged. Rows that are not met, and parts not built, stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -37,38 +37,40 @@ Every figure comes from the schematic netlists (no layout exists), from `signoff
 | front_end_charge_offset, charge_offset_ps (project row) | at most 1.0 ps | 0.27 | 0.40 | 0.56 | front_end bench, nominal | met |
 | duty_low and duty_high | 45 to 55 % | 47.56 to 53.07 | 47.60 to 52.85 | 46.75 to 53.63 | buffer bench, nominal and 50 seeds at the worst condition | met |
 | lock_typical and lock_corners, locked | 1 | 1 | 1 | 1 | loop bench | met |
-| static_phase_error, spe_ps | -2 to 2 ps | +0.036 | -0.097 | +2.042 | loop bench, settling run (behavioural ring and dividers) | missed at ff, pending |
-| loop_hold, hold_drift_ps (project row) | at most 2 ps | 0.25 | 1.00 | 0.77 | loop bench, transistor run without the step | met |
-| power, power_mw (6.0 GHz) | at most 20 mW | 4.487 | 3.180 | 6.404 | loop bench, transistor run without the step | met (tt row) |
-| model_agreement, model_error_pct | at most 20 % | 6.14 | 2.82 | 8.18 | loop bench, step response against model/loop.py | met |
+| static_phase_error, spe_ps | -2 to 2 ps | -0.044 | -0.095 | -0.301 | loop bench, settling run (behavioural ring and dividers) | met |
+| loop_hold, hold_drift_ps (project row) | at most 2 ps | 0.21 | 1.36 | 0.37 | loop bench, transistor run without the step | met |
+| power, power_mw (6.0 GHz) | at most 20 mW | 4.479 | 3.186 | 6.511 | loop bench, transistor run without the step | met (tt row) |
+| model_agreement, model_error_pct | at most 20 % | 6.35 | 2.79 | 5.58 | loop bench, step response against the real-number models around the logic | met |
 | bandwidth_low, bw_min_mhz (N = 16 to 28, after the logic's trim) | at least 6 MHz | 7.834 | 7.536 | 8.504 | model bench, real-number models of the schematic | met |
 | bandwidth_high, bw_max_mhz | at most 12 MHz | 7.907 | 7.549 | 8.539 | model bench | met |
 | peaking, peaking_max_db | at most 2 dB | 0.625 | 0.452 | 0.764 | model bench | met |
 | random_jitter, rj_rms_ps (100 kHz to 100 MHz, worst N) | at most 4 ps (3 stretch) | 0.934 | 1.268 | 0.641 | model bench, estimate from .noise and charge-kick runs (doc/budget.md) | met |
-| lock_time, lock_us (stretch, band search included) | at most 3 us | 7.177 | 7.177 | 7.177 | model bench, real logic around the real-number models | missed, stretch (gates nothing) |
+| lock_time, lock_us (stretch, band search included) | at most 3 us | 7.177 | 7.177 | 7.177 | model bench, real logic around the real-number models | missed, stretch (gates nothing), pending |
 | logic_bench, failures | 0 | 0 of 38 cases (tt, ss and ff parameters in one run) | | | logic bench, RTL around the real-number models | met |
 | logic_reset, unknown_outputs | 0 | 0 | | | logic bench, Icarus reset test | met |
 | logic slack and routing | | | | | flow bench | not built, pending |
 
-Also printed, not rows: the pump_mc spread of the integral pump's charge offset (2.27, 2.66 and 1.85 ps at one sigma, pending as check.charge_offset_spread), the front_end seeds' spread of the same offset with the detector (1.71, 2.14 and 1.34 ps), the proportional pump's net charge per cycle with overlapping 40 ps pulses (-0.61, -0.44 and -0.89 fC) and the deterministic jitter of the locked transistor run (0.449, 0.420 and 0.458 ps peak to peak of the ring period, a noiseless run, so no random jitter). doc/design_review.rst keeps every review finding with the run that covers it.
+Also printed, not rows: the pump_mc spread of the integral pump's charge offset (2.27, 2.66 and 1.85 ps at one sigma, pending as check.charge_offset_spread), the front_end seeds' spread of the same offset with the detector (1.71, 2.14 and 1.34 ps), the proportional pump's net charge per cycle with overlapping 40 ps pulses (-0.61, -0.44 and -0.89 fC) the deterministic jitter of the locked transistor run (0.445, 0.433 and 0.467 ps peak to peak of the ring period, a noiseless run, so no random jitter) and logic_count_misses, the reference cycles in which txpll_ctrl's own ck4 count in the transistor runs was not N/4 (0 at every corner). doc/design_review.rst keeps every review finding with the run that covers it.
 
 ## Verification time
 
-Each bench runs its ngspice runs one after another, and signoff runs the benches side by side, one core each. The table gives the CPU minutes (user and system) of each bench at each corner from the `signoff sim` runs above, against the plan's share, and each bench's `minutes` in signoff/txpll.toml is three times its longest wall time.
+Each bench runs its ngspice runs one after another, and signoff runs the benches side by side, one core each. The table gives each bench's wall time at each corner in the clean-clone `.ci/run` of commit 583d0d4, from its run folder's first and last file, which for a bench of one process at a time is its CPU time, against the plan's share. Each bench's `minutes` in signoff/txpll.toml is at least three times its longest time there.
 
 | Bench | tt | ss | ff | Share a corner | minutes |
 |---|---|---|---|---|---|
-| ring | 9.8 | 8.5 | 12.0 | 14 | 36 |
-| pump (with its -40 C, 0.665 V run) | 1.5 | 1.4 | 1.4 | 2, and 6 for rows with `at` | 3 |
-| pump_mc | 2.6 | 2.3 | 2.5 | 3 | 8 |
-| front_end | 1.8 | 1.6 | 1.8 | 4 | 6 |
-| buffer | 2.2 | 2.5 | 2.9 | 4 | 9 |
-| loop | 21.7 | 23.9 | 33.2 | 22 | 100 |
-| model | 3.65 | 3.19 | 3.87 | 6 | 18 |
-| logic (once, no corners) | 0.57 | | | 3 | 2 |
-| total | 39.6 | 40.2 | 53.8 | | |
+| ring | 13.2 | 11.8 | 15.1 | 14 | 46 |
+| pump | 1.2 | 1.1 | 1.3 | 2 | 4 |
+| pump at -40 C, 0.665 V (`at`) | 1.0 | 0.9 | 0.9 | 6 for rows with `at` | 4 |
+| pump_mc | 4.2 | 3.7 | 4.0 | 3 | 13 |
+| front_end | 1.9 | 1.9 | 1.9 | 4 | 6 |
+| buffer | 2.8 | 2.9 | 2.7 | 4 | 9 |
+| loop | 27.5 | 32.2 | 33.4 | 22 | 100 |
+| model | 3.6 | 3.3 | 3.9 | 6 | 18 |
+| logic (once, no corners) | 0.75 | | | 3 | 3 |
 
-The fault cp_sense_swapped reruns the pump bench at three corners after every bench has ended, and band_search_sign reruns the logic bench once. The logic bench's time is from `signoff sim signoff/txpll.toml logic` of this revision (34 s wall, 0.57 CPU-minutes, a fresh Verilator build on one core). The loop bench's times are from `signoff sim signoff/txpll.toml loop -j 3` of this revision with the three corners side by side and nothing else running, and every other bench's from `signoff sim` one corner at a time with other benches beside it. The loop is over its 22 minutes at ss and ff, because its settling run needs 190 and 240 reference cycles there (3 s of CPU each), and it takes the 13 minutes from the shares that the ring, front_end, buffer and pump_mc benches leave (about 26). Together the benches come to about 134 CPU-minutes, and about 138 with the fault, inside the 160 of this landing's share. `time bash .ci/run` on clean clones of commits ec57c10 and 1ab27f0 with an empty HOME, nothing else running on the 8 cores, took 36.7 minutes and 131.7 and 131.8 CPU-minutes (user and system, pip and the tests included), ended SIGNOFF OPEN with both faults caught, and printed the same figures as the tables here.
+The faults run after every bench has ended, one after another: cp_sense_swapped reruns the pump bench at three corners and its `at` case, band_search_sign the logic bench once and cp_ten_times the model bench at three corners, 6.0 minutes in all. On this machine the unchanged ring bench takes 13.8 CPU-minutes at tt alone (`signoff sim`, nothing else running) against the 9.8 measured when the shares were set, so every share is about 1.4 times tighter here. The loop bench is over its 22 minutes: its two transistor runs cost 4.9 to 7.5 CPU-seconds a simulated nanosecond and its settling run 90 to 200 reference cycles, and it starts about four minutes after the sign-off, once the ring, pump and pump_mc benches free their cores. This is listed in signoff/pending.
+
+`time bash .ci/run` on clean clones with an empty HOME, nothing else running on the 8 cores, took 45.2 minutes and 190.8 CPU-minutes (user and system, pip and the tests included) for commit 583d0d4, and 46.5 minutes and 192.2 CPU-minutes for 6b3efe0, where the tests run beside the sign-off. Both ended SIGNOFF OPEN with the three faults caught and printed the figures of the tables here. The second run's benches ran about 8 % slower, so the end time moves by a minute or two between equal runs.
 
 ## Blocks
 
@@ -101,20 +103,24 @@ The closed loop of about 600 BSIM-CMG devices costs about 5 s of CPU per simulat
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| settle_cycles, settling run | 90 | 190 | 240 |
-| spe_ps, settling run | +0.036 | -0.097 | +2.042 |
-| settle_tail_ps, tail still to come | 0.052 | 0.088 | 0.079 |
-| held-ring prediction of the static phase error (ps) | -0.041 | -0.180 | +1.207 |
-| vint_lock_v, fit | 0.33153 | 0.29723 | 0.31422 |
-| Kvi, Kvp (GHz/V), fit | 3.405, 0.807 | 2.510, 0.678 | 2.882, 0.956 |
-| Ii, Ip (uA), pumps at the lock point | 38.78, 125.3 | 30.95, 99.18 | 50.72, 164.0 |
-| hold_drift_ps, transistor run without the step | 0.25 | 1.00 | 0.77 |
-| step response one cycle after the step (ps) | 18.06 | 18.74 | 17.48 |
-| model_error_pct | 6.14 | 2.82 | 8.18 |
-| power_mw | 4.487 | 3.180 | 6.404 |
-| deterministic_jitter_pp_ps, ring period over the last ten cycles | 0.449 | 0.420 | 0.458 |
-| settling run CPU (s per simulated ns) | 0.73 | 0.74 | 0.75 |
-| transistor run CPU (s per simulated ns) | 3.96 | 3.30 | 4.84 |
+| band (preset tap, V), icp from the logic's trim | 14 (0.325), 2 | 6 (0.309), 4 | 28 (0.341), 1 |
+| settle_cycles, settling run | 90 | 200 | 100 |
+| spe_ps, settling run | -0.044 | -0.095 | -0.301 |
+| settle_tail_ps, tail still to come | 0.017 | 0.091 | 0.080 |
+| held-ring prediction of the static phase error (ps) | -0.041 | -0.182 | -0.393 |
+| vint_lock_v, fit | 0.33153 | 0.29722 | 0.34975 |
+| Kvi, Kvp (GHz/V), fit | 3.404, 0.820 | 2.399, 0.688 | 3.951, 0.931 |
+| Ii, Ip (uA), pumps at the lock point | 38.78, 113.1 | 30.95, 108.6 | 50.55, 131.9 |
+| hold_drift_ps, transistor run without the step | 0.21 | 1.36 | 0.37 |
+| step response one cycle after the step (ps) | 18.23 | 18.57 | 17.80 |
+| model_error_pct, against the real-number models | 6.35 | 2.79 | 5.58 |
+| logic_count_misses | 0 | 0 | 0 |
+| power_mw | 4.479 | 3.186 | 6.511 |
+| deterministic_jitter_pp_ps, ring period over the last ten cycles | 0.445 | 0.433 | 0.467 |
+| settling run CPU (s per simulated ns) | 0.92 | 0.95 | 0.93 |
+| transistor run CPU (s per simulated ns) | 5.95 | 4.86 | 7.45 |
+
+At ff the loop bench first locked in band 27, nearest 6 GHz at 0.325 V on its own open-loop deck, at vint 0.314 V, and its settling run gave +2.03 ps there. The logic searches at the preset tap (0.341 V at ff) and chooses band 28, where the loop locks at vint 0.350 V and the integral pump's small-signal charge is 80 uA a second of error against 28 in band 27. The static phase error's dependence on the lock point is listed in signoff/pending.
 
 `make loop CORNER=tt` runs the whole loop on transistors from presets until the tail is under 0.1 ps, with progress printed; doc/loop_runs.md records its runs.
 
