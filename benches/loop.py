@@ -65,25 +65,26 @@ def model_bench(record=None):
     spice.figure("cpu_s", children_cpu())
 
 
-def loop_values(folder, ring, currents, icp, ci, rp, cp, vprop0, delay):
+def loop_values(ring, currents, icp, ci, rp, cp, vprop0, delay, front):
     """A parameter file's values from the loop bench's own block runs, with the given ring constants.
 
-    Only one Ip was measured, so the whole of it is taken as (7 + icp) units."""
+    Only one Ip was measured, so the whole of it is taken as (7 + icp) units. front holds the
+    detector's on-time and the preset taps, measured once for every call."""
     ip = 0.5 * (currents["up"][1] - currents["down"][1])
     values = dict(f_ref=loop.F_REF, vdd=spice.corner_value("vdd"), ring_startup_s=blocks.ring_bias_tau(), ii_up=currents["up"][0],
                   ii_dn=-currents["down"][0], ii_slope=0.0, iu=ip / (7 + icp), ip_offset=0.0,
                   ip_mismatch=(currents["up"][1] + currents["down"][1]) / ip, ci=ci, rp=rp, cp=cp, vprop_ref=vprop0,
-                  t_on=blocks.on_time(folder), div_delay=delay)
+                  div_delay=delay)
     values.update(ring)
-    values.update(blocks.preset_values(folder, ci, vprop0))
+    values.update(front)
     return {name: values[name] for name in params.NAMES}
 
 
-def calibrated_icp(folder, fit, currents, ci, rp, cp, n):
+def calibrated_icp(folder, fit, currents, ci, rp, cp, n, front):
     """icp as the logic trims it, from a cold start of the real logic around the real-number models
     whose ring is the fitted band's own sweep across the preset taps."""
-    values = loop_values(folder, closed_loop.swept_ring(fit.sweep, fit.kvp), currents, loop.ICP_DEFAULT, ci, rp, cp, fit.vprop0,
-                         fit.delay)
+    values = loop_values(closed_loop.swept_ring(fit.sweep, fit.kvp), currents, loop.ICP_DEFAULT, ci, rp, cp, fit.vprop0, fit.delay,
+                         front)
     parameter_file = folder / "calibration_params.txt"
     params.write_params(parameter_file, values, ["loop bench: the fitted band's sweep as the ring of every band"])
     # Every band of this ring is the fitted one, so the band search ends at a table end; only icp is kept.
@@ -92,10 +93,10 @@ def calibrated_icp(folder, fit, currents, ci, rp, cp, n):
     return result["icp"]
 
 
-def model_from_start(folder, fit, currents, icp, ci, rp, cp, state, response, n):
+def model_from_start(folder, fit, currents, icp, ci, rp, cp, state, response, n, front):
     """The real-number loop's response to the transistor runs' step, from their start."""
     ring = closed_loop.local_ring(fit.f0, fit.vint0, fit.kvi, fit.kvi2, fit.kvp)
-    values = loop_values(folder, ring, currents, icp, ci, rp, cp, fit.vprop0, fit.delay)
+    values = loop_values(ring, currents, icp, ci, rp, cp, fit.vprop0, fit.delay, front)
     codes = dict(band=fit.band, icp=icp, ndiv=n // 4 - 4)
     predicted, _ = closed_loop.step_from_lock(folder / "real_number", values, codes, state["vint"], state["vprop"], state["error"],
                                               loop.STEP, loop.STEP_CYCLE, response.size - 1)
@@ -125,20 +126,16 @@ def loop_bench():
     log(f"filter: Ci {ci * 1e12:.3f} pF, Rp {rp / 1e3:.3f} kOhm, Cp {cp * 1e15:.1f} fF, vprop_ref {vprop_ref:.4f} V")
 
     # band searched at the preset tap as the logic searches it, then the ring and dividers open loop
-    preset = blocks.preset_values(folder, ci, vprop_ref)["preset_mid"]
-    oscillator = blocks.Ring(vprop_ref)
-    band, found = oscillator.nearest(target, preset)
-    taps = oscillator.taps(band, found[band])
-    log(f"band {band} nearest {target / 1e9:g} GHz at the preset tap {preset:.4f} V, table runs "
-        + ", ".join(f"{code} {found[code] / 1e9:.4f}" for code in sorted(found)) + " GHz, taps "
-        + ", ".join(f"{frequency / 1e9:.4f}" for frequency in taps) + " GHz")
-    fit = loop.fit_ring(folder, vprop_ref, target, band, list(zip(blocks.GAIN_VINT, taps)))
-    log(f"ring: band {fit.band}, vint {fit.vint0:.5f} V for {fit.f0 / 1e9:.6f} GHz, Kvi {fit.kvi / 1e9:.3f} GHz/V, "
+    front = blocks.preset_values(folder, ci, vprop_ref)
+    front["t_on"] = blocks.on_time(folder)
+    fit = blocks.search_and_fit(folder, vprop_ref, target, front["preset_mid"], log)
+    log(f"ring: band {fit.band}, vint {fit.vint0:.5f} V for {fit.f0 / 1e9:.6f} GHz after "
+        + ", ".join(f"{vint:.5f} V {frequency / 1e9:.6f}" for vint, frequency in fit.runs) + f" GHz, Kvi {fit.kvi / 1e9:.3f} GHz/V, "
         f"Kvp {fit.kvp / 1e9:.3f} GHz/V, divider delay {fit.delay * 1e12:.1f} ps")
 
     # icp from the logic's own trim, for every run that follows
     _, _, currents = loop.pump_currents(folder, fit.vint0, vprop_ref)
-    loop.ICP = calibrated_icp(folder, fit, currents, ci, rp, cp, N)
+    loop.ICP = calibrated_icp(folder, fit, currents, ci, rp, cp, N, front)
     ii, ip, currents = loop.pump_currents(folder, fit.vint0, vprop_ref)
     log(f"pumps at the lock point with icp {loop.ICP}: Ii {ii * 1e6:.2f} uA (up {currents['up'][0] * 1e6:.3f}, down {-currents['down'][0] * 1e6:.3f}), "
         f"Ip {ip * 1e6:.2f} uA")
@@ -196,7 +193,7 @@ def loop_bench():
     spice.figure("logic_count_misses", logic_misses)
 
     # real-number models from the same start, the step alone
-    predicted = model_from_start(folder, fit, currents, loop.ICP, ci, rp, cp, state, run["response"], N)
+    predicted = model_from_start(folder, fit, currents, loop.ICP, ci, rp, cp, state, run["response"], N, front)
     linear = phase_error_trajectory(parameters, 0.0, loop.STEP, loop.STEP_CYCLE, run["response"].size - 1)
     log(f"real-number response {np.round(predicted * 1e12, 2).tolist()} ps, linear model "
         f"{100 * float(np.max(np.abs(run['response'] - linear))) / loop.STEP:.2f} % off the transistors")

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.loop import LoopParameters, slow_time_constant  # noqa: E402
-from pllsim import cosim, loop, measure, spice  # noqa: E402
+from pllsim import blocks, cosim, loop, measure, spice  # noqa: E402
 
 CHUNK_CYCLES = 10
 
@@ -28,7 +28,8 @@ def main():
     target = options.n * loop.F_REF
 
     ci, rp, cp, vprop_ref = loop.filter_values(folder, 0.325)
-    fit = loop.fit_ring(folder, vprop_ref, target)
+    preset = blocks.preset_values(folder, ci, vprop_ref)["preset_mid"]
+    fit = blocks.search_and_fit(folder, vprop_ref, target, preset)
     ii, ip, _ = loop.pump_currents(folder, fit.vint0, vprop_ref)
     parameters = LoopParameters(n=options.n, f_ref=loop.F_REF, f0=target, kvi=fit.kvi, kvp=fit.kvp, ii=ii, ip=ip, ci=ci, rp=rp, cp=cp)
     tau = slow_time_constant(parameters)

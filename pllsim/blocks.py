@@ -12,12 +12,14 @@ BENCHES = spice.ROOT / "benches"
 VMID = params.VMID
 
 # Band table: one short run a band at the preset, two cycles shorter than the ring bench's. At 30
-# points a cycle the slow bands stop on a too small step at tt.
+# points a cycle the slow bands stop on a too small step at tt. The model's period is a quadratic in
+# the code, so every fourth band, the end bands and those of the search fit it.
 TABLE_POINTS_PER_CYCLE = 50
 TABLE_SETTLE_CYCLES = 2
 TABLE_CYCLES = 4
 TABLE_COUNTS = (TABLE_SETTLE_CYCLES, TABLE_CYCLES, TABLE_POINTS_PER_CYCLE)
 END_BANDS = {0: (5e9, 16e9), ring.CODES - 1: (1.2e9, 5.5e9)}
+TABLE_CODES = range(0, ring.CODES, 4)
 
 # gain runs at the chosen band, as in the ring bench
 GAIN_POINTS_PER_CYCLE = 50
@@ -105,10 +107,14 @@ class Ring:
             found[code] = self.frequency(f"{title}{code:02d}", code, vint, self.vprop, estimate[code], estimate[code], *TABLE_COUNTS)
         return found[code]
 
-    def table(self):
-        """Every band at vint 0.325 V, the end bands first to size the others' runs."""
-        found, estimate = self.ends()
-        return np.array([self.entry(code, found, estimate) for code in range(ring.CODES)])
+    def table(self, codes=range(ring.CODES), found=None):
+        """Bands at vint 0.325 V by code, the end bands first to size the others' runs; found holds
+        runs already made at 0.325 V."""
+        found = dict(found or {})
+        if not {0, ring.CODES - 1} <= found.keys():
+            found.update(self.ends()[0])
+        estimate = ring.estimated_frequencies(found[0], found[ring.CODES - 1])
+        return {code: self.entry(code, found, estimate) for code in sorted(set(codes) | set(found))}
 
     def nearest(self, target, vint):
         """The band nearest target at the given vint, by the logic's binary search on table runs."""
@@ -129,14 +135,34 @@ class Ring:
         return np.array([self.frequency(f"gain{code:02d}_vint{index}", code, value, self.vprop, 0.9 * estimate, 1.1 * estimate, *counts)
                          for index, value in enumerate(GAIN_VINT)])
 
-    def gains(self, code, estimate):
-        """Frequency at the three preset taps, and at vprop either side of its reference."""
+    def kvp(self, code, estimate, vint=VMID):
+        """Proportional gain at vint, vprop stepped either side of its reference."""
         counts = (GAIN_SETTLE_CYCLES, GAIN_CYCLES, GAIN_POINTS_PER_CYCLE)
-        vint = self.taps(code, estimate)
-        vprop = [self.frequency(f"gain{code:02d}_vprop{index}", code, VMID, self.vprop + sign * GAIN_VPROP_STEP,
+        vprop = [self.frequency(f"gain{code:02d}_vprop{index}", code, vint, self.vprop + sign * GAIN_VPROP_STEP,
                                 0.95 * estimate, 1.05 * estimate, *counts)
                  for index, sign in enumerate((-1, 1))]
-        return np.array(vint), ring.gain(vprop[0], vprop[1], GAIN_VPROP_STEP)
+        return ring.gain(vprop[0], vprop[1], GAIN_VPROP_STEP)
+
+    def gains(self, code, estimate):
+        """Frequency at the three preset taps, and the proportional gain at 0.325 V."""
+        return self.taps(code, estimate), self.kvp(code, estimate)
+
+
+def search_and_fit(folder, vprop, target, preset, log=print):
+    """The band that the logic's search finds at the preset tap, then the whole PLL's ring and
+    dividers fitted to the target in it.
+
+    The band's shape comes from the ring bench's deck: its three preset taps, and its proportional
+    gain at the fitted vint."""
+    oscillator = Ring(vprop)
+    band, found = oscillator.nearest(target, preset)
+    taps = oscillator.taps(band, found[band])
+    log(f"band {band} nearest {target / 1e9:g} GHz at the preset tap {preset:.4f} V, table runs "
+        + ", ".join(f"{code} {found[code] / 1e9:.4f}" for code in sorted(found)) + " GHz, taps "
+        + ", ".join(f"{frequency / 1e9:.4f}" for frequency in taps) + " GHz")
+    fit = loop.fit_ring(folder, vprop, target, band, list(zip(GAIN_VINT, taps)))
+    fit.kvp = oscillator.kvp(band, found[band], fit.vint0)
+    return fit
 
 
 def divider_delay(folder, band, vprop):
@@ -228,20 +254,22 @@ def measure(folder, target=6e9, log=print):
         f"preset time constant {values['preset_tau'] * 1e9:.2f} ns")
 
     oscillator = Ring(vprop_ref)
-    table = oscillator.table()
-    band = int(np.argmin(np.abs(table - target)))
+    band, found = oscillator.nearest(target, VMID)
+    table = oscillator.table(TABLE_CODES, found)
+    codes = np.array(sorted(table))
     taps, kvp = oscillator.gains(band, table[band])
     scale = taps[1] / table[band]
-    period, miss = fit_period(np.arange(ring.CODES), table * scale)
+    frequencies = np.array([table[code] for code in codes]) * scale
+    period, miss = fit_period(codes, frequencies)
     values.update(period)
     values.update(control_curve(GAIN_VINT, taps))
     kvi_mid = values["ring_a1"] * taps[1]
     values["kvp_ratio"] = kvp / kvi_mid
     values["ring_startup_s"] = ring_bias_tau()
     values["div_delay"] = divider_delay(folder, band, vprop_ref)
-    log(f"ring: bands {table[0] / 1e9:.3f} to {table[-1] / 1e9:.3f} GHz at 0.325 V, band {band} nearest "
+    log(f"ring: bands {table[0] / 1e9:.3f} to {table[ring.CODES - 1] / 1e9:.3f} GHz at 0.325 V, band {band} nearest "
         f"{target / 1e9:g} GHz at {taps[1] / 1e9:.4f} GHz (table {100 * (1 / scale - 1):+.2f} % off), "
-        f"period fit within {100 * miss:.2f} %, Kvi {kvi_mid / 1e9:.3f} GHz/V and Kvp {kvp / 1e9:.3f} GHz/V at 0.325 V, "
+        f"period fit within {100 * miss:.2f} % at {codes.size} bands, Kvi {kvi_mid / 1e9:.3f} GHz/V and Kvp {kvp / 1e9:.3f} GHz/V at 0.325 V, "
         f"divider delay {values['div_delay'] * 1e12:.1f} ps")
 
     values.update(pump_values(folder, vprop_ref))
@@ -250,4 +278,4 @@ def measure(folder, target=6e9, log=print):
         f"{values['ii_slope'] * 1e9:.1f} nA/V, Iu {values['iu'] * 1e6:.3f} uA, offset {values['ip_offset'] * 1e6:.3f} uA, "
         f"Ip mismatch {100 * values['ip_mismatch']:+.2f} %, t_on {values['t_on'] * 1e12:.2f} ps")
     ordered = {name: values[name] for name in params.NAMES}
-    return ordered, dict(table=table * scale, band=band, taps=taps, kvp=kvp, miss=miss)
+    return ordered, dict(table=dict(zip(codes.tolist(), frequencies)), band=band, taps=taps, kvp=kvp, miss=miss)

@@ -105,9 +105,8 @@ def ring_bias_start(path, bias_step):
     return f".ic v({path}.vbias)={{vdd-({bias_step:.6e})}}"
 
 
-def ring_bias_step(folder, name, window=BIAS_WINDOW):
+def ring_bias_step(time, waves, window=BIAS_WINDOW):
     """Mean of the ring's bias over whole ring cycles in window, less vddosc."""
-    time, waves = spice.read_wrdata(folder / f"{name}.txt", OSC_COLUMNS)
     edges = measure.crossings(time, waves["osc"], 0.5 * spice.corner_value("vdd"), "rise")
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
     if edges.size < 3:
@@ -190,26 +189,30 @@ def osc_deck(band, vint, vprop, stop, name, step=RING_STEP, bias_step=0.0, plate
 # The off bank plates follow their stage node through the hold device and settle 5 to 10 ns after
 # the kick, while the ring speeds up by about 600 ppm. A fit window inside that read the ring some
 # tens of ppm slow against the long transistor runs, so every fit and transistor run starts the
-# plates at the level that this run reads once they have settled.
+# plates at the level that the first fit run reads once they have settled.
 PLATE_STOP = 16e-9
 PLATE_FROM = 12e-9
 # With the plates started there the ring still moves by about 90 ppm over its first 4 ns
 FIT_START = 4e-9
 FIT_STOP = 11e-9
-# The gain points need their frequency to about 2e-5, half the centre's window gives it.
-FIT_GAIN_STOP = 7.5e-9
+FIT_ATTEMPTS = 5
+VMID = 0.325
 
 
-def settled_plates(folder, band, vint, vprop, bias_step, name="plates"):
-    nodes = plate_nodes(band)
-    spice.run(osc_deck(band, vint, vprop, PLATE_STOP, name, bias_step=bias_step, save_plates=True), folder, name)
-    time, waves = spice.read_wrdata(folder / f"{name}.txt", OSC_COLUMNS + nodes, stop_time=PLATE_STOP)
-    window = time >= PLATE_FROM
-    return {node: float(np.trapezoid(waves[node][window], time[window]) / np.ptp(time[window])) for node in nodes}
+def settled_plates(time, waves, band, start=PLATE_FROM):
+    """Mean of each off bank plate from start to the end of the run."""
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"no data after {start:g} s to read the plates from")
+    return {node: float(np.trapezoid(waves[node][window], time[window]) / np.ptp(time[window])) for node in plate_nodes(band)}
 
 
 def osc_frequency(folder, name, stop, start=2e-9, with_fb=True):
     time, waves = spice.read_wrdata(folder / f"{name}.txt", OSC_COLUMNS, stop_time=stop)
+    return osc_waves_frequency(time, waves, start, with_fb)
+
+
+def osc_waves_frequency(time, waves, start=2e-9, with_fb=True):
     level = 0.5 * spice.corner_value("vdd")
     frequency = measure.frequency(time, waves["osc"], level, start=start)
     if not with_fb:
@@ -243,10 +246,10 @@ class RingFit:
     kvp: float
     delay: float
     fb_rise: float = 7e-12
-    points: list = field(default_factory=list)
     bias_step: float = 0.0
     plates: dict = field(default_factory=dict)
     sweep: list = field(default_factory=list)
+    runs: list = field(default_factory=list)
 
     def frequency(self, vint, vprop):
         dv = vint - self.vint0
@@ -258,76 +261,60 @@ def newton_step(vint, frequency, target, kvi, kvi2):
     return vint + (target - frequency) / kvi - kvi2 * ((target - frequency) / kvi) ** 2 / kvi
 
 
-def fit_ring(folder, vprop0, target, band=None, sweep=None):
-    """Band nearest the target at mid-window unless given, then vint for the target, to FIT_TOLERANCE.
+def sweep_curve(sweep):
+    """c0, c1, c2 of f = c0 + c1 d + c2 d^2, d = vint - 0.325 V, through three (vint, f) points of a band."""
+    vints, frequencies = np.array(sweep, float).T
+    if vints.size != 3 or np.unique(vints).size != 3:
+        raise measure.MeasureError(f"the band's curve needs three runs at different vint, not {sweep}")
+    c2, c1, c0 = np.polyfit(vints - VMID, frequencies, 2)
+    return float(c0), float(c1), float(c2)
 
-    sweep, if given, is three (vint, frequency) points of the band from cheaper runs, which then
-    replace this deck's own sweep as the first estimate."""
-    coarse_stop = 3.5e-9
 
-    found = {}
-
-    def coarse(band, vint=0.325):
-        if band not in found:
-            name = f"band{band}"
-            spice.run(osc_deck(band, vint, vprop0, coarse_stop, name), folder, name)
-            found[band] = osc_frequency(folder, name, coarse_stop, start=1.5e-9, with_fb=False)[0]
-        return found[band]
-
-    if band is None:
-        low, high = 0, 63
-        while high - low > 1:
-            middle = (low + high) // 2
-            if coarse(middle) > target:
-                low = middle
-            else:
-                high = middle
-        f_low, f_high = coarse(low), coarse(high)
-        band = low if abs(f_low - target) <= abs(f_high - target) else high
-
-    stop = 9e-9
-    if sweep is None:
-        probes = [0.26, 0.325, 0.39]
-        jobs = [(osc_deck(band, vint, vprop0, stop, f"sweep{index}"), folder, f"sweep{index}") for index, vint in enumerate(probes)]
-        spice.run_many(jobs)
-        sweep = [osc_frequency(folder, f"sweep{index}", stop, with_fb=False)[0] for index in range(len(probes))]
-    else:
-        probes, sweep = (list(values) for values in zip(*sweep))
-        spice.run(osc_deck(band, 0.325, vprop0, stop, "sweep1"), folder, "sweep1")
-    quadratic = np.polyfit(probes, sweep, 2)
-    roots = [root.real for root in np.roots(quadratic - np.array([0, 0, target])) if abs(root.imag) < 1e-12 and 0.15 < root.real < 0.5]
+def curve_vint(curve, target, low=0.15, high=0.5):
+    """vint where the curve reaches the target, the root nearest 0.325 V inside low to high."""
+    c0, c1, c2 = curve
+    roots = [VMID + root.real for root in np.roots([c2, c1, c0 - target]) if abs(root.imag) < 1e-12]
+    roots = [root for root in roots if low < root < high]
     if not roots:
-        raise SimulationError(f"band {band} does not reach {target / 1e9:.3f} GHz inside the control window: {sweep}")
-    vint0 = min(roots, key=lambda root: abs(root - 0.325))
-    bias_step = ring_bias_step(folder, "sweep1")
-    plates = settled_plates(folder, band, vint0, vprop0, bias_step)
+        raise measure.MeasureError(f"the curve {curve} does not reach {target / 1e9:.4f} GHz between {low} and {high} V")
+    return min(roots, key=lambda root: abs(root - VMID))
 
-    points = [(vint0, vprop0), (vint0 - 0.01, vprop0), (vint0 + 0.01, vprop0), (vint0, vprop0 + 0.02), (vint0, vprop0 - 0.02)]
-    stops = [FIT_STOP] + [FIT_GAIN_STOP] * (len(points) - 1)
-    jobs = [(osc_deck(band, vint, vprop, stops[index], f"fit0_{index}", bias_step=bias_step, plates=plates), folder, f"fit0_{index}")
-            for index, (vint, vprop) in enumerate(points)]
-    spice.run_many(jobs)
-    results = [osc_frequency(folder, f"fit0_{index}", stops[index], start=FIT_START) for index in range(len(points))]
-    f = [result[0] for result in results]
-    kvi = (f[2] - f[1]) / 0.02
-    kvi2 = (f[2] + f[1] - 2 * f[0]) / (2 * 0.01 ** 2)
-    kvp = (f[3] - f[4]) / 0.04
 
-    # centre alone from here, on the gains just measured
-    measured_at = vint0
-    for attempt in range(1, 5):
-        if abs(f[0] / target - 1) < FIT_TOLERANCE:
-            break
-        vint0 = newton_step(vint0, f[0], target, kvi + 2 * kvi2 * (vint0 - measured_at), kvi2)
-        points[0] = (vint0, vprop0)
-        name = f"fit{attempt}_0"
-        spice.run(osc_deck(band, vint0, vprop0, FIT_STOP, name, bias_step=bias_step, plates=plates), folder, name)
-        results[0] = osc_frequency(folder, name, FIT_STOP, start=FIT_START)
-        f[0] = results[0][0]
-    if abs(f[0] / target - 1) < FIT_TOLERANCE:
-        return RingFit(band, vint0, vprop0, f[0], kvi + 2 * kvi2 * (vint0 - measured_at), kvi2, kvp, results[0][1], results[0][2],
-                       list(zip(points, f)), bias_step, plates, list(zip(probes, sweep)))
-    raise SimulationError(f"vint for {target / 1e9:.4f} GHz did not settle to {FIT_TOLERANCE:g} in band {band}")
+def curve_slope(curve, vint):
+    return curve[1] + 2 * curve[2] * (vint - VMID)
+
+
+def fit_ring(folder, vprop0, target, band, sweep):
+    """vint for the target in band to FIT_TOLERANCE on the whole PLL's ring and dividers, at the
+    transistor runs' own step.
+
+    sweep is three (vint, frequency) runs of the band on the ring bench's deck. That deck runs about
+    1 % off this one, so it gives the curve's shape (the gain and curvature at vint0, and the first
+    estimate) and this deck's centre runs alone bring vint onto the target. The proportional gain
+    is left unknown (nan) for the caller to measure at vint0. The first run starts the ring's bias at vddosc, reads the step the
+    kick couples onto it and the settled off plates, and gives the first Newton point late in its
+    window. Every later run starts bias and plates there."""
+    curve = sweep_curve(sweep)
+    vint = curve_vint(curve, target)
+    name = "plates"
+    nodes = plate_nodes(band)
+    spice.run(osc_deck(band, vint, vprop0, PLATE_STOP, name, save_plates=True), folder, name)
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", OSC_COLUMNS + nodes, stop_time=PLATE_STOP)
+    bias_step = ring_bias_step(time, waves)
+    plates = settled_plates(time, waves, band)
+    frequency = osc_waves_frequency(time, waves, PLATE_FROM, with_fb=False)[0]
+    runs = [(vint, frequency)]
+
+    for attempt in range(1, FIT_ATTEMPTS + 1):
+        vint = newton_step(vint, frequency, target, curve_slope(curve, vint), curve[2])
+        name = f"fit{attempt}"
+        spice.run(osc_deck(band, vint, vprop0, FIT_STOP, name, bias_step=bias_step, plates=plates), folder, name)
+        frequency, delay, rise = osc_frequency(folder, name, FIT_STOP, start=FIT_START)
+        runs.append((vint, frequency))
+        if abs(frequency / target - 1) < FIT_TOLERANCE:
+            return RingFit(band, vint, vprop0, frequency, curve_slope(curve, vint), curve[2], float("nan"), delay, rise, bias_step, plates,
+                           list(sweep), runs)
+    raise SimulationError(f"vint for {target / 1e9:.4f} GHz did not settle to {FIT_TOLERANCE:g} in band {band}: {runs}")
 
 
 # ---------------------------------------------------------------- pumps and filter

@@ -206,6 +206,21 @@ def test_nearest_band_runs_at_the_given_tap_and_few_bands():
     assert band == min(table, key=lambda code: abs(table[code] - 6e9))
 
 
+def test_sampled_table_reuses_the_search_runs():
+    oscillator = TableRing()
+    band, found = oscillator.nearest(6e9, 0.325)
+    searched = len(oscillator.runs)
+    table = oscillator.table(blocks.TABLE_CODES, found)
+    assert set(table) == set(blocks.TABLE_CODES) | set(found) | {63}
+    assert len(oscillator.runs) == searched + len(set(table) - set(found))
+    for code, frequency in table.items():
+        assert frequency == pytest.approx(1 / (oscillator.p0 + oscillator.p1 * code))
+    period, miss = blocks.fit_period(sorted(table), [table[code] for code in sorted(table)])
+    assert period["ring_p0"] == pytest.approx(oscillator.p0) and miss < 1e-9
+    whole = TableRing().table()
+    assert sorted(whole) == list(range(64))
+
+
 def test_nearest_band_needs_running_end_bands():
     with pytest.raises(Exception, match="positive"):
         TableRing(p0=-1.0, p1=0.0).nearest(6e9, 0.325)

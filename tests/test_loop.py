@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pllsim import loop
+from pllsim import loop, spice
 from pllsim.measure import MeasureError
 
 
@@ -145,15 +145,17 @@ def ring_waves(path, bias, stop=2e-9, frequency=6e9, vdd=0.7):
 def test_bias_step_is_the_early_mean_less_the_supply(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     ring_waves(tmp_path, lambda time: 0.7004 + 0.0003 * np.sin(2 * np.pi * 6e9 * time))
-    assert loop.ring_bias_step(tmp_path, "ring") == pytest.approx(0.4e-3, abs=5e-6)
+    time, waves = spice.read_wrdata(tmp_path / "ring.txt", loop.OSC_COLUMNS)
+    assert loop.ring_bias_step(time, waves) == pytest.approx(0.4e-3, abs=5e-6)
     assert "v(xosc.xring.vbias)={vdd-(4.000000e-04)}" in loop.ring_bias_start("xosc.xring", 0.4e-3)
 
 
 def test_bias_step_without_ring_cycles_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     ring_waves(tmp_path, lambda time: np.full(time.size, 0.7), frequency=0.2e9)
+    time, waves = spice.read_wrdata(tmp_path / "ring.txt", loop.OSC_COLUMNS)
     with pytest.raises(MeasureError):
-        loop.ring_bias_step(tmp_path, "ring")
+        loop.ring_bias_step(time, waves)
 
 
 def test_newton_step_on_a_line_lands_on_the_target():
@@ -296,3 +298,39 @@ def test_off_plates_are_the_zero_bits_of_every_stage():
     line = loop.ring_plate_start("xosc.xring", {"bank2b5": 0.31, "bank1b0": 0.3})
     assert line == ".ic v(xosc.xring.bank1b0)=0.300000 v(xosc.xring.bank2b5)=0.310000"
     assert loop.ring_plate_start("xosc.xring", {}) == ""
+
+
+def test_sweep_curve_through_three_points_and_its_root():
+    def curve(vint):
+        return 6e9 + 3.2e9 * (vint - 0.325) + 12e9 * (vint - 0.325) ** 2
+    sweep = [(vint, curve(vint)) for vint in (0.40, 0.25, 0.325)]
+    c0, c1, c2 = loop.sweep_curve(sweep)
+    assert (c0, c1, c2) == pytest.approx((6e9, 3.2e9, 12e9), rel=1e-9)
+    vint = loop.curve_vint((c0, c1, c2), 5.9e9)
+    assert curve(vint) == pytest.approx(5.9e9, rel=1e-12)
+    assert 0.25 < vint < 0.325
+    assert loop.curve_slope((c0, c1, c2), 0.375) == pytest.approx(3.2e9 + 2 * 12e9 * 0.05)
+    # a falling curve's root lies below the centre for a higher target
+    assert loop.curve_vint((6e9, -3e9, 0.0), 6.3e9) == pytest.approx(0.225)
+
+
+def test_sweep_curve_needs_three_different_points():
+    with pytest.raises(MeasureError):
+        loop.sweep_curve([(0.25, 5.9e9), (0.325, 6e9)])
+    with pytest.raises(MeasureError):
+        loop.sweep_curve([(0.25, 5.9e9), (0.25, 5.9e9), (0.40, 6.3e9)])
+
+
+def test_curve_out_of_reach_fails():
+    with pytest.raises(MeasureError):
+        loop.curve_vint((6e9, 3e9, 0.0), 7e9)
+
+
+def test_settled_plates_average_the_end_of_the_run():
+    time = np.linspace(0, 16e-9, 1601)
+    waves = {node: np.where(time < 12e-9, 0.2, 0.45 + 0.01 * index) for index, node in enumerate(loop.plate_nodes(0b111110))}
+    plates = loop.settled_plates(time, waves, 0b111110)
+    assert sorted(plates) == ["bank1b0", "bank2b0", "bank3b0"]
+    assert [plates[node] for node in ("bank1b0", "bank2b0", "bank3b0")] == pytest.approx([0.45, 0.46, 0.47], abs=2e-4)
+    with pytest.raises(MeasureError):
+        loop.settled_plates(time, waves, 0b111110, start=17e-9)
