@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -28,6 +30,10 @@ UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)$")
 # V6: the first loop's ring bias started with a time constant of 528 ns at ss with slow passives,
 # five times the programmed start-up wait, so the sequencer's steady-count windows must catch it.
 SLOW_START_S = 528e-9
+
+# W6: a cubic term that flattens the ring below its 0.25 V tap, where the three taps see little of
+# it. At ss the relative gain at 0.20 V falls from 0.24 to 0.10 per volt.
+RING_CUBIC = -3.0
 
 
 class BenchError(Exception):
@@ -58,6 +64,8 @@ def bench_cases():
         ("registers", "registers", "tt", {}),
         ("skip_cal_tt", "skip_cal", "tt", {}),
         ("r7_lock_detect", "lock_detect", "tt", {}),
+        ("w7_quarter_count_tt", "lock_edge", "tt", {}),
+        ("cold_n24_kv_long_tt", "cold", "tt", {"ndiv": 2, "kv_long": 1}),
         ("v6_slow_start_ss", "cold", "ss_slow_start", {"ndiv": 2}),
         ("v7_fastest_band_ff", "fastest_band", "ff", {}),
         ("r5_trim_edges_tt", "trim_edges", "tt", {}),
@@ -65,6 +73,8 @@ def bench_cases():
         ("r8_fast_end_outside_ff", "window_end", "ff", {"ndiv": 3, "end": "fast", "margin": -0.01}),
         ("r8_slow_end_inside_ss", "window_end", "ss", {"ndiv": 0, "end": "slow", "margin": 0.01}),
         ("r8_slow_end_outside_ss", "window_end", "ss", {"ndiv": 0, "end": "slow", "margin": -0.01}),
+        ("r8_slow_end_cubic_inside_ss", "window_end", "ss_cubic", {"ndiv": 0, "end": "slow", "margin": 0.01}),
+        ("r8_slow_end_cubic_outside_ss", "window_end", "ss_cubic", {"ndiv": 0, "end": "slow", "margin": -0.01}),
     ]
     return cases
 
@@ -77,6 +87,19 @@ def slow_start(source, destination, seconds=SLOW_START_S):
     values["ring_startup_s"] = seconds
     params.write_params(destination, values, [f"{source} with ring_startup_s set to {seconds:g} s (slow start)"])
     return seconds
+
+
+def cubic_ring(source, destination, cubic=RING_CUBIC):
+    """Copy a parameter file with ring_a3 set. The ring must still speed up with vint between its outer taps."""
+    values = params.read_params(source)
+    if "ring_a3" in values:
+        raise BenchError(f"{source} already sets ring_a3")
+    values["ring_a3"] = cubic
+    vint = np.linspace(values["preset_low"], values["preset_high"], 65)
+    if np.any(params.kvi_at(values, 0, vint) <= 0):
+        raise BenchError(f"ring_a3 = {cubic:g} leaves the ring of {source} without gain between its outer taps")
+    params.write_params(destination, values, [f"{source} with ring_a3 set to {cubic:g} (ring bent below the taps)"])
+    return cubic
 
 
 def parse_case(text, name):
@@ -164,6 +187,8 @@ def run_cases(binary, cases_folder):
         params.read_params(path)
     parameters["ss_slow_start"] = BUILD / "model_ss_slow_start.txt"
     slow_start(parameters["ss"], parameters["ss_slow_start"])
+    parameters["ss_cubic"] = BUILD / "model_ss_cubic.txt"
+    cubic_ring(parameters["ss"], parameters["ss_cubic"])
 
     results = {}
     logs = BUILD / "cases"

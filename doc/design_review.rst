@@ -54,8 +54,8 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - Bandwidth and peaking can't both hold: the Kv measurement resolves only 10 %, and Ii/Ci
        spreads 0.72x to 1.46x, so peaking reaches 2.1 dB at ff.
      - high
-     - Count ck4 instead of fb over 256-cycle Kv windows, crossover retargeted (6.6 MHz in
-       txpll_trim), Ci raised to 40 pF.
+     - Count ck4 instead of fb over 128-cycle Kv windows (256 with KV_LONG), crossover
+       retargeted (6.6 MHz in txpll_trim), Ci raised to 40 pF.
      - ``logic`` bench case r5_trim_edges_tt (icp at every rounding edge, counts off by up to 2)
        and the icp check of every cold start; ``model`` bench rows bandwidth_low, bandwidth_high
        and peaking after the logic's own trim at N = 16 to 28 (7.54 to 8.54 MHz and at most
@@ -79,8 +79,8 @@ finding, the fix that the plan or the design took, and the test or run that cove
    * - R8
      - cal_fail built on counts at the search point rejects a reachable target.
      - medium
-     - cal_fail from a parabola through the counts at the three preset taps, extended to the
-       window ends.
+     - cal_fail from the counts at the two outer preset taps, measured in the chosen band and
+       its neighbour (a parabola extended beyond the taps at first, see W6).
      - ``logic`` bench cases r8_* (target 1 % inside and outside each end: lock, cal_fail) and
        cal_fail_*.
    * - R9
@@ -88,8 +88,7 @@ finding, the fix that the plan or the design took, and the test or run that cove
      - medium
      - Honest budget of 3.25 us; lock_time stays an unmet stretch row until the model shows
        otherwise.
-     - ``model`` bench lock_us: 7.18 us at tt, ss and ff (the sequence with its start-up wait,
-       steady windows, three 256-cycle Kv windows, pull-in and four lock windows), a missed
+     - ``model`` bench lock_us: 2.91 us at tt, ss and ff after the windows were cut (W4), a met
        stretch row.
    * - R10
      - The ring's random jitter term is 2.3 to 2.6 ps once the loop's high-pass is applied, over the
@@ -182,9 +181,10 @@ separate decks. These cases come from simulation, each under the conditions it n
      - medium
      - Bias filter of 10 kOhm and 2 pF (20 ns).
      - ``ring`` bench startup_ns (86.8, 107.6 and 61.6 ns at tt, ss and ff). The sequencer waits
-       304 ns and then until two 128-cycle counts agree within one; ``logic`` bench case
+       64 ns and checks the first band probe against a window before it, and after a pair that
+       disagrees waits until two 128-cycle counts agree within two; ``logic`` bench case
        v6_slow_start_ss runs the ss model with a 528 ns start-up time constant and locks in the
-       right band (9.75 us).
+       right band (6.0 us).
    * - V7
      - ck4 reaches 3.33 GHz in the top bands at ff, above the counting domain's timing.
      - medium
@@ -266,3 +266,60 @@ corner, and the split was read against the specification, the limits and the lan
      - medium
      - The drift run starts vbias by .ic at the level that a 2 ns probe shows.
      - ``ring`` bench drift_ppm at three corners.
+
+Review of the logic, model and corners landings (measured and read)
+-------------------------------------------------------------------
+
+After the logic, the real-number models and the corners landed, the logic and its models were
+read against the files and the model bench's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W4
+     - lock_us is 7.18 us at every corner and N against the 3 us stretch row. Of about 1794
+       reference cycles the three 256-cycle Kv points with their settling take 915, the two steady
+       windows 256, the band search 233, the release wait 49 (also when the nearest tap is
+       already held), the pull-in 129 and the lock windows 130.
+     - medium
+     - Each window argued from the count's resolution and what it waits for: ring wait 16 cycles
+       with one 32-cycle steady window checked against the first probe (128-cycle windows only
+       after a pair disagrees), band settling 4 cycles, two 128-cycle Kv windows at the outer
+       taps after 16 cycles of settling, release 8 cycles or none when the held tap is nearest,
+       no pull-in. 695 or 727 cycles from reset release to lock.
+     - ``model`` bench lock_us with bw_min_mhz, bw_max_mhz and peaking_max_db at tt, ss and ff
+       (N = 16 to 28); the cold starts of the ``logic`` bench hold lock for eight windows.
+   * - W5
+     - The logic bench took its trim expectation from the design under test: check_trim read
+       the KV_RATIO register and the reset test expected ``dut.KV_RATIO``, so a KV_RATIO of 76
+       instead of 67 passed both.
+     - medium
+     - Reset values and the trim law's constants typed in the testbench; icp must be the law's
+       nearest step for the design's Kv count, which must itself lie within 3 counts of the
+       probe's.
+     - A copy with KV_RATIO 76 fails 29 of the 42 ``logic`` cases (every cold start and the
+       registers case).
+   * - W6
+     - The R8 window-end cases could not fail, since the model ring was exactly the parabola
+       that CHECK extrapolated. The extrapolation accepted 0.190 to 0.4275 V at ss and 0.210 to
+       0.4725 V at ff against the 0.20 to 0.45 V documented.
+     - medium
+     - CHECK accepts a target only between the counts at the two outer taps, so the loop locks
+       between those taps whatever the ring's curve: 0.25 to 0.40 V at tt, 0.2375 to 0.38 V at
+       ss and 0.2625 to 0.42 V at ff.
+     - ``logic`` cases r8_slow_end_cubic_inside_ss and r8_slow_end_cubic_outside_ss (a cubic
+       term flattens the ring below its taps; the earlier check locked the outside case near
+       0.20 V) and the other r8 cases, which check vint in lock against the taps.
+   * - W7
+     - The lock detector's resolution edge was untested: a ring a quarter count a window fast
+       raises lock after four windows and reports a loss at window eight.
+     - low
+     - Kept as it is and documented: four windows cannot tell that ring from a locked one, the
+       loss and the sticky lol report it, and more windows would only move the edge.
+     - ``logic`` case w7_quarter_count_tt.

@@ -33,6 +33,11 @@ NAMES = {
     "preset_high": "preset tap for code 10, V",
 }
 
+# parameters that a file may leave out, with the value that the models then take
+OPTIONAL = {
+    "ring_a3": ("relative frequency cubic term with vint, 1/V^3", 0.0),
+}
+
 
 class ParameterError(ValueError):
     pass
@@ -101,7 +106,8 @@ def fit_band_table(table):
 
 def ring_frequency(values, band, vint):
     offset = np.asarray(vint, float) - VMID
-    return (1 + values["ring_a1"] * offset + values["ring_a2"] * offset ** 2) / period_term(values, band)
+    cubic = values.get("ring_a3", OPTIONAL["ring_a3"][1])
+    return (1 + values["ring_a1"] * offset + values["ring_a2"] * offset ** 2 + cubic * offset ** 3) / period_term(values, band)
 
 
 def period_term(values, band):
@@ -111,6 +117,8 @@ def period_term(values, band):
 
 def vint_for(values, band, target):
     """The vint nearest 0.325 V at which the band runs at target, from the fitted table."""
+    if values.get("ring_a3", 0.0):
+        raise ParameterError("vint_for solves the quadratic ring only, and ring_a3 is set")
     a2, a1 = values["ring_a2"], values["ring_a1"]
     rhs = target * period_term(values, band) - 1
     roots = np.roots([a2, a1, -rhs]) if abs(a2) > 1e-12 else np.array([rhs / a1])
@@ -121,7 +129,9 @@ def vint_for(values, band, target):
 
 
 def kvi_at(values, band, vint):
-    return (values["ring_a1"] + 2 * values["ring_a2"] * (vint - VMID)) / period_term(values, band)
+    offset = vint - VMID
+    cubic = values.get("ring_a3", OPTIONAL["ring_a3"][1])
+    return (values["ring_a1"] + 2 * values["ring_a2"] * offset + 3 * cubic * offset ** 2) / period_term(values, band)
 
 
 def kvp_at(values, band):

@@ -6,10 +6,23 @@ package txpll_params;
   // Lines starting with # are comments. A missing file, a missing name or a value that is not
   // exactly one number stops the simulation.
   function automatic real value(string name);
+    bit found;
+    real number = lookup(name, found);
+    if (!found) $fatal(1, "parameter %s missing from the parameter file", name);
+    return number;
+  endfunction
+
+  // A value that older parameter files do not carry, with the value that keeps their runs unchanged
+  function automatic real optional_value(string name, real fallback);
+    bit found;
+    real number = lookup(name, found);
+    return found ? number : fallback;
+  endfunction
+
+  function automatic real lookup(string name, output bit found);
     string file, line, key, text, extra;
     int handle, count;
     real number, found_value;
-    bit found;
     found = 1'b0;
     found_value = 0.0;
     if (!$value$plusargs("params=%s", file)) $fatal(1, "no parameter file given (+params=FILE)");
@@ -26,7 +39,6 @@ package txpll_params;
       found_value = number;
     end
     $fclose(handle);
-    if (!found) $fatal(1, "parameter %s missing from %s", name, file);
     return found_value;
   endfunction
 

@@ -16,7 +16,7 @@ module txpll_ring (
   localparam real VMID = 0.325;
   localparam real LONGEST_WAIT = 2e-9;
 
-  real vdd, p0, p1, p2, a1, a2, kvp_ratio, vprop_ref, tau_prop, startup;
+  real vdd, p0, p1, p2, a1, a2, a3, kvp_ratio, vprop_ref, tau_prop, startup;
   real phase, phase_time, target;
   int pending;
   bit ready = 1'b0;
@@ -35,7 +35,7 @@ module txpll_ring (
     vprop = vprop < 0.0 ? 0.0 : vprop > vdd ? vdd : vprop;
     offset = vint - VMID;
     // Kvp follows the band but not vint, so it is taken from Kvi at the middle of the window.
-    f = (1.0 + a1 * offset + a2 * offset * offset + kvp_ratio * a1 * (vprop - vprop_ref)) / (p0 + (p1 + p2 * real'(held_band)) * real'(held_band));
+    f = (1.0 + a1 * offset + a2 * offset * offset + a3 * offset * offset * offset + kvp_ratio * a1 * (vprop - vprop_ref)) / (p0 + (p1 + p2 * real'(held_band)) * real'(held_band));
     f = f * held_scale * (started ? 1.0 : 1.0 - $exp(-time_s / startup));
     return f > 0.0 ? f : 0.0;
   endfunction
@@ -110,6 +110,9 @@ module txpll_ring (
     p2 = txpll_params::value("ring_p2");
     a1 = txpll_params::value("ring_a1");
     a2 = txpll_params::value("ring_a2");
+    // A cubic term bends the curve away from the parabola that three preset taps can see. Only the
+    // logic bench's window-end cases set it.
+    a3 = txpll_params::optional_value("ring_a3", 0.0);
     kvp_ratio = txpll_params::value("kvp_ratio");
     vprop_ref = txpll_params::value("vprop_ref");
     tau_prop = txpll_params::value("rp") * txpll_params::value("cp");

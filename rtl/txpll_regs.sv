@@ -77,16 +77,16 @@ module txpll_regs #(
       band_override   <= SKIP_CAL;
       icp_override    <= SKIP_CAL;
       skip_cal        <= SKIP_CAL;
-      kv_long         <= 1'b1;
+      kv_long         <= 1'b0;
       restart         <= 1'b0;
       ndiv            <= OVERRIDE_NDIV;
       ndiv_changed    <= 1'b0;
       band_value      <= OVERRIDE_BAND;
       icp_value       <= OVERRIDE_ICP;
-      startup_wait    <= 8'd19;
-      preset_settle   <= 8'd12;
-      band_settle     <= 8'd8;
-      pull_in         <= 8'd4;
+      startup_wait    <= 8'd4;
+      preset_settle   <= 8'd4;
+      band_settle     <= 8'd4;
+      pull_in         <= 8'd0;
       kv_ratio        <= KV_RATIO;
       lol             <= 1'b0;
     end else begin

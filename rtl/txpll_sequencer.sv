@@ -1,8 +1,8 @@
 // Start-up sequencer: ring wait, band search, Kv measurement, trim and pump enable.
 // The band search and the Kv measurement count ck4 over windows of reference cycles with vint
-// held at a preset tap. The counts at the 0.25, 0.40 and 0.325 V taps give icp from their slope
-// and a parabola that we extend to 0.20 and 0.45 V. The calibration fails when the target lies
-// beyond those ends in the chosen band and its neighbour.
+// held at a preset tap. The counts at the 0.25 and 0.40 V taps give icp from their difference,
+// and the target must lie between them, so the loop locks between the outer taps. The
+// calibration fails when it lies outside in the chosen band and its neighbour.
 module txpll_sequencer #(
   parameter logic       SKIP_CAL      = 1'b0,
   parameter logic [5:0] OVERRIDE_BAND = 6'd32,
@@ -74,6 +74,8 @@ module txpll_sequencer #(
   logic [12:0] count_total;
   logic [5:0]  steady_windows;
   logic [12:0] last_window;
+  logic        long_windows;
+  logic        steady_check;
   logic [5:0]  search_code;
   logic [2:0]  search_bit;
   logic [9:0]  fast_count, slow_count;
@@ -83,7 +85,7 @@ module txpll_sequencer #(
   logic [1:0]  tap;
   logic        retried;
   logic [1:0]  kv_tap;
-  logic [12:0] count_low, count_high, count_mid;
+  logic [12:0] count_low, count_high;
   logic [7:0]  pull_in_windows;
 
   assign count_total = count + 13'(delta);
@@ -92,14 +94,24 @@ module txpll_sequencer #(
   logic [2:0]  m;
   logic [9:0]  search_target;
   logic [12:0] kv_target;
-  logic [9:0]  settle_cycles;
+  logic [9:0]  settle_cycles, release_cycles;
   logic [9:0]  kv_cycles;
 
   assign m             = 3'(4 + int'(ndiv));
   assign search_target = {2'b0, m, 5'b0};
   assign kv_target     = kv_long ? {2'b0, m, 8'b0} : {3'b0, m, 7'b0};
-  assign settle_cycles = {preset_settle, 2'b00};
   assign kv_cycles     = kv_long ? 10'd256 : 10'd128;
+  assign settle_cycles = {preset_settle, 2'b00};
+
+  // The release waits half the settling, because the pull-in needs vint near the tap and not a
+  // settled count.
+  assign release_cycles = {1'b0, preset_settle, 1'b0};
+
+  // Two windows within two counts. A ring at a constant frequency gives contiguous windows at most
+  // one count apart, so the second count leaves room for a ring that is all but settled.
+  logic window_close;
+
+  assign window_close = count_total <= last_window + 13'd2 && last_window <= count_total + 13'd2;
 
   // band search step: a probe faster than the target keeps its bit
   logic [9:0] probe_count;
@@ -117,22 +129,13 @@ module txpll_sequencer #(
     else
       chosen_band = search_code;
 
-  // Reach at the window ends, 18 times the count. A parabola through the three taps is
-  // extended by 5/3 of the tap spacing. The ring's gain falls towards 0.20 V, so a straight line
-  // from 0.25 and 0.40 V would promise about 2 % more reach there than the ring has.
-  logic signed [20:0] low, high, mid, target;
-  logic signed [20:0] reach_fast, reach_slow;
+  // The target must lie between the counts at the outer taps. The ring is monotonic in vint, so the
+  // loop then locks between those taps whatever the shape of its curve.
   logic signed [15:0] slope, from_low;
   logic               slope_bad, need_faster, need_slower;
 
-  assign low         = 21'(count_low);
-  assign high        = 21'(count_high);
-  assign mid         = 21'(count_mid);
-  assign target      = 21'(kv_target);
-  assign reach_fast  = 21'sd40 * high + 21'sd10 * low - 21'sd32 * mid;
-  assign reach_slow  = 21'sd10 * high + 21'sd40 * low - 21'sd32 * mid;
-  assign need_faster = 21'sd18 * target > reach_fast;
-  assign need_slower = 21'sd18 * target < reach_slow;
+  assign need_faster = kv_target > count_high;
+  assign need_slower = kv_target < count_low;
 
   assign slope       = 16'(signed'({1'b0, count_high})) - 16'(signed'({1'b0, count_low}));
   assign from_low    = 16'(signed'({1'b0, kv_target})) - 16'(signed'({1'b0, count_low}));
@@ -163,32 +166,42 @@ module txpll_sequencer #(
 
   assign restart_request = restart || ndiv_changed || (loss && restart_on_loss);
 
+  // after the release: pull-in windows, or the lock detector at once
+  state_t pumps_on;
+
+  always_comb
+    if (pull_in == 0)
+      pumps_on = RUN;
+    else
+      pumps_on = PULL_IN;
+
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
-      state          <= SKIP_CAL ? RUN : IDLE;
-      timer          <= '0;
-      count          <= '0;
-      steady_windows <= '0;
-      last_window    <= '0;
-      search_code    <= 6'd32;
-      search_bit     <= 3'd5;
-      fast_count     <= '0;
-      slow_count     <= '0;
-      have_fast      <= 1'b0;
-      have_slow      <= 1'b0;
-      band_cal       <= OVERRIDE_BAND;
-      icp_cal        <= OVERRIDE_ICP;
-      tap            <= TAP_MID;
-      retried        <= 1'b0;
-      count_low      <= '0;
-      count_high     <= '0;
-      count_mid      <= '0;
-      kv_tap         <= TAP_LOW;
+      state           <= SKIP_CAL ? RUN : IDLE;
+      timer           <= '0;
+      count           <= '0;
+      steady_windows  <= '0;
+      last_window     <= '0;
+      long_windows    <= 1'b0;
+      steady_check    <= 1'b0;
+      search_code     <= 6'd32;
+      search_bit      <= 3'd5;
+      fast_count      <= '0;
+      slow_count      <= '0;
+      have_fast       <= 1'b0;
+      have_slow       <= 1'b0;
+      band_cal        <= OVERRIDE_BAND;
+      icp_cal         <= OVERRIDE_ICP;
+      tap             <= TAP_MID;
+      retried         <= 1'b0;
+      count_low       <= '0;
+      count_high      <= '0;
+      kv_tap          <= TAP_LOW;
       pull_in_windows <= '0;
-      kv_diff        <= '0;
+      kv_diff         <= '0;
     end else begin
-      timer         <= timer - 10'd1;
-      count         <= count_total;
+      timer <= timer - 10'd1;
+      count <= count_total;
 
       if (!enable)
         state <= IDLE;
@@ -197,9 +210,13 @@ module txpll_sequencer #(
         if (skip_cal)
           state <= RUN;
         else begin
-          state       <= PRESET;
-          timer       <= settle_cycles;
-          search_code <= 6'd32;
+          state         <= PRESET;
+          timer         <= settle_cycles;
+          search_code   <= 6'd32;
+          search_bit    <= 3'd5;
+          have_fast     <= 1'b0;
+          have_slow     <= 1'b0;
+          steady_check  <= 1'b0;
         end
       end
 
@@ -209,32 +226,49 @@ module txpll_sequencer #(
             if (skip_cal)
               state <= RUN;
             else begin
-              state       <= STARTUP;
-              timer       <= {startup_wait, 2'b00};
-              search_code <= 6'd32;
+              state          <= STARTUP;
+              timer          <= {startup_wait, 2'b00};
+              search_code    <= 6'd32;
+              search_bit     <= 3'd5;
+              have_fast      <= 1'b0;
+              have_slow      <= 1'b0;
+              steady_windows <= '0;
+              long_windows   <= band_override;
+              steady_check   <= 1'b0;
             end
 
-          // Ring start-up: the wait, then 128-cycle windows until two agree within one count. The
-          // ring's bias settles exponentially, so a count that still moves by one in 512 ns
-          // leaves about 0.1 % to go, a small part of a band step.
           STARTUP:
             if (timer == 0) begin
-              state          <= STEADY;
-              timer          <= 10'd127;
-              count          <= '0;
-              steady_windows <= '0;
+              state <= STEADY;
+              timer <= long_windows ? 10'd127 : 10'd31;
+              count <= '0;
             end
 
+          // Ring start-up. One 32-cycle window of band 32, and the search's first probe of the same
+          // band must agree with it. Once a pair has disagreed, the ring is starting slowly and only
+          // two agreeing 128-cycle windows end the wait, because a slow exponential moves too little
+          // in a short window to be seen.
           STEADY:
             if (timer == 0) begin
-              timer          <= 10'd127;
               count          <= '0;
               last_window    <= count_total;
               steady_windows <= steady_windows + 6'd1;
-              if ((steady_windows != 0 && count_total <= last_window + 13'd1 && last_window <= count_total + 13'd1)
-                  || steady_windows == 6'd63) begin
-                state <= PRESET;
-                timer <= '0;
+              timer          <= 10'd127;
+              if (!long_windows) begin
+                state        <= BAND_COUNT;
+                timer        <= 10'd31;
+                steady_check <= 1'b1;
+              end else if ((steady_windows != 0 && window_close) || steady_windows == 6'd63) begin
+                if (band_override) begin
+                  band_cal <= band_value;
+                  retried  <= 1'b0;
+                  state    <= KV_SETTLE;
+                  timer    <= settle_cycles;
+                  kv_tap   <= TAP_LOW;
+                end else begin
+                  state <= BAND_COUNT;
+                  timer <= 10'd31;
+                end
               end
             end
 
@@ -247,13 +281,9 @@ module txpll_sequencer #(
                 timer    <= settle_cycles;
                 kv_tap   <= TAP_LOW;
               end else begin
-                state       <= BAND_COUNT;
-                timer       <= 10'd31;
-                count       <= '0;
-                search_code <= 6'd32;
-                search_bit  <= 3'd5;
-                have_fast   <= 1'b0;
-                have_slow   <= 1'b0;
+                state <= BAND_COUNT;
+                timer <= 10'd31;
+                count <= '0;
               end
             end
 
@@ -266,21 +296,30 @@ module txpll_sequencer #(
 
           BAND_COUNT:
             if (timer == 0) begin
-              if (probe_fast) begin
-                fast_count <= probe_count;
-                have_fast  <= 1'b1;
+              steady_check <= 1'b0;
+              if (steady_check && !window_close) begin
+                long_windows   <= 1'b1;
+                steady_windows <= '0;
+                state          <= STEADY;
+                timer          <= 10'd127;
+                count          <= '0;
               end else begin
-                slow_count  <= probe_count;
-                have_slow   <= 1'b1;
-                search_code[search_bit] <= 1'b0;
-              end
-              if (search_bit == 0)
-                state <= BAND_CHOOSE;
-              else begin
-                search_bit                     <= search_bit - 3'd1;
-                search_code[search_bit - 3'd1] <= 1'b1;
-                state                          <= BAND_SETTLE;
-                timer                          <= band_settle == 0 ? 10'd0 : 10'(band_settle) - 10'd1;
+                if (probe_fast) begin
+                  fast_count <= probe_count;
+                  have_fast  <= 1'b1;
+                end else begin
+                  slow_count  <= probe_count;
+                  have_slow   <= 1'b1;
+                  search_code[search_bit] <= 1'b0;
+                end
+                if (search_bit == 0)
+                  state <= BAND_CHOOSE;
+                else begin
+                  search_bit                     <= search_bit - 3'd1;
+                  search_code[search_bit - 3'd1] <= 1'b1;
+                  state                          <= BAND_SETTLE;
+                  timer                          <= band_settle == 0 ? 10'd0 : 10'(band_settle) - 10'd1;
+                end
               end
             end
 
@@ -292,7 +331,7 @@ module txpll_sequencer #(
             kv_tap   <= TAP_LOW;
           end
 
-          // taps in the order 0.25, 0.40, 0.325 V
+          // taps in the order 0.25, 0.40 V
           KV_SETTLE:
             if (timer == 0) begin
               state <= KV_COUNT;
@@ -301,27 +340,20 @@ module txpll_sequencer #(
             end
 
           KV_COUNT:
-            if (timer == 0)
-              case (kv_tap)
-                TAP_LOW: begin
-                  count_low <= count_total;
-                  kv_tap    <= TAP_HIGH;
-                  state     <= KV_SETTLE;
-                  timer     <= settle_cycles;
-                end
-                TAP_HIGH: begin
-                  count_high <= count_total;
-                  kv_tap     <= TAP_MID;
-                  state      <= KV_SETTLE;
-                  timer      <= settle_cycles;
-                end
-                default: begin
-                  count_mid <= count_total;
-                  state     <= CHECK;
-                end
-              endcase
+            if (timer == 0) begin
+              if (kv_tap == TAP_LOW) begin
+                count_low <= count_total;
+                kv_tap    <= TAP_HIGH;
+                state     <= KV_SETTLE;
+                timer     <= settle_cycles;
+              end else begin
+                count_high <= count_total;
+                state      <= CHECK;
+              end
+            end
 
-          // A target outside the window in this band gets one try in the neighbouring band.
+          // A target outside the window in this band gets one try in the neighbouring band. The
+          // release waits for the preset only when the nearest tap is not the one held.
           CHECK: begin
             kv_diff <= slope[12:0];
             if (slope_bad)
@@ -340,20 +372,25 @@ module txpll_sequencer #(
             end else begin
               icp_cal <= trim_icp;
               tap     <= nearest_tap;
-              state   <= RELEASE;
-              timer   <= settle_cycles;
+              if (nearest_tap == kv_tap) begin
+                state           <= pumps_on;
+                timer           <= 10'd31;
+                pull_in_windows <= pull_in;
+              end else begin
+                state <= RELEASE;
+                timer <= release_cycles;
+              end
             end
           end
 
-          // The lock detector waits while the loop pulls vint from the tap to its target, because
-          // the phase still moves by up to a ck4 cycle then and would read as a loss after lock.
           RELEASE:
             if (timer == 0) begin
-              state           <= PULL_IN;
+              state           <= pumps_on;
               timer           <= 10'd31;
               pull_in_windows <= pull_in;
             end
 
+          // The lock detector waits while the loop pulls vint from the tap to its target.
           PULL_IN:
             if (pull_in_windows == 0)
               state <= RUN;
@@ -392,9 +429,9 @@ module txpll_sequencer #(
       cal_fail       <= state == FAIL;
       detector_clear <= state != RUN || restart_request;
       case (state)
-        KV_SETTLE, KV_COUNT:    preset_sel <= kv_tap;
-        RELEASE, PULL_IN, RUN:  preset_sel <= tap;
-        default:                preset_sel <= TAP_MID;
+        KV_SETTLE, KV_COUNT, CHECK: preset_sel <= kv_tap;
+        RELEASE, PULL_IN, RUN:      preset_sel <= tap;
+        default:                    preset_sel <= TAP_MID;
       endcase
     end
 

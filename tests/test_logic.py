@@ -86,3 +86,29 @@ def test_case_verdict_of_a_run():
     assert passed is False and "no output" in cause
     with pytest.raises(bench.BenchError):
         bench.case_verdict(0, "", "cold_n24_tt")
+
+
+def test_cubic_ring_sets_only_the_cubic_term(tmp_path):
+    source = ROOT / "tests" / "cases" / "model_ss.txt"
+    destination = tmp_path / "cubic.txt"
+    assert bench.cubic_ring(source, destination, -3.0) == -3.0
+    original, written = params.read_params(source), params.read_params(destination)
+    assert written.pop("ring_a3") == pytest.approx(-3.0)
+    assert written == pytest.approx(original, rel=1e-8)
+    # the term bends the curve below the taps: at 0.20 V the ring runs faster than without it
+    offset = 0.20 - params.VMID
+    assert params.ring_frequency({**original, "ring_a3": -3.0}, 63, 0.20) / params.ring_frequency(original, 63, 0.20) \
+        == pytest.approx(1 + (-3.0 * offset ** 3) / (1 + original["ring_a1"] * offset + original["ring_a2"] * offset ** 2))
+
+
+def test_cubic_ring_refuses_a_ring_without_gain_or_a_second_term(tmp_path):
+    source = ROOT / "tests" / "cases" / "model_ss.txt"
+    # -30 per cubic volt turns the gain negative near the 0.2375 V tap at ss
+    with pytest.raises(bench.BenchError, match="without gain"):
+        bench.cubic_ring(source, tmp_path / "cubic.txt", -30.0)
+    twice = tmp_path / "twice.txt"
+    twice.write_text(source.read_text() + "ring_a3 -1\n")
+    with pytest.raises(bench.BenchError, match="already"):
+        bench.cubic_ring(twice, tmp_path / "cubic.txt")
+    with pytest.raises(params.ParameterError):
+        bench.cubic_ring(tmp_path / "none.txt", tmp_path / "cubic.txt")

@@ -142,3 +142,21 @@ def test_committed_cases_name_their_generator():
         assert path.read_text().startswith(f"# written by scripts/model_cases.py for corner {corner}")
         values = params.read_params(path)
         assert values["vdd"] == model_cases.VDD[corner]
+
+
+def test_cubic_term_moves_frequency_and_gain_by_its_own_shape():
+    values = nominal_values()
+    bent = nominal_values(ring_a3=-4.0)
+    # at 0.325 V the term is zero with its slope, 0.125 V either side it moves by -4 x (+-0.125)^3
+    assert params.ring_frequency(bent, 10, 0.325) == pytest.approx(params.ring_frequency(values, 10, 0.325))
+    assert params.kvi_at(bent, 10, 0.325) == pytest.approx(params.kvi_at(values, 10, 0.325))
+    term = params.period_term(values, 10)
+    for vint, sign in ((0.45, -1), (0.20, 1)):
+        shift = params.ring_frequency(bent, 10, vint) - params.ring_frequency(values, 10, vint)
+        assert shift * term == pytest.approx(sign * 4.0 * 0.125 ** 3)
+        assert (params.kvi_at(bent, 10, vint) - params.kvi_at(values, 10, vint)) * term == pytest.approx(-12.0 * 0.125 ** 2)
+
+
+def test_vint_for_refuses_a_cubic_ring():
+    with pytest.raises(params.ParameterError, match="ring_a3"):
+        params.vint_for(nominal_values(ring_a3=1.0), 10, 5e9)

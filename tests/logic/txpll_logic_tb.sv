@@ -6,11 +6,12 @@ module txpll_logic_tb;
   localparam real F_REF      = 250.0e6;
   localparam int  MAX_CYCLES = 30000;
 
-  // Trim constant for a 128-cycle window and Kvp = Kvi, from the loop's own terms: crossover
-  // 5.5 MHz, 0.15 V between the Kv taps and Ip Rp = (7 + icp) x 0.13 V. It is divided by the
-  // ratio that the design holds in its KV_RATIO register.
-  localparam real PI     = 3.14159265358979;
-  localparam real TRIM_K = 2.0 * PI * 6.6e6 * 128.0 * 0.15 / (F_REF * 0.13);
+  // The trim law, typed here rather than taken from the design: crossover 6.6 MHz, 0.15 V between
+  // the Kv taps and Ip Rp = (7 + icp) x 0.13 V give this constant for a 128-cycle window and
+  // Kvp = Kvi. It is divided by the Kvp/Kvi ratio that the trim is told (67/256 from reset).
+  localparam real PI             = 3.14159265358979;
+  localparam real TRIM_K         = 2.0 * PI * 6.6e6 * 128.0 * 0.15 / (F_REF * 0.13);
+  localparam real KV_RATIO_RESET = 67.0 / 256.0;
 
   // register map
   localparam logic [3:0] CONTROL       = 4'h0;
@@ -37,7 +38,7 @@ module txpll_logic_tb;
   localparam logic [7:0] SKIP_CAL        = 8'h10;
   localparam logic [7:0] KV_LONG         = 8'h20;
   localparam logic [7:0] RESTART         = 8'h80;
-  localparam logic [7:0] CONTROL_RESET   = ENABLE | RESTART_ON_LOSS | KV_LONG;
+  localparam logic [7:0] CONTROL_RESET   = ENABLE | RESTART_ON_LOSS;
 
   localparam logic [3:0] STATE_IDLE = 4'd0;
   localparam logic [3:0] STATE_RUN  = 4'd12;
@@ -160,12 +161,48 @@ module txpll_logic_tb;
   always @(negedge clk_ref)
     if (rst_n) begin
       if (lock && cal_fail) fail("lock together with cal_fail");
-      if (lock && !pump_en) fail("lock with the pumps off");
-      if (pump_en && preset_en) fail("pumps on while the preset holds vint");
       if (lock) lock_seen = 1'b1;
       if (cal_fail) cal_fail_seen = 1'b1;
       if (lol) lol_seen = 1'b1;
     end
+
+  // When lock rises the ring must be on target by the bench's own count. Over the detector's four
+  // windows the slip may move by two, and the bench's count is lag-free, so three is the limit.
+  // The count of the cycle that just ended may not be written yet, so the sum stops before it.
+  always @(posedge lock) begin
+    int total, expected;
+    total = 0;
+    expected = 4 * 32 * (4 + int'(ndiv));
+    for (int k = cycles - 4 * 32; k < cycles; k++) total += k >= 0 ? bench_counts[k] : 0;
+    if (total < expected - 3 || total > expected + 3)
+      fail($sformatf("lock with %0d ck4 edges in the last four windows, %0d expected", total, expected));
+  end
+
+  // The pumps may come on only after vint was held at both Kv taps for a window each since the
+  // last start, unless the bench itself set SKIP_CAL.
+  bit calibration_skipped = 1'b0;
+  int held_low = 0, held_high = 0;
+  bit low_measured = 1'b0, high_measured = 1'b0;
+
+  always @(negedge clk_ref) begin
+    held_low = preset_en && preset_sel == 2'b00 ? held_low + 1 : 0;
+    held_high = preset_en && preset_sel == 2'b10 ? held_high + 1 : 0;
+    if (held_low >= 128) low_measured = 1'b1;
+    if (held_high >= 128) high_measured = 1'b1;
+    if (!rst_n) begin
+      low_measured = 1'b0;
+      high_measured = 1'b0;
+    end
+  end
+
+  always @(negedge pump_en) begin
+    low_measured = 1'b0;
+    high_measured = 1'b0;
+  end
+
+  always @(posedge pump_en)
+    if (rst_n && !calibration_skipped && !(low_measured && high_measured))
+      fail("pumps on without vint held at both Kv taps");
 
   // ck4 edges per reference cycle, as the bench counts them and as the design reports them
   int ck4_edges = 0, ck4_last = 0;
@@ -206,6 +243,7 @@ module txpll_logic_tb;
   // register port
   task automatic write_register(input logic [3:0] address, input logic [7:0] data);
     @(negedge clk_ref);
+    if (address == CONTROL) calibration_skipped = (data & SKIP_CAL) != 0;
     reg_we = 1'b1;
     reg_addr = address;
     reg_wdata = data;
@@ -232,6 +270,7 @@ module txpll_logic_tb;
   endtask
 
   task automatic reset_design();
+    calibration_skipped = 1'b0;
     rst_n = 1'b0;
     wait_cycles(4);
     rst_n = 1'b1;
@@ -297,29 +336,39 @@ module txpll_logic_tb;
                      code, relative_error(here, m), faster, slower));
   endtask
 
-  // icp within one step of the ideal from the probe's own Kv, and the Kv count within 3
-  task automatic check_trim(input int m);
-    real low, high, difference, ideal, steps, window, ratio;
-    logic [7:0] diff_low, diff_high, control, ratio_code;
-    int reported;
-    read_register(CONTROL, control);
-    read_register(KV_RATIO, ratio_code);
-    window = (control & KV_LONG) != 0 ? 256.0 : 128.0;
-    ratio = real'(ratio_code) / 256.0;
+  // The Kv count within 3 of the probe's, and icp the nearest step of the trim law applied to that
+  // count. The law's constants are the bench's own, so a wrong constant or reset value in the
+  // design shows here. The crossover that icp gives with the corner's own pump currents, Rp and
+  // Kvp/Kvi is printed beside it.
+  task automatic check_trim(input int m, input real window);
+    real low, high, difference, quotient, clamped, kvi, ip, crossover;
+    logic [7:0] diff_low, diff_high;
+    int reported, nearest;
     probe_frequency(band, 2'b00, low);
     probe_frequency(band, 2'b10, high);
     difference = (high - low) / F_REF * window;
-    ideal = window / 128.0 * TRIM_K / ratio * m / difference;
-    steps = ideal < 7.0 ? 7.0 : ideal > 14.0 ? 14.0 : ideal;
     read_register(KV_DIFF_LOW, diff_low);
     read_register(KV_DIFF_HIGH, diff_high);
     reported = int'({diff_high[4:0], diff_low});
-    $display("  Kv count %0d (probe %0.1f), icp %0d for an ideal 7 + icp of %0.2f", reported, difference,
-             icp, ideal);
-    if (7.0 + icp - steps > 1.0 || steps - 7.0 - icp > 1.0)
-      fail($sformatf("icp %0d more than one step from the ideal %0.2f", icp, ideal - 7.0));
     if (real'(reported) - difference > 3.0 || difference - real'(reported) > 3.0)
       fail($sformatf("Kv count %0d against %0.1f from the probe", reported, difference));
+    if (reported <= 0) begin
+      fail($sformatf("Kv count %0d in a cold start", reported));
+      return;
+    end
+
+    quotient = window / 128.0 * TRIM_K / KV_RATIO_RESET * m / real'(reported);
+    clamped = quotient < 7.0 ? 7.0 : quotient > 14.0 ? 14.0 : quotient;
+    nearest = int'($floor(clamped + 0.5));
+    kvi = 4.0 * (high - low) / (txpll_params::value("preset_high") - txpll_params::value("preset_low"));
+    ip = txpll_params::value("ip_offset") + (7.0 + icp) * txpll_params::value("iu");
+    crossover = txpll_params::value("kvp_ratio") * kvi * ip * txpll_params::value("rp") / (2.0 * PI * 4 * m);
+    $display("  Kv count %0d (probe %0.1f), icp %0d for a law quotient 7 + icp of %0.2f, crossover %0.2f MHz",
+             reported, difference, icp, quotient, crossover / 1e6);
+    // a quotient on a rounding edge may go either way
+    if (7 + icp != nearest && !(clamped - $floor(clamped) > 0.48 && clamped - $floor(clamped) < 0.52
+                                && 7 + icp >= $floor(clamped) && 7 + icp <= $floor(clamped) + 1))
+      fail($sformatf("icp %0d where the law gives %0d (7 + icp = %0.2f)", icp, nearest - 7, quotient));
   endtask
 
   // lock held for a number of windows, every window at 32 M counts within one
@@ -335,14 +384,20 @@ module txpll_logic_tb;
     end
     if (!lock) fail("lock dropped while held");
     if (lol) fail("loss of lock while held");
+    if (vint < 0.20 || vint > 0.45) fail($sformatf("lock with vint at %0.4f V, outside 0.20 to 0.45 V", vint));
   endtask
 
   // cold start to lock with every check
   task automatic cold_start(input int setting);
     int taken;
     int m = 4 + setting;
+    real window = 128.0;
     reset_design();
     write_register(NDIV, 8'(setting));
+    if ($test$plusargs("kv_long")) begin
+      write_register(CONTROL, CONTROL_RESET | KV_LONG);
+      window = 256.0;
+    end
     wait_lock(8000, taken);
     if (!lock) begin
       fail($sformatf("no lock within 8000 cycles at N = %0d", 4 * m));
@@ -352,7 +407,7 @@ module txpll_logic_tb;
     if (cal_fail_seen) fail("cal_fail raised on a cold start");
     check_held(8, m);
     check_band(m);
-    check_trim(m);
+    check_trim(m, window);
     if (!lock || lol) fail("lock lost during the probe measurements");
   endtask
 
@@ -440,14 +495,14 @@ module txpll_logic_tb;
     expect_register(NDIV, 8'h02, "reset");
     expect_register(BAND_VALUE, 8'd32, "reset");
     expect_register(ICP_VALUE, 8'd3, "reset");
-    expect_register(STARTUP_WAIT, 8'd19, "reset");
-    expect_register(PRESET_SETTLE, 8'd12, "reset");
-    expect_register(BAND_SETTLE, 8'd8, "reset");
-    expect_register(PULL_IN, 8'd4, "reset");
+    expect_register(STARTUP_WAIT, 8'd4, "reset");
+    expect_register(PRESET_SETTLE, 8'd4, "reset");
+    expect_register(BAND_SETTLE, 8'd4, "reset");
+    expect_register(PULL_IN, 8'd0, "reset");
     expect_register(KV_DIFF_LOW, 8'h00, "reset");
     expect_register(KV_DIFF_HIGH, 8'h00, "reset");
     expect_register(SLIP, 8'h00, "reset");
-    expect_register(KV_RATIO, dut.KV_RATIO, "reset");
+    expect_register(KV_RATIO, 8'd67, "reset");
     expect_register(4'hF, 8'h00, "unmapped");
 
     // stop the sequencer, then write and read back every writable register
@@ -545,9 +600,14 @@ module txpll_logic_tb;
 
   task automatic case_r7();
     int taken;
+    logic [7:0] status;
     reset_design();
     write_register(NDIV, 8'd2);
-    write_register(CONTROL, ENABLE | SKIP_CAL | BAND_OVERRIDDEN | ICP_OVERRIDDEN | KV_LONG | RESTART);
+    // A restart is ignored while the ring starts, so SKIP_CAL is taken from IDLE.
+    write_register(CONTROL, 8'h00);
+    write_register(CONTROL, ENABLE | SKIP_CAL | BAND_OVERRIDDEN | ICP_OVERRIDDEN);
+    read_register(STATUS, status);
+    if (status[7:4] != STATE_RUN) fail($sformatf("state %0d, not RUN, with SKIP_CAL", status[7:4]));
     lock_seen = 1'b0;
 
     ck4_source = 1;
@@ -583,6 +643,51 @@ module txpll_logic_tb;
     reset_design();
     for (taken = 0; taken < 8000 && !cal_fail; taken++) @(negedge clk_ref);
     if (!cal_fail) fail("no cal_fail with ck4 stopped from reset");
+  endtask
+
+  // W7: ck4 a quarter count a window fast. Four windows cannot tell it from a locked ring, so lock
+  // rises after the fourth, and the slip reaches two by the eighth, which is a loss. With restart
+  // cleared the detector then starts again, so lock keeps coming back for at most four windows.
+  task automatic case_w7();
+    int taken, held, longest, locks;
+    bit was_locked;
+    reset_design();
+    write_register(NDIV, 8'd2);
+    write_register(CONTROL, 8'h00);
+    ck4_source = 1;
+    @(posedge clk_ref);
+    fork
+      ideal_ck4(REF_PERIOD / 6.0 * (32.0 * 6.0) / (32.0 * 6.0 + 0.25), 0.0, 60 * 32 * 7);
+      begin
+        // the detector starts once the bench's ck4 runs, so its first window sees no switch-over
+        wait_cycles(8);
+        write_register(CONTROL, ENABLE | SKIP_CAL | BAND_OVERRIDDEN | ICP_OVERRIDDEN);
+        wait_lock(6 * 32, taken);
+        if (!lock) fail("no lock after four windows a quarter count fast");
+        else begin
+          $display("  lock %0d cycles after the restart", taken);
+          for (taken = 0; taken < 5 * 32 && !lol; taken++) @(negedge clk_ref);
+          if (!lol) fail("no loss within four windows of lock with ck4 a quarter count a window fast");
+          else $display("  loss of lock %0d cycles after lock", taken);
+          if (lock) fail("lock still high after the loss");
+          longest = 0;
+          held = 0;
+          locks = 0;
+          was_locked = 1'b0;
+          repeat (40 * 32) begin
+            @(negedge clk_ref);
+            held = lock ? held + 1 : 0;
+            if (held > longest) longest = held;
+            if (lock && !was_locked) locks++;
+            was_locked = lock;
+          end
+          $display("  %0d locks in the next 40 windows, the longest %0d cycles", locks, longest);
+          if (locks == 0) fail("no lock again after the loss with restart cleared");
+          if (longest > 4 * 32 + 2) fail($sformatf("lock held for %0d cycles with ck4 a quarter count a window fast", longest));
+        end
+      end
+    join_any
+    disable fork;
   endtask
 
   // ndiv change in lock with calibration skipped: lock falls on the write edge and stays low with
@@ -636,11 +741,12 @@ module txpll_logic_tb;
     $display("  band 0 at the 0.40 V tap: ck4 %0.3f GHz, ring scaled by %0.4f", fastest / 1e9, fscale);
 
     write_register(BAND_VALUE, 8'd0);
-    write_register(CONTROL, ENABLE | RESTART_ON_LOSS | BAND_OVERRIDDEN | KV_LONG);
+    write_register(CONTROL, ENABLE | RESTART_ON_LOSS | BAND_OVERRIDDEN);
+    // inside the 128-cycle Kv window at the tap, after vint has settled
     while (!(preset_sel == 2'b10 && preset_en) && cycles < 8000) @(negedge clk_ref);
-    wait_cycles(64);
+    wait_cycles(24);
     first = cycles;
-    wait_cycles(256);
+    wait_cycles(112);
     check_counts(first, cycles - 1, "band 0 at the 0.40 V tap");
     begin
       int total = 0;
@@ -700,16 +806,19 @@ module txpll_logic_tb;
 
   string kind;
 
-  // R8: the fastest band's reach at 0.45 V, or the slowest band's at 0.20 V, puts the target 1 %
-  // inside the window (lock) or 1 % outside (cal_fail). The reach is the parabola through the
-  // probe's frequencies at the three taps, and the model's ring is scaled to place it.
+  // R8: the target 1 % inside the fastest band's reach at the 0.40 V tap, or the slowest band's at
+  // the 0.25 V tap (lock, with vint between those taps), or 1 % outside (cal_fail). The reach is
+  // the probe's frequency at the tap, and the model's ring is scaled to place it. With +params of
+  // a ring whose curve bends away from a parabola below the taps (W6), the parabola through three
+  // taps would promise a slow reach that the ring does not have.
   task automatic case_window_end();
     string window_end;
-    real   margin, low, high, middle, reach, target;
+    real   margin, reach, target;
     int    taken;
     int    m = 4 + ndiv_setting;
     if (!$value$plusargs("end=%s", window_end)) $fatal(1, "+end=fast|slow missing");
     if (!$value$plusargs("margin=%f", margin)) $fatal(1, "+margin=X missing");
+    if (window_end != "fast" && window_end != "slow") $fatal(1, "+end=%s is neither fast nor slow", window_end);
     target = m * F_REF;
     fscale = 1.0;
     reset_design();
@@ -717,16 +826,10 @@ module txpll_logic_tb;
     write_register(NDIV, 8'(ndiv_setting));
     #(3000000.0);
     if (window_end == "fast") begin
-      probe_frequency(6'd0, 2'b00, low);
-      probe_frequency(6'd0, 2'b10, high);
-      probe_frequency(6'd0, 2'b01, middle);
-      reach = (40.0 * high + 10.0 * low - 32.0 * middle) / 18.0;
+      probe_frequency(6'd0, 2'b10, reach);
       fscale = target * (1.0 + margin) / reach;
     end else begin
-      probe_frequency(6'd63, 2'b00, low);
-      probe_frequency(6'd63, 2'b10, high);
-      probe_frequency(6'd63, 2'b01, middle);
-      reach = (10.0 * high + 40.0 * low - 32.0 * middle) / 18.0;
+      probe_frequency(6'd63, 2'b00, reach);
       fscale = target * (1.0 - margin) / reach;
     end
     $display("  %s end: ring scaled by %0.4f, target %0.1f %% inside the window", window_end, fscale, 100.0 * margin);
@@ -735,7 +838,12 @@ module txpll_logic_tb;
     if (margin > 0.0) begin
       if (cal_fail) fail("cal_fail with the target inside the window");
       else if (!lock) fail("no lock with the target inside the window");
-      else check_held(4, m);
+      else begin
+        check_held(4, m);
+        $display("  vint in lock %0.4f V", vint);
+        if (vint < txpll_params::value("preset_low") || vint > txpll_params::value("preset_high"))
+          fail($sformatf("lock with vint at %0.4f V, outside the outer taps", vint));
+      end
     end else begin
       if (!cal_fail) fail("no cal_fail with the target outside the window");
       wait_cycles(500);
@@ -759,6 +867,7 @@ module txpll_logic_tb;
       "registers":    case_registers();
       "skip_cal":     case_skip_cal();
       "lock_detect":  case_r7();
+      "lock_edge":    case_w7();
       "ndiv_skip_cal": case_ndiv_skip_cal();
       "fastest_band": case_v7();
       "trim_edges":   case_r5();

@@ -46,10 +46,13 @@ module cold_start;
     release_ps = 10.0 * period_ps + 0.25 * period_ps;
   end
 
-  // reference, first rising edge half a period in; a step shortens one low phase
+  // reference, first rising edge half a period in (later by +ref_offset_ps); a step shortens one
+  // low phase
   initial begin
+    real offset_ps;
     early_ps = 0.0;
-    #(period_ps / 2.0);
+    if (!$value$plusargs("ref_offset_ps=%g", offset_ps)) offset_ps = 0.0;
+    #(period_ps / 2.0 + offset_ps);
     forever begin
       real low_ps;
       ref_clk = 1'b1;

@@ -45,8 +45,8 @@ Every figure comes from the schematic netlists (no layout exists), from the clea
 | bandwidth_high, bw_max_mhz | at most 12 MHz | 7.907 | 7.549 | 8.539 | model bench | met |
 | peaking, peaking_max_db | at most 2 dB | 0.625 | 0.452 | 0.764 | model bench | met |
 | random_jitter, rj_rms_ps (100 kHz to 100 MHz, worst N) | at most 4 ps (3 stretch) | 0.934 | 1.268 | 0.641 | model bench, estimate from .noise and charge-kick runs (doc/budget.md) | met |
-| lock_time, lock_us (stretch, band search included) | at most 3 us | 7.177 | 7.177 | 7.177 | model bench, real logic around the real-number models | missed, stretch (gates nothing), pending |
-| logic_bench, failures | 0 | 0 of 38 cases (tt, ss and ff parameters in one run) | | | logic bench, RTL around the real-number models | met |
+| lock_time, lock_us (stretch, band search included) | at most 3 us | 2.909 | 2.909 | 2.909 | model bench, real logic around the real-number models (`signoff sim` at each corner, this revision) | met, stretch (gates nothing) |
+| logic_bench, failures | 0 | 0 of 42 cases (tt, ss and ff parameters in one run) | | | logic bench, RTL around the real-number models (`signoff sim`, this revision) | met |
 | logic_reset, unknown_outputs | 0 | 0 | | | logic bench, Icarus reset test | met |
 | logic slack and routing | | | | | flow bench | not built, pending |
 

@@ -42,7 +42,7 @@ The detector, both dividers and the reference drivers add no noise here. The sup
 
 ## Results
 
-The model bench (`signoff sim signoff/txpll.toml model --corner C` on this revision) runs the budget at each corner with its own block runs and the logic's own trim at each N. The noise comes from the schematic netlists. The sources below are at N = 24; the row figure rj_rms_ps is the worst N, which is N = 16 at every corner by under 1 %.
+The model bench (`signoff sim signoff/txpll.toml model --corner C` on this revision) runs the budget at each corner with its own block runs and the logic's own trim at each N. The noise comes from the schematic netlists. The sources below are at N = 24; the row figure rj_rms_ps is the worst N, which is N = 16 at tt and ff and N = 28 at ss, by under 1 % in each case.
 
 | Loop at N = 24, model bench | tt | ss | ff |
 |---|---|---|---|
@@ -61,9 +61,9 @@ The model bench (`signoff sim signoff/txpll.toml model --corner C` on this revis
 | ring bias filter | 732 | 942 | 494 |
 | output buffer | 114 | 207 | 72 |
 | total at N = 24 (ps) | 0.926 | 1.253 | 0.639 |
-| rj_rms_ps, worst N (ps) | 0.934 | 1.268 | 0.641 |
+| rj_rms_ps, worst N (ps) | 0.934 | 1.255 | 0.641 |
 
-The specification's limit is 4 ps rms at the worst corner, with 3 ps as the stretch. The estimate at ss, the worst, is 1.27 ps. The ring's bias filter is the largest term at every corner: its 10 kOhm resistor puts about 13 nV/rtHz on vbias, and the base footers turn that into frequency noise near the loop bandwidth. A larger filter capacitor would cut it (20 pF instead of 2 pF would take it to about 0.27 ps at tt, by the same arithmetic, not simulated), but the budget has room without it.
+The specification's limit is 4 ps rms at the worst corner, with 3 ps as the stretch. The estimate at ss, the worst, is 1.26 ps. The ring's bias filter is the largest term at every corner: its 10 kOhm resistor puts about 13 nV/rtHz on vbias, and the base footers turn that into frequency noise near the loop bandwidth. A larger filter capacitor would cut it (20 pF instead of 2 pF would take it to about 0.27 ps at tt, by the same arithmetic, not simulated), but the budget has room without it.
 
 | Free ring at 6 GHz, 1 MHz offset (dBc/Hz), pllsim.noise with the model parameter files at N = 24 | tt | ss | ff |
 |---|---|---|---|

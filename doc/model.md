@@ -37,18 +37,19 @@ The loop bench runs its icp from the logic's own trim too. A cold start of the r
 
 ## Results
 
-`signoff sim signoff/txpll.toml model --corner C` at each corner on this revision (schematic netlists, real-number models of them). Lock time is a stretch row and is missed: the sequence itself takes about 7 us (doc/logic.md, Start-up sequence).
+`signoff sim signoff/txpll.toml model --corner C` at each corner on this revision (schematic netlists, real-number models of them). Lock time is a stretch row. The logic's sequence takes the same reference cycles at every corner, and lock follows after 2.78 us when the first lock window passes and 2.91 us when it holds the phase acquisition (doc/logic.md, Start-up sequence).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| bw_min_mhz, N = 16 to 28 | 7.834 | 7.536 | 8.504 | at least 6 |
-| bw_max_mhz | 7.907 | 7.549 | 8.539 | at most 12 |
-| peaking_max_db | 0.625 | 0.452 | 0.764 | at most 2 |
-| lock_us, worst N | 7.177 | 7.177 | 7.177 | 3 (stretch) |
-| rj_rms_ps, worst N (estimate, doc/budget.md) | 0.934 | 1.268 | 0.641 | at most 4 (3 stretch) |
+| bw_min_mhz, N = 16 to 28 | 7.829 | 7.543 | 8.502 | at least 6 |
+| bw_max_mhz | 7.908 | 8.288 | 8.541 | at most 12 |
+| peaking_max_db | 0.625 | 0.394 | 0.764 | at most 2 |
+| lock_us, worst N | 2.909 | 2.909 | 2.909 | 3 (stretch) |
+| rj_rms_ps, worst N (estimate, doc/budget.md) | 0.934 | 1.255 | 0.641 | at most 4 (3 stretch) |
 | band and icp at N = 24 | 14, 2 | 6, 4 | 28, 1 | |
+| icp at N = 16, 20, 24, 28 | 2, 2, 2, 2 | 5, 5, 4, 4 | 1, 1, 1, 1 | |
 | linear model at N = 24 (model/loop.py), bandwidth and peaking | 8.079 MHz, 0.519 dB | 7.803 MHz, 0.316 dB | 8.726 MHz, 0.704 dB | |
-| CPU minutes (blocks, real-number runs, noise) | 3.65 (2.57, 0.31, 0.77) | 3.19 (2.16, 0.26, 0.76) | 3.87 (2.67, 0.30, 0.90) | 6 |
+| CPU minutes (blocks, real-number runs, noise) | 3.90 (2.75, 0.27, 0.88) | 3.39 (2.37, 0.26, 0.77) | 3.94 (2.82, 0.23, 0.89) | 6 |
 
 The same bench with Cp entered as 4 pF (the fault `cp_ten_times`, in a patched copy at tt) gives a peaking of 4.53 dB at N = 16, so the peaking row fails as it must.
 
