@@ -51,7 +51,7 @@ frontend-bench: netlist
 	$(PYTHON) benches/frontend.py
 
 vco-bench: netlist
-	$(PYTHON) benches/ring.py --ripple $(SUPPLY_RIPPLE)
+	$(PYTHON) benches/ring.py --every-band --ripple $(SUPPLY_RIPPLE)
 
 buffer-bench: netlist
 	$(PYTHON) benches/buffer.py

@@ -168,21 +168,43 @@ class Bench:
         frequency, first, last = ring.cycle_frequency(time, waves["osc"], self.vdd / 2, SETTLE_CYCLES, cycles)
         return frequency, ring.supply_power(time, waves["supply"], self.vdd, first, last)
 
-    def band_table(self):
-        """Every band at both ends of the integral window with vprop at rest, the end bands first."""
+    def band_table(self, every=False):
+        """The band table at both ends of the integral window with vprop at rest, the end bands first.
+
+        Beside the end bands, only the bands from one wholly faster than the overlap window to one
+        wholly slower are run (ring.window_codes), and the run is widened until the table brackets
+        the window; every band with every=True."""
         found = {}
-        for code, limits in END_BAND_LIMITS.items():
-            for end, vint in ENDS.items():
-                found[(code, end)] = self.short_run(f"band{code:02d}_{end}", code, vint, self.vprop, *limits)[0]
-        # the bank adds equal steps of capacitance, so the period is nearly linear in the code
-        estimate = {end: ring.estimated_frequencies(found[(0, end)], found[(ring.CODES - 1, end)]) for end in ENDS}
-        for code in range(ring.CODES):
+        estimate = {}
+
+        def run(code):
             for end, vint in ENDS.items():
                 if (code, end) not in found:
-                    guess = estimate[end][code]
-                    title = f"band{code:02d}_{end}"
-                    found[(code, end)] = self.short_run(title, code, vint, self.vprop, guess, guess)[0]
-        return {code: (found[(code, "low")], found[(code, "high")]) for code in range(ring.CODES)}
+                    limits = END_BAND_LIMITS.get(code) or (estimate[end][code],) * 2
+                    found[(code, end)] = self.short_run(f"band{code:02d}_{end}", code, vint, self.vprop, *limits)[0]
+
+        for code in END_BAND_LIMITS:
+            run(code)
+        # the bank adds equal steps of capacitance, so the period is nearly linear in the code
+        estimate.update({end: ring.estimated_frequencies(found[(0, end)], found[(ring.CODES - 1, end)]) for end in ENDS})
+        first, last = (0, ring.CODES - 1) if every else ring.window_codes(estimate["low"], estimate["high"], *OVERLAP_WINDOW_GHZ)
+        for code in range(first, last + 1):
+            run(code)
+
+        def table():
+            return {code: (found[(code, "low")], found[(code, "high")]) for code in sorted({code for code, _ in found})}
+
+        while not ring.bracketed(table(), *OVERLAP_WINDOW_GHZ):
+            bands = table()
+            if first > 1 and bands[first][0] <= OVERLAP_WINDOW_GHZ[1] * 1e9:
+                first -= 1
+                run(first)
+            elif last < ring.CODES - 2 and bands[last][1] >= OVERLAP_WINDOW_GHZ[0] * 1e9:
+                last += 1
+                run(last)
+            else:
+                raise spice.SimulationError("the band table does not bracket the overlap window")
+        return table()
 
     def gains(self, code, band):
         """Frequency, Kvi, Kvp and power at one band, each control stepped either side of the centre."""
@@ -245,10 +267,12 @@ class Bench:
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ripple", default="5mVpp@100MHz", help="oscillator supply ripple, as 5mVpp@100MHz")
+    parser.add_argument("--every-band", action="store_true", help="run every band, for the tuning-curve plots")
     options = parser.parse_args()
     bench = Bench(ring.parse_ripple(options.ripple))
 
-    bands = bench.band_table()
+    bands = bench.band_table(options.every_band)
+    print(f"band table: {len(bands)} bands, codes {', '.join(str(code) for code in sorted(bands))}", flush=True)
     table = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else spice.run_folder("ring")
     ring.write_bands(table / "ring_bands.csv", bands)
     for name, value in ring.band_figures(bands, *OVERLAP_WINDOW_GHZ).items():

@@ -136,13 +136,47 @@ def bias_start(time, bias, osc, level, settle, cycles, tau):
     return operating - float(step)
 
 
+def window_codes(low_ends, high_ends, low_ghz=4.0, high_ghz=7.0, margin=0.1):
+    """First and last code to run for the overlap window, from each code's estimated span in Hz.
+
+    The first is the fastest band whose slow end lies above the window by the margin, the last the
+    slowest whose fast end lies below it, so a table from the one to the other brackets every junction
+    inside the window."""
+    low_ends, high_ends = np.asarray(low_ends, float), np.asarray(high_ends, float)
+    if low_ends.shape != (CODES,) or high_ends.shape != (CODES,):
+        raise MeasureError(f"estimates are needed for all {CODES} codes")
+    above = np.nonzero(low_ends > high_ghz * 1e9 * (1 + margin))[0]
+    below = np.nonzero(high_ends < low_ghz * 1e9 * (1 - margin))[0]
+    return int(above[-1]) if above.size else 0, int(below[0]) if below.size else CODES - 1
+
+
+def bracketed(bands, low_ghz=4.0, high_ghz=7.0):
+    """Whether a table holds every band whose junction may lie in the window: the end bands and one
+    contiguous run of codes from a band wholly faster than the window to one wholly slower, or to the
+    end codes. The bank adds equal steps of capacitance, so frequency falls with the code."""
+    codes = sorted(bands)
+    inner = [code for code in codes if code not in (0, CODES - 1)]
+    if codes[:1] != [0] or codes[-1:] != [CODES - 1]:
+        return False
+    if not inner:
+        return len(codes) == 2 and CODES == 2
+    first, last = inner[0], inner[-1]
+    if inner != list(range(first, last + 1)):
+        return False
+    fast = first == 1 or bands[first][0] > high_ghz * 1e9
+    slow = last == CODES - 2 or bands[last][1] < low_ghz * 1e9
+    return bool(fast and slow)
+
+
 def band_figures(bands, low_ghz=4.0, high_ghz=7.0):
     """Lowest and highest frequency of any band and the least overlap inside the window, in GHz and %.
 
-    bands maps code to (frequency at the low window end, at the high end) in Hz."""
-    if sorted(bands) != list(range(CODES)):
-        raise MeasureError(f"the band table must hold codes 0 to {CODES - 1} exactly once")
-    spans = [(bands[code][0] / 1e9, bands[code][1] / 1e9) for code in range(CODES)]
+    bands maps code to (frequency at the low window end, at the high end) in Hz. It holds every code,
+    or a table that brackets the window (bracketed), which gives the same figures."""
+    if len(set(bands)) != len(bands) or not set(bands) <= set(range(CODES)) or not bracketed(bands, low_ghz, high_ghz):
+        raise MeasureError(f"the band table must hold codes 0 and {CODES - 1} and every band from one faster than "
+                           f"{high_ghz} GHz to one slower than {low_ghz} GHz")
+    spans = [(bands[code][0] / 1e9, bands[code][1] / 1e9) for code in sorted(bands)]
     return {"fmin_ghz": min(low for low, _ in spans), "fmax_ghz": max(high for _, high in spans),
             "overlap_min_pct": overlap_min_pct(spans, low_ghz, high_ghz)}
 

@@ -95,11 +95,43 @@ def test_a_gap_gives_a_negative_overlap_and_a_swapped_band_fails():
         ring.band_figures(bands)
 
 
-def test_band_figures_need_every_code():
+def test_band_figures_need_every_code_or_a_bracketing_table():
     bands = linear_bands()
     del bands[17]
     with pytest.raises(MeasureError):
         ring.band_figures(bands)
+
+
+def test_a_bracketing_table_gives_the_whole_table_figures():
+    bands = linear_bands()
+    lows = [bands[code][0] for code in range(ring.CODES)]
+    highs = [bands[code][1] for code in range(ring.CODES)]
+    first, last = ring.window_codes(lows, highs)
+    assert 0 < first < last < ring.CODES - 1
+    assert bands[first][0] > 7.7e9 and bands[first + 1][0] <= 7.7e9
+    assert bands[last][1] < 3.6e9 and bands[last - 1][1] >= 3.6e9
+    part = {code: bands[code] for code in [0, *range(first, last + 1), ring.CODES - 1]}
+    assert ring.bracketed(part)
+    assert ring.band_figures(part) == ring.band_figures(bands)
+    # one band short at either side leaves a junction in the window unjudged
+    for short in ([0, *range(first + 3, last + 1), 63], [0, *range(first, last - 8), 63]):
+        shorter = {code: bands[code] for code in short}
+        assert not ring.bracketed(shorter)
+        with pytest.raises(MeasureError):
+            ring.band_figures(shorter)
+    # a gap inside the run, or a missing end band, fails too
+    for missing in (first + 2, 0, ring.CODES - 1):
+        holed = {code: span for code, span in part.items() if code != missing}
+        with pytest.raises(MeasureError):
+            ring.band_figures(holed)
+
+
+def test_window_codes_fall_back_to_the_end_codes():
+    lows = np.full(ring.CODES, 5e9)
+    highs = np.full(ring.CODES, 6e9)
+    assert ring.window_codes(lows, highs) == (0, ring.CODES - 1)
+    with pytest.raises(MeasureError):
+        ring.window_codes(lows[:10], highs)
 
 
 def test_nearest_band_takes_the_middle_of_the_span():

@@ -41,11 +41,13 @@ class Ended:
         pass
 
 
-def fake_start(started, kick=KICK):
+def fake_start(started, kick=KICK, steps=None):
     """Writes the made-up ring's waves in place of an ngspice run: a square wave with its edges exactly
     where the phase crosses each half cycle, slowed at first in the start-up run. Where a run saves vbias,
     the kick steps vbias by kick within a few cycles from its initial value (the .ic, else vdd), it settles back to vdd with
     the filter's time constant, and the frequency follows it."""
+    steps = {} if steps is None else steps
+
     def start(deck, folder, name="run"):
         title = re.search(r"^\* ring bench: (\S+)", deck, re.M).group(1)
         started.append(title)
@@ -53,7 +55,8 @@ def fake_start(started, kick=KICK):
         code = sum(1 << (ring.BITS - 1 - index) for index, level in enumerate(levels) if level > 0)
         vint = float(re.search(r"^vint vint 0 (\S+)", deck, re.M).group(1))
         vprop = float(re.search(r"^vprop vprop 0 (\S+)", deck, re.M).group(1))
-        stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
+        step, stop = (float(value) for value in re.search(r"^\.tran (\S+) (\S+)", deck, re.M).groups())
+        steps[title] = step
         frequency = made_up_frequency(code, vint, vprop)
         grid = np.linspace(0, stop, 200001)
         rate = frequency * (1 - 0.5 * np.exp(-grid / SETTLING)) if title == "startup" else np.full(grid.size, frequency)
@@ -93,7 +96,8 @@ def bench(tmp_path, monkeypatch):
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
     started = []
-    monkeypatch.setattr(spice, "start", fake_start(started))
+    module.steps = {}
+    monkeypatch.setattr(spice, "start", fake_start(started, steps=module.steps))
     monkeypatch.setattr("sys.argv", ["ring.py"])
     return module, started
 
@@ -130,13 +134,32 @@ def test_bench_figures_and_run_order(bench, capsys):
     output = capsys.readouterr().out
     check_figures(figures(output))
     gains = ("centre", "vint_down", "vint_up", "vprop_down", "vprop_up")
-    order = [f"band{code:02d}_{end}" for code in range(1, ring.CODES - 1) for end in ("low", "high")]
+    lows = [made_up_frequency(code, 0.20, 0.35) for code in range(ring.CODES)]
+    highs = [made_up_frequency(code, 0.45, 0.35) for code in range(ring.CODES)]
+    first, last = ring.window_codes(lows, highs)
+    assert 0 < first < last < ring.CODES - 1
+    order = [f"band{code:02d}_{end}" for code in range(first, last + 1) for end in ("low", "high")]
     for code in dict.fromkeys(expected_bands().values()):
         order += [f"gain{code:02d}_{name}" for name in gains] + [f"ripple{code:02d}"]
     order += ["drift_probe", "drift", "startup"]
     assert started[:4] == ["band00_low", "band00_high", "band63_low", "band63_high"]
     assert started[4:] == order
-    assert len(started) == 2 * ring.CODES + 6 * 3 + 3
+    assert len(started) == 4 + 2 * (last - first + 1) + 6 * 3 + 3
+    # each end of a band runs at 50 points a cycle of its own estimate
+    for code in (first, last):
+        for end, frequency in (("low", lows[code]), ("high", highs[code])):
+            assert module.steps[f"band{code:02d}_{end}"] == pytest.approx(1 / (module.POINTS_PER_CYCLE * frequency), rel=1e-3, abs=0)
+    whole = ring.band_figures({code: (lows[code], highs[code]) for code in range(ring.CODES)})
+    assert figures(output)["overlap_min_pct"] == pytest.approx(whole["overlap_min_pct"], rel=1e-5)
+
+
+def test_every_band_on_request(bench, capsys, monkeypatch):
+    module, started = bench
+    monkeypatch.setattr("sys.argv", ["ring.py", "--every-band"])
+    module.main()
+    bands = [title for title in started if title.startswith("band")]
+    assert len(bands) == 2 * ring.CODES
+    check_figures(figures(capsys.readouterr().out))
 
 
 def test_drift_run_starts_vbias_against_the_kick(bench, capsys, monkeypatch):
