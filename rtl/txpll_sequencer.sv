@@ -259,16 +259,8 @@ module txpll_sequencer #(
                 timer        <= 10'd31;
                 steady_check <= 1'b1;
               end else if ((steady_windows != 0 && window_close) || steady_windows == 6'd63) begin
-                if (band_override) begin
-                  band_cal <= band_value;
-                  retried  <= 1'b0;
-                  state    <= KV_SETTLE;
-                  timer    <= settle_cycles;
-                  kv_tap   <= TAP_LOW;
-                end else begin
-                  state <= BAND_COUNT;
-                  timer <= 10'd31;
-                end
+                state <= PRESET;
+                timer <= '0;
               end
             end
 

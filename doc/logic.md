@@ -28,7 +28,7 @@ The per-cycle count is also the output `cycle_count`, which reads M in lock (the
 | IDLE | 0 | preset 0.325 V, pumps off | enable is set |
 | STARTUP | 1 | preset 0.325 V, band 32 | STARTUP_WAIT x 4 cycles have passed (16) |
 | STEADY | 2 | as above | one 32-cycle window is counted, or after a start that was still moving, two 128-cycle windows agree within two counts (or 63 windows pass) |
-| PRESET | 3 | preset 0.325 V, band 32 | PRESET_SETTLE x 4 cycles after a restart |
+| PRESET | 3 | preset 0.325 V, band 32 | PRESET_SETTLE x 4 cycles after a restart, one cycle after the 128-cycle steady windows of a slow start |
 | BAND_SETTLE | 4 | band under test | BAND_SETTLE cycles (4) |
 | BAND_COUNT | 5 | band under test | 32 cycles counted |
 | BAND_CHOOSE | 6 | | one cycle |

@@ -6,7 +6,7 @@ The model bench measures every block on its schematic netlist at the corner, wri
 
 | Parameter | Run at the corner |
 |---|---|
-| ring_p0, ring_p1, ring_p2 | one run a band at vint 0.325 V (the preset), 64 bands, 2 settling and 4 counted cycles at 50 points a cycle; the period is fitted as a quadratic in the code |
+| ring_p0, ring_p1, ring_p2 | one run a band at vint 0.325 V (the preset), 2 settling and 4 counted cycles at 50 points a cycle, at every fourth code, code 63 and the bands of a binary search for 6 GHz (23 bands at tt); the period is fitted as a quadratic in the code |
 | ring_a1, ring_a2 | three runs at the band nearest 6 GHz at vint 0.25, 0.325 and 0.40 V, 3 settling and 8 counted cycles |
 | kvp_ratio | two runs with vprop 20 mV either side of its reference, same band |
 | div_delay | one run of the whole oscillator (ring, both dividers, buffer, detector load, band lines on the logic's driver cells), ring edge to fb edge |

@@ -74,7 +74,7 @@ Where the new bench moved a figure, the move comes from a shorter run and stays 
 ![Ring bands at ss](plots/ring_tuning_ss.png)
 ![Ring bands at ff](plots/ring_tuning_ff.png)
 
-Each plot is made from its corner's band table by `python3 scripts/plot_ring.py build/signoff/txpll.sim.ring/spec/ring/CORNER/ring_bands.csv --corner CORNER`.
+Each plot is made from its corner's whole band table, from a run with `--every-band` (`make vco-bench CORNER=CORNER`), by `python3 scripts/plot_ring.py build/runs/CORNER/ring/ring_bands.csv --corner CORNER`.
 
 The bench's time at each corner, from `/usr/bin/time` around `signoff sim signoff/txpll.toml ring --corner CORNER`, one corner at a time, on the shared 8-core machine with other benches running:
 
@@ -99,7 +99,7 @@ The bench prints the time points and ngspice CPU seconds of each group of runs (
 
 benches/ring.py runs its ngspice runs one after another, each in a folder of its own, and saves only v(osc) and i(vosc) (and vbias in the drift runs). Every run but the start-up run holds both supplies at DC and starts from a kick: .ic puts one stage mid-rail and sets div_tspc's dynamic nodes half and quarter, without which there is no operating point at ss, -40 C (doc/notes/ring.md). osc is loaded by one div_tspc (ck4 with 1 fF) and one outbuf, whose clkp and clkn each drive an INVx3_ASAP7_75t_L and 20 fF, all on vdd. The runs use trap with xmu 0.4 and trtol 1; a run that still stops on a too small step runs again with xmu 0.3, then 0.5, and the bench says so (at ss, -40 C bands 14, 59, 61 and 62 at vint 0.20 V and the start-up run did; at tt, ss and ff no run has).
 
-1. Band table: every band at vint 0.20 V and 0.45 V with vprop at vdd/2 (ideal DC sources), 64 by 2 short runs at 50 points a cycle, each measured over 4 whole cycles (one divider group) after 3 settling cycles. The two end bands run first with lengths for the widest frequency each could have at any corner, and their periods set the length and step of the others, since the period is nearly linear in the code. The table goes to $SIGNOFF_DIR (or build/runs/CORNER/ring) as ring_bands.csv. overlap_min_pct is the least overlap over 4.0 to 7.0 GHz.
+1. Band table: bands at vint 0.20 V and 0.45 V with vprop at vdd/2 (ideal DC sources), two short runs a band at 50 points a cycle, each measured over 4 whole cycles (one divider group) after 3 settling cycles. The two end bands run first with lengths for the widest frequency each could have at any corner, and their periods set the length and step of the others, since the period is nearly linear in the code. fmin_ghz and fmax_ghz come from the end bands. overlap_min_pct is the least overlap over 4.0 to 7.0 GHz, so only the bands whose junctions can lie in that window are run: from the fastest band whose estimated slow end lies 10 % above 7.0 GHz to the slowest whose fast end lies 10 % below 4.0 GHz (pllsim/ring.py, window_codes). The run is widened a band at a time until the measured table brackets the window, a band wholly above 7.0 GHz at the fast side and one wholly below 4.0 GHz at the slow side, and the figures refuse a table that does not (bracketed). The bank adds equal steps of capacitance, so frequency falls with the code and such a table gives the figures of the whole one. At tt that is codes 5 to 41 and the end bands, 78 runs in place of 128. `make vco-bench` runs every band (`--every-band`) for the tuning-curve plots. The table goes to $SIGNOFF_DIR (or build/runs/CORNER/ring) as ring_bands.csv.
 2. Gains at the bands whose span middle is nearest 4, 6 and 7 GHz: the frequency at vint 0.325 V with vprop at vdd/2, and with each control stepped 20 mV either way, over 8 cycles after 3. power_mw is the mean power drawn from vddosc (ring and tap) over those cycles at the band nearest 6 GHz.
 3. Supply ripple at the same bands: 5 mVpp at 100 MHz on vddosc (`--ripple 5mVpp@100MHz`), controls held at the centre, 200 points a cycle, for two ripple periods after 1.5 ns. The figure is the peak-to-peak deviation of the rising edges of osc from a straight line through them, and supply_jitter_pp_ps is the worst of the three bands.
 4. Drift at the band nearest 6 GHz, vint interpolated across that band's span for 6.0 GHz, vprop at vdd/2, 45 points a cycle. A probe of the same deck over 2 settling and 4 counted cycles reads the step that the kick couples onto vbias, and the drift run starts vbias by .ic that far below its operating point (-0.4850, -0.4082, -0.6603 mV at tt, ss and ff), so vbias has nothing left to settle: it moved +0.55, +1.29, +1.23 uV from the first window to the last. drift_ppm is the largest deviation of the frequency in 20 ns windows from the first window's, over 10 windows from 12 ns (after the bank's bottom plates have settled), each counting whole groups of four cycles, because div_tspc loads osc differently on each of its four input cycles.
