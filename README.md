@@ -148,6 +148,15 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 
 Each bench takes CORNER=tt, ss or ff.
 
+## Tests
+
+`make test` runs the measurement, model and bench tests with pytest. Every `pytest.approx` in them is relative (1e-6 unless the test gives its own), with an absolute tolerance only where a test gives one (tests/conftest.py). pytest's own default also accepts anything within 1e-12, which for seconds, farads and amperes accepted any value, and two tests of the noise budget only passed through it. They stay in as listed misses, marked as expected failures that fail the run if they start to pass:
+
+| Test | What it finds |
+|---|---|
+| tests/test_noise.py, test_white_rate_is_hajimiri_and_lees_phase_noise | the white rate of a cosine impulse sensitivity comes out 9.4e-5 above the closed form, against the 1e-9 the test asks |
+| tests/test_noise.py, test_device_noise_splits_white_and_flicker | the white density read at the carrier from .noise points a decade apart is 0.5 % high, against the 1e-6 the test asks |
+
 ## Tools
 
 The project needs ngspice 45 with OSDI, xschem, Verilator 5 and Icarus Verilog, Python 3.11 with the packages in requirements.txt, the ASAP7 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). The sign-off is `signoff run signoff/txpll.toml`, and only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. CI (.ci/run) installs the packages, builds the netlists, runs `make test`, runs `signoff run` on each configuration in signoff/, prints signoff/pending and ends with its wall time and CPU time.
