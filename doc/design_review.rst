@@ -323,3 +323,16 @@ read against the files and the model bench's runs.
      - Kept as it is and documented: four windows cannot tell that ring from a locked one, the
        loss and the sticky lol report it, and more windows would only move the edge.
      - ``logic`` case w7_quarter_count_tt.
+   * - W12
+     - A clean-clone CI took 47.7 minutes and 202 CPU-minutes, with the loop bench at 29 to 34.5
+       minutes a corner as the longest path and the faults about 9 minutes after it; a 2-core
+       machine would need about 101 of its 120 minutes.
+     - high
+     - The loop bench fits its ring from the band's preset-tap runs on the ring bench's deck and
+       two or three centre runs on its own deck, and measures the detector and presets once; the
+       model bench fits the ring's period to every fourth band; the ring bench runs only the bands
+       that bracket the overlap window; the logic's sequence is 2.9 us long. Not reached: 30
+       minutes and 150 CPU-minutes. The transistor runs and the settling run (100 cycles at ff,
+       200 at ss) set the loop bench's 27 minutes, and the locked rows tie them to one bench.
+     - Clean-clone CI of c9104a5: 35.3 minutes and 157.8 CPU-minutes, SIGNOFF OPEN with the
+       three faults caught; check.bench_times in signoff/pending keeps the rest.

@@ -21,7 +21,7 @@ The loop divides by N = 4 x (4 + ndiv), so N is 16, 20, 24 or 28 for 4, 5, 6 or 
 
 ## Results
 
-Every figure comes from the schematic netlists (no layout exists), from the clean-clone `.ci/run` of commit 583d0d4 (signoff run of every bench at every corner). The block benches gave the same figures as in the landing before, whose blocks this revision left unchanged. Rows that are not met, and parts not built, stand in signoff/pending.
+Every figure comes from the schematic netlists (no layout exists), from the clean-clone `.ci/run` of commit c9104a5 (signoff run of every bench at every corner). The blocks are those of the landing before, and the block benches gave the same figures, the ring bench's from its shorter band table included. The loop and model figures moved with the logic's new sequence and trim (icp 4 at ss where it was 3) and with the loop bench's new ring fit. Rows that are not met, and parts not built, stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -37,40 +37,40 @@ Every figure comes from the schematic netlists (no layout exists), from the clea
 | front_end_charge_offset, charge_offset_ps (project row) | at most 1.0 ps | 0.27 | 0.40 | 0.56 | front_end bench, nominal | met |
 | duty_low and duty_high | 45 to 55 % | 47.56 to 53.07 | 47.60 to 52.85 | 46.75 to 53.63 | buffer bench, nominal and 50 seeds at the worst condition | met |
 | lock_typical and lock_corners, locked | 1 | 1 | 1 | 1 | loop bench | met |
-| static_phase_error, spe_ps | -2 to 2 ps | -0.044 | -0.095 | -0.301 | loop bench, settling run (behavioural ring and dividers) | met |
-| loop_hold, hold_drift_ps (project row) | at most 2 ps | 0.21 | 1.36 | 0.37 | loop bench, transistor run without the step | met |
+| static_phase_error, spe_ps | -2 to 2 ps | -0.041 | -0.100 | -0.302 | loop bench, settling run (behavioural ring and dividers) | met |
+| loop_hold, hold_drift_ps (project row) | at most 2 ps | 0.21 | 1.50 | 0.31 | loop bench, transistor run without the step | met |
 | power, power_mw (6.0 GHz) | at most 20 mW | 4.479 | 3.186 | 6.511 | loop bench, transistor run without the step | met (tt row) |
-| model_agreement, model_error_pct | at most 20 % | 6.35 | 2.79 | 5.58 | loop bench, step response against the real-number models around the logic | met |
-| bandwidth_low, bw_min_mhz (N = 16 to 28, after the logic's trim) | at least 6 MHz | 7.834 | 7.536 | 8.504 | model bench, real-number models of the schematic | met |
-| bandwidth_high, bw_max_mhz | at most 12 MHz | 7.907 | 7.549 | 8.539 | model bench | met |
-| peaking, peaking_max_db | at most 2 dB | 0.625 | 0.452 | 0.764 | model bench | met |
-| random_jitter, rj_rms_ps (100 kHz to 100 MHz, worst N) | at most 4 ps (3 stretch) | 0.934 | 1.268 | 0.641 | model bench, estimate from .noise and charge-kick runs (doc/budget.md) | met |
-| lock_time, lock_us (stretch, band search included) | at most 3 us | 2.909 | 2.909 | 2.909 | model bench, real logic around the real-number models (`signoff sim` at each corner, this revision) | met, stretch (gates nothing) |
-| logic_bench, failures | 0 | 0 of 42 cases (tt, ss and ff parameters in one run) | | | logic bench, RTL around the real-number models (`signoff sim`, this revision) | met |
+| model_agreement, model_error_pct | at most 20 % | 6.49 | 3.16 | 5.99 | loop bench, step response against the real-number models around the logic | met |
+| bandwidth_low, bw_min_mhz (N = 16 to 28, after the logic's trim) | at least 6 MHz | 7.833 | 7.527 | 8.503 | model bench, real-number models of the schematic | met |
+| bandwidth_high, bw_max_mhz | at most 12 MHz | 7.908 | 7.546 | 8.544 | model bench | met |
+| peaking, peaking_max_db | at most 2 dB | 0.604 | 0.453 | 0.764 | model bench | met |
+| random_jitter, rj_rms_ps (100 kHz to 100 MHz, worst N) | at most 4 ps (3 stretch) | 0.932 | 1.260 | 0.642 | model bench, estimate from .noise and charge-kick runs (doc/budget.md) | met |
+| lock_time, lock_us (stretch, band search included) | at most 3 us | 2.909 | 2.909 | 2.909 | model bench, real logic around the real-number models | met, stretch (gates nothing) |
+| logic_bench, failures | 0 | 0 of 42 cases (tt, ss and ff parameters in one run) | | | logic bench, RTL around the real-number models | met |
 | logic_reset, unknown_outputs | 0 | 0 | | | logic bench, Icarus reset test | met |
 | logic slack and routing | | | | | flow bench | not built, pending |
 
-Also printed, not rows: the pump_mc spread of the integral pump's charge offset (2.27, 2.66 and 1.85 ps at one sigma, pending as check.charge_offset_spread), the front_end seeds' spread of the same offset with the detector (1.71, 2.14 and 1.34 ps), the proportional pump's net charge per cycle with overlapping 40 ps pulses (-0.61, -0.44 and -0.89 fC) the deterministic jitter of the locked transistor run (0.445, 0.433 and 0.467 ps peak to peak of the ring period, a noiseless run, so no random jitter) and logic_count_misses, the reference cycles in which txpll_ctrl's own ck4 count in the transistor runs was not N/4 (0 at every corner). doc/design_review.rst keeps every review finding with the run that covers it.
+Also printed, not rows: the pump_mc spread of the integral pump's charge offset (2.27, 2.66 and 1.85 ps at one sigma, pending as check.charge_offset_spread), the front_end seeds' spread of the same offset with the detector (1.71, 2.14 and 1.34 ps), the proportional pump's net charge per cycle with overlapping 40 ps pulses (-0.61, -0.44 and -0.89 fC), the deterministic jitter of the locked transistor run (0.446, 0.436 and 0.447 ps peak to peak of the ring period, a noiseless run, so no random jitter) and logic_count_misses, the reference cycles in which txpll_ctrl's own ck4 count in the transistor runs was not N/4 (0 at every corner). doc/design_review.rst keeps every review finding with the run that covers it.
 
 ## Verification time
 
-Each bench runs its ngspice runs one after another, and signoff runs the benches side by side, one core each. The table gives each bench's wall time at each corner in the clean-clone `.ci/run` of commit 583d0d4, from its run folder's first and last file, which for a bench of one process at a time is its CPU time, against the plan's share. Each bench's `minutes` in signoff/txpll.toml is at least three times its longest time there.
+Each bench runs its ngspice runs one after another, and signoff runs the benches side by side, one core each. The table gives each bench's wall time at each corner in the clean-clone `.ci/run` of commit c9104a5, from its run folder's first and last file, which for a bench of one process at a time is its CPU time, against the plan's share. Each bench's `minutes` in signoff/txpll.toml is at least three times its longest time there.
 
 | Bench | tt | ss | ff | Share a corner | minutes |
 |---|---|---|---|---|---|
-| ring | 13.2 | 11.8 | 15.1 | 14 | 46 |
-| pump | 1.2 | 1.1 | 1.3 | 2 | 4 |
-| pump at -40 C, 0.665 V (`at`) | 1.0 | 0.9 | 0.9 | 6 for rows with `at` | 4 |
-| pump_mc | 4.2 | 3.7 | 4.0 | 3 | 13 |
-| front_end | 1.9 | 1.9 | 1.9 | 4 | 6 |
-| buffer | 2.8 | 2.9 | 2.7 | 4 | 9 |
-| loop | 27.5 | 32.2 | 33.4 | 22 | 100 |
-| model | 3.6 | 3.3 | 3.9 | 6 | 18 |
-| logic (once, no corners) | 0.75 | | | 3 | 3 |
+| ring | 10.8 | 8.8 | 13.5 | 10 | 46 |
+| pump | 1.0 | 1.0 | 1.1 | 2 | 4 |
+| pump at -40 C, 0.665 V (`at`) | 0.9 | 0.9 | 0.9 | with the pump's | 4 |
+| pump_mc | 3.5 | 3.2 | 3.3 | 3 | 13 |
+| front_end | 2.1 | 2.0 | 2.0 | 3 | 6 |
+| buffer | 2.4 | 2.3 | 2.5 | 2.5 | 9 |
+| loop | 23.6 | 27.3 | 27.4 | 18 | 100 |
+| model | 2.4 | 2.2 | 2.5 | 3.5 | 18 |
+| logic (once, no corners) | 0.7 | | | 1 | 4 |
 
-The faults run after every bench has ended, one after another: cp_sense_swapped reruns the pump bench at three corners and its `at` case, band_search_sign the logic bench once and cp_ten_times the model bench at three corners, 6.0 minutes in all. On this machine the unchanged ring bench takes 13.8 CPU-minutes at tt alone (`signoff sim`, nothing else running) against the 9.8 measured when the shares were set, so every share is about 1.4 times tighter here. The loop bench is over its 22 minutes: its two transistor runs cost 4.9 to 7.5 CPU-seconds a simulated nanosecond and its settling run 90 to 200 reference cycles, and it starts about four minutes after the sign-off, once the ring, pump and pump_mc benches free their cores. This is listed in signoff/pending.
+The loop bench is the longest path. It starts 3.3 to 3.5 minutes after the sign-off, once the ring, pump and pump_mc benches that come before it in the row order free their cores, and at ff it spends its 27.4 minutes on the block runs and the ring fit (2.9), the logic's calibration and the held-ring runs (1.3), the settling run (6.2, 100 cycles), the probes of the transistor runs (2.4) and the two transistor runs (14.6, 58 and 82 simulated ns at 6.3 CPU-seconds a nanosecond, against 5.3 at tt and 4.1 at ss). At ss the settling run needs its 200 cycles. The ring at ff covers the most bands that bracket the overlap window, and its start-up run is the longest there. The faults run after every bench has ended, one after another: cp_sense_swapped reruns the pump bench at three corners and its `at` case, band_search_sign the logic bench once and cp_ten_times the model bench at three corners, 4.4 minutes in all.
 
-`time bash .ci/run` on clean clones with an empty HOME, nothing else running on the 8 cores, took 45.2 minutes and 190.8 CPU-minutes (user and system, pip and the tests included) for commit 583d0d4, and 46.5 minutes and 192.2 CPU-minutes for 6b3efe0, where the tests run beside the sign-off. Both ended SIGNOFF OPEN with the three faults caught and printed the figures of the tables here. The second run's benches ran about 8 % slower, so the end time moves by a minute or two between equal runs.
+`time bash .ci/run` on a clean clone with an empty HOME, nothing else running on the 8 cores, took 35.3 minutes and 157.8 CPU-minutes (user and system, pip and the tests included) for commit c9104a5, against 50.7 minutes for the landing before. It ended SIGNOFF OPEN with the three faults caught and printed the figures of the tables here. The cuts that made it, with no row measuring less: the loop bench fits its ring from the band's three preset-tap runs on the ring bench's deck and two or three centre runs on its own deck, in place of a sweep, a plate run, five fit points and the Newton runs (about 4 minutes a corner), and measures the detector's on-time and the preset taps once; the model bench fits the ring's period to every fourth band (its blocks took 69 to 85 CPU-seconds in place of about 220); the ring bench runs the bands that bracket the overlap window (78 of 128 runs at tt, the same figures); the logic's shorter sequence shortens every real-number run. CI is still over the 30 minutes and 150 CPU-minutes aimed, which is listed in signoff/pending with its cause.
 
 ## Blocks
 
