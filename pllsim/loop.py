@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model.params import VMID
 from pllsim import cosim, measure, spice
 from pllsim.spice import SimulationError
 
@@ -196,7 +197,6 @@ PLATE_FROM = 12e-9
 FIT_START = 4e-9
 FIT_STOP = 11e-9
 FIT_ATTEMPTS = 5
-VMID = 0.325
 
 
 def settled_plates(time, waves, band, start=PLATE_FROM):
