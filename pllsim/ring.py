@@ -159,7 +159,7 @@ def bracketed(bands, low_ghz=4.0, high_ghz=7.0):
     if codes[:1] != [0] or codes[-1:] != [CODES - 1]:
         return False
     if not inner:
-        return len(codes) == 2 and CODES == 2
+        return False
     first, last = inner[0], inner[-1]
     if inner != list(range(first, last + 1)):
         return False
@@ -173,7 +173,7 @@ def band_figures(bands, low_ghz=4.0, high_ghz=7.0):
 
     bands maps code to (frequency at the low window end, at the high end) in Hz. It holds every code,
     or a table that brackets the window (bracketed), which gives the same figures."""
-    if len(set(bands)) != len(bands) or not set(bands) <= set(range(CODES)) or not bracketed(bands, low_ghz, high_ghz):
+    if not set(bands) <= set(range(CODES)) or not bracketed(bands, low_ghz, high_ghz):
         raise MeasureError(f"the band table must hold codes 0 and {CODES - 1} and every band from one faster than "
                            f"{high_ghz} GHz to one slower than {low_ghz} GHz")
     spans = [(bands[code][0] / 1e9, bands[code][1] / 1e9) for code in sorted(bands)]
