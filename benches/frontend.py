@@ -43,19 +43,6 @@ LEAD_TOLERANCE = 1e-18
 SEED_TAIL = TAIL
 SEED_TOLERANCE = 1e-18
 
-# the detector's reset state: both latches clear, reset released, outputs idle
-RESET_STATE = {"q": 0, "qb": 1, "a": 1, "ab": 0, "sb": 1, "s": 0, "x": 1, "y": 0}
-RESET_LINES = {"rd0": 1, "rst": 0, "rstb": 1}
-IDLE_OUTPUTS = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
-
-
-def reset_state():
-    """.ic of the detector in reset, each node at vdd or 0."""
-    nodes = {f"xpfd.{name}_{side}": level for side in ("up", "dn") for name, level in RESET_STATE.items()}
-    nodes.update({f"xpfd.{name}": level for name, level in RESET_LINES.items()})
-    nodes.update(IDLE_OUTPUTS)
-    return " ".join(f"v({node})={{{level}*vdd}}" for node, level in nodes.items())
-
 
 def deck(vint, lead=0.0, include=None, tail=TAIL, start=None, start_file=None):
     """The detector, bias, pumps and filter wired as in txpll_front, vint held by the source that takes its
@@ -79,7 +66,7 @@ def deck(vint, lead=0.0, include=None, tail=TAIL, start=None, start_file=None):
 * where it rests between edges; .ic lets go at the start of the run. The pumps and their bias need
 * a shunt on every node at -40 C; its current at vint is taken back out of the charge. A mismatch
 * seed starts from the nominal operating point.
-{options}.ic {reset_state()}
+{options}.ic {frontend.reset_state()}
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vdrive drive 0 {{vdd}}
@@ -179,7 +166,7 @@ def mismatch_run(aligned, early):
         if len(re.findall(rf"(?im)^\.subckt\s+{name}\s", text)) != 1:
             raise spice.SimulationError(f"the netlist does not hold exactly one subcircuit {name}")
     drivers = "" if f".subckt {DRIVER.lower()} " in text.lower() else kit_cells([DRIVER])
-    held = [item.split("=")[0][2:-1] for item in reset_state().split()]
+    held = [item.split("=")[0][2:-1] for item in frontend.reset_state().split()]
     start = mismatch.nominal_start(start_file().read_text(errors="replace"), skip=held)
     # the gain is the nominal one, since the offsets move it by well under a percent
     offsets = []

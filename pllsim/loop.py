@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model.params import VMID
-from pllsim import cosim, measure, spice
+from pllsim import cosim, frontend, measure, spice
 from pllsim.spice import SimulationError
 
 F_REF = 250e6
@@ -464,8 +464,9 @@ def settled_remainder(errors, tau, window=WINDOW):
 # ---------------------------------------------------------------- settling run
 
 
-SETTLE_BENCH = """* vdd ramps because the detector's latches find no DC solution at a fixed supply.
-vdd vdd 0 pwl(0 0 100p {{vdd}})
+SETTLE_BENCH = """* The detector's latches have two DC states, so the operating point holds the detector in reset,
+* where it rests between edges, and the supply is on from the start.
+vdd vdd 0 {{vdd}}
 vdrive drive 0 {{vdd}}
 {codes}vrefsource refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {high:.6e} {period:.6e})
 xrefa 0 drive refsource refb INVx2_ASAP7_75t_L
@@ -482,6 +483,7 @@ xfba 0 drive fbsource fbb INVx2_ASAP7_75t_L
 xfbb 0 drive fbb fb INVx2_ASAP7_75t_L
 
 .ic v(vint)={vint_start:.6f} v(vprop)={vprop_start:.6f} v(phase)={phase_start:.6f} v(xfront.xlpf.vprop_ref)={vprop0:.6f}
+.ic {reset}
 * A longer step limit stalls the kit driver at its first edge at -40 C.
 {control}.end
 """
@@ -496,8 +498,8 @@ FIRST_REF = 1e-9
 HELD_CYCLES = 6
 # the two held runs stay this far apart in error, so the charge's slope between them is read well
 HELD_LEAST_SHIFT = 0.5e-12
-# the supply ramp is over and the first reference edge still to come
-HELD_RAMP_AT = 0.7e-9
+# the first reference edge still to come
+HELD_STEP_AT = 0.7e-9
 # Steps of 10 ps and more move the phase error by up to 2 ps in the first cycles, and past 15 ps
 # the kit drivers stop the run with a too small step, so the settling runs keep 5 ps.
 SETTLE_LIMIT = "5p"
@@ -520,7 +522,7 @@ def settling_deck(fit, vint_start, vprop_start, n, early, cycles, rest=None, hel
         codes=front_controls(ICP), ref_delay=first_ref - 10e-12, high=PERIOD / 2 - 20e-12, period=PERIOD,
         vint0=fit.vint0, vprop0=fit.vprop0, f_target=n * F_REF, n=n,
         f_ref=F_REF, steepness=2 * np.arctanh(0.6) / (2 * np.pi * F_REF * fit.fb_rise), vint_start=vint_start,
-        vprop_start=vprop_start, phase_start=phase_start, control=control, **gains)
+        vprop_start=vprop_start, phase_start=phase_start, reset=frontend.reset_state("xfront"), control=control, **gains)
     return deck, stop
 
 
@@ -568,15 +570,16 @@ def held_run(folder, fit, vint, vprop, n, ci, rp, vprop_at, rest, early=0.0, nam
     """A held-ring run from vint and vprop with fb later than the reference by early: the pumps' net
     charges, and the steps that the start puts on vint and vprop.
 
-    The supply ramp and the detector's first cycle together move vint by about 0.1 mV at ss, which
-    would alone leave over a picosecond of slow tail, so vint's step is taken from its line back at
-    the first reference edge. vprop's is read once the ramp is over, since Rp Cp clears the rest."""
+    The run starts with the supply on and the detector in reset, so the start moves vint by well
+    under a microvolt; any first-cycle charge still shows in vint's line back at the first
+    reference edge, which gives vint's step. vprop's is read before the first edge, since Rp Cp
+    clears the rest."""
     deck, stop = settling_deck(fit, vint, vprop, n, early, HELD_CYCLES, rest, held=name)
     spice.run(deck, folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", SETTLE_COLUMNS, stop_time=stop)
     offsets = front_offsets(time, waves, ci, rp, vprop_at)
     offsets["steps"] = dict(vint=offsets["vint_first"] - vint,
-                            vprop=supply_steps(time, waves, dict(vprop=vprop), HELD_RAMP_AT)["vprop"])
+                            vprop=supply_steps(time, waves, dict(vprop=vprop), HELD_STEP_AT)["vprop"])
     return offsets
 
 

@@ -98,18 +98,18 @@ def test_deck_wires_the_blocks_as_the_upper_level_does():
 
 
 def test_operating_point_holds_the_detector_in_reset():
-    held = dict(item.split("=") for item in bench.reset_state().split())
+    held = dict(item.split("=") for item in frontend.reset_state().split())
     assert held["v(xpfd.q_up)"] == held["v(xpfd.q_dn)"] == "{0*vdd}"
     assert held["v(xpfd.qb_up)"] == held["v(xpfd.rstb)"] == "{1*vdd}"
     assert held["v(xpfd.rst)"] == "{0*vdd}"
     assert (held["v(upb)"], held["v(dn)"], held["v(up)"], held["v(dnb)"]) == ("{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}")
-    assert f".ic {bench.reset_state()}" in bench.deck(0.325, include="* cells\n")
+    assert f".ic {frontend.reset_state()}" in bench.deck(0.325, include="* cells\n")
 
 
 def test_every_held_node_is_in_the_detector():
     text = (ROOT / "build" / "netlist" / "pfd.spice").read_text().lower()
     nodes = {word for line in text.splitlines() if line.startswith("n") for word in line.split()[1:5]}
-    held = [item.split("=")[0][2:-1] for item in bench.reset_state().split()]
+    held = [item.split("=")[0][2:-1] for item in frontend.reset_state().split()]
     inside = [node.split(".", 1)[1] for node in held if node.startswith("xpfd.")]
     assert len(inside) == 19
     assert set(inside) <= nodes

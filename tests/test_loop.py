@@ -334,3 +334,17 @@ def test_settled_plates_average_the_end_of_the_run():
     assert [plates[node] for node in ("bank1b0", "bank2b0", "bank3b0")] == pytest.approx([0.45, 0.46, 0.47], abs=2e-4)
     with pytest.raises(MeasureError):
         loop.settled_plates(time, waves, 0b111110, start=17e-9)
+
+
+def test_settling_deck_starts_with_the_supply_on_and_the_detector_in_reset():
+    fit = loop.RingFit(band=10, vint0=0.30, vprop0=0.3325, f0=6e9, kvi=3e9, kvi2=0.0, kvp=0.75e9, delay=0.15e-9)
+    for held in (None, "held"):
+        deck, _ = loop.settling_deck(fit, 0.30, 0.3325, 24, 20e-12, 12, held=held)
+        assert "vdd vdd 0 {vdd}\n" in deck
+        assert "pwl(0 0" not in deck.split("vrefsource")[0]
+        ic = [line for line in deck.splitlines() if line.startswith(".ic v(xfront.xpfd.")]
+        assert len(ic) == 1
+        held_nodes = dict(item.split("=") for item in ic[0][4:].split())
+        assert held_nodes["v(xfront.xpfd.q_up)"] == held_nodes["v(xfront.xpfd.rst)"] == "{0*vdd}"
+        assert held_nodes["v(xfront.xpfd.rstb)"] == held_nodes["v(xfront.upb)"] == "{1*vdd}"
+        assert len(held_nodes) == 23

@@ -95,7 +95,7 @@ The upper level analog/txpll.sp is hand-written SPICE. `make netlist` netlists e
 The closed loop of about 600 BSIM-CMG devices costs about 5 s of CPU per simulated nanosecond at 50 points a ring cycle, so a run from presets to a settled static phase error on transistors alone takes hours a corner. The sign-off therefore uses two runs at each corner, and every figure names its run.
 
 1. Block fits at the corner. The filter gives Ci, Rp, Cp and vprop_ref from an operating point and two AC runs. The band is the one nearest 6.0 GHz at the preset's middle tap in the model bench's own table runs (the two end bands and a binary search, on the ring bench's deck), as the logic searches it. Three runs of that band on the ring bench's deck at the preset taps give the shape of its tuning curve: the first estimate of vint, and Kvi and its curvature at the fitted vint. They also give the logic's calibration its ring. The ring with its dividers and loads then runs open loop on the whole PLL's own deck, its band and ndiv lines on the logic's driver cells (INVx2_ASAP7_75t_L). That deck runs about 1 % slower than the ring bench's, so only its own runs set vint. The first, 16 ns long, reads the step that the kick puts on the ring's bias and the level of the off bank plates once they have settled, and every later run starts both there. Newton steps on the curve's slope bring vint for 6.0 GHz to 1e-5, read from 4 to 11 ns, usually in two runs, and the last run gives the divider delay. Kvp comes from two more runs on the ring bench's deck at the fitted vint, with vprop 20 mV either side. The pump currents come from operating points at the lock point, with the icp that the logic's own trim chooses in a cold start of the real-number models around this band's sweep (doc/model.md). The detector's on-time and the preset taps are measured once for both real-number runs.
-2. Two held-ring runs. The settling run's deck with fb held at exactly 250 MHz runs six reference cycles twice, with fb on the reference and at the error that the first run predicts. Their net charges per cycle on vint and vprop give the static phase error at which the integral pump's charge balances, the proportional node's level there, and so the vint that puts the ring on 6.0 GHz in lock. They also show how far the supply ramp and the detector's first cycle move vint (the line of vint back to the first edge) and vprop.
+2. Two held-ring runs. The settling run's deck with fb held at exactly 250 MHz runs six reference cycles twice, with fb on the reference and at the error that the first run predicts. Their net charges per cycle on vint and vprop give the static phase error at which the integral pump's charge balances, the proportional node's level there, and so the vint that puts the ring on 6.0 GHz in lock. The deck starts with the supply on and the detector held in reset by .ic, as the front_end bench starts it, so the first cycle is an ordinary one; vint's start step is still read from its line back to the first edge, and vprop's before that edge.
 3. The settling run. The pfd, pumps, bias and filter are on transistors, and the ring and dividers are a fitted phase integrator that emits fb through the same kit drivers as ref. It starts with the reference 20 ps early, from the predicted lock state with vint offset by the charge that the loop model (model/loop.py) says the correction of those 20 ps will add, so no slow tail is left. It runs in chunks of ten reference cycles at a 5 ps step limit and stops once the tail still to come (the movement between the last two ten-cycle windows over exp(10 T / tau) - 1, with tau the model's slow time constant) is under 0.1 ps at two checks in a row, no earlier than ten cycles after the model's own trajectory from the same start is within 0.05 ps. The static phase error (spe_ps) is the mean of the last ten cycles.
 4. The transistor runs. Every block is on transistors, and txpll_ctrl itself, in d_cosim, drives every control line through the driver cells, holding the band, icp and ndiv of the calibration as its overrides from reset (doc/cosim.md). They start from the settling run's last state, with the ring's bias and bank plates started as in the fit. The pump bias and both pumps start at their operating point with the pulses off, and the initial conditions of vint, vprop and vprop_ref are offset by the steps that the supply ramp puts on them in a 1 ns run of the same deck (doc/failure_loop_start.md, and doc/failure_settle_start.md for the settling run's start). A run with the pumps off gives the first two fb edges, and a second one from the corrected start gives them as the runs will see them. One run has a 20 ps reference phase step after three cycles and lasts 14 reference cycles, since the largest difference from the models falls within eight cycles of the step, and the other has none and lasts 20, both at a 3.3 ps step limit (50 points a ring cycle at 6 GHz). Both must show 24 ring cycles and 6 ck4 cycles between every pair of fb edges, and the logic's own ck4 count of every reference cycle it counts whole must be 6 (logic_count_misses), and their difference, the response to the step alone, must correct with the right sign. They give power_mw, hold_drift_ps (the largest move of the error of the run without the step from its first cycle), deterministic_jitter_pp_ps and model_error_pct (the largest difference between the step response and that of the real-number models around the logic from the same start, as a share of the step).
 
