@@ -334,5 +334,7 @@ read against the files and the model bench's runs.
        that bracket the overlap window; the logic's sequence is 2.9 us long. Not reached: 30
        minutes and 150 CPU-minutes. The transistor runs and the settling run (100 cycles at ff,
        200 at ss) set the loop bench's 27 minutes, and the locked rows tie them to one bench.
-     - Clean-clone CI of c9104a5: 35.3 minutes and 157.8 CPU-minutes, SIGNOFF OPEN with the
-       three faults caught; check.bench_times in signoff/pending keeps the rest.
+     - Clean-clone CI of c9104a5: 35.3 minutes and 157.8 CPU-minutes; of 6136470 (settling runs
+       started with the supply on): 32.2 minutes and 135.7 CPU-minutes, SIGNOFF OPEN with the
+       three faults caught. CPU met; wall time stays in check.bench_times after three recorded
+       attempts (doc/failure_ci_time.md).

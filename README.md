@@ -37,7 +37,7 @@ Every figure comes from the schematic netlists (no layout exists), from the clea
 | front_end_charge_offset, charge_offset_ps (project row) | at most 1.0 ps | 0.27 | 0.40 | 0.56 | front_end bench, nominal | met |
 | duty_low and duty_high | 45 to 55 % | 47.56 to 53.07 | 47.60 to 52.85 | 46.75 to 53.63 | buffer bench, nominal and 50 seeds at the worst condition | met |
 | lock_typical and lock_corners, locked | 1 | 1 | 1 | 1 | loop bench | met |
-| static_phase_error, spe_ps | -2 to 2 ps | -0.041 | -0.100 | -0.302 | loop bench, settling run (behavioural ring and dividers) | met |
+| static_phase_error, spe_ps | -2 to 2 ps | -0.088 | -0.109 | -0.308 | loop bench, settling run (behavioural ring and dividers) | met |
 | loop_hold, hold_drift_ps (project row) | at most 2 ps | 0.21 | 1.50 | 0.31 | loop bench, transistor run without the step | met |
 | power, power_mw (6.0 GHz) | at most 20 mW | 4.479 | 3.186 | 6.511 | loop bench, transistor run without the step | met (tt row) |
 | model_agreement, model_error_pct | at most 20 % | 6.49 | 3.16 | 5.99 | loop bench, step response against the real-number models around the logic | met |
@@ -70,7 +70,7 @@ Each bench runs its ngspice runs one after another, and signoff runs the benches
 
 The loop bench is the longest path. It starts 3.3 to 3.5 minutes after the sign-off, once the ring, pump and pump_mc benches that come before it in the row order free their cores, and at ff it spends its 27.4 minutes on the block runs and the ring fit (2.9), the logic's calibration and the held-ring runs (1.3), the settling run (6.2, 100 cycles), the probes of the transistor runs (2.4) and the two transistor runs (14.6, 58 and 82 simulated ns at 6.3 CPU-seconds a nanosecond, against 5.3 at tt and 4.1 at ss). At ss the settling run needs its 200 cycles. The ring at ff covers the most bands that bracket the overlap window, and its start-up run is the longest there. The faults run after every bench has ended, one after another: cp_sense_swapped reruns the pump bench at three corners and its `at` case, band_search_sign the logic bench once and cp_ten_times the model bench at three corners, 4.4 minutes in all.
 
-`time bash .ci/run` on a clean clone with an empty HOME, nothing else running on the 8 cores, took 35.3 minutes and 157.8 CPU-minutes (user and system, pip and the tests included) for commit c9104a5, against 50.7 minutes for the landing before. It ended SIGNOFF OPEN with the three faults caught and printed the figures of the tables here. The cuts that made it, with no row measuring less: the loop bench fits its ring from the band's three preset-tap runs on the ring bench's deck and two or three centre runs on its own deck, in place of a sweep, a plate run, five fit points and the Newton runs (about 4 minutes a corner), and measures the detector's on-time and the preset taps once; the model bench fits the ring's period to every fourth band (its blocks took 69 to 85 CPU-seconds in place of about 220); the ring bench runs the bands that bracket the overlap window (78 of 128 runs at tt, the same figures); the logic's shorter sequence shortens every real-number run. CI is still over the 30 minutes and 150 CPU-minutes aimed, which is listed in signoff/pending with its cause.
+`time bash .ci/run` on a clean clone with an empty HOME, nothing else running on the 8 cores, took 32.2 minutes and 135.7 CPU-minutes for commit 6136470 (loop bench 23.7, 18.0 and 25.0 minutes at tt, ss and ff; ring 9.1, 7.4 and 11.6; model 2.0, 1.9 and 2.3; faults 4.3), after the settling and held-ring runs began to start with the supply on and the detector in reset (settling cycles 140, 80 and 90). The table above is from the run before it. `time bash .ci/run` on a clean clone with an empty HOME, nothing else running on the 8 cores, took 35.3 minutes and 157.8 CPU-minutes (user and system, pip and the tests included) for commit c9104a5, against 50.7 minutes for the landing before. It ended SIGNOFF OPEN with the three faults caught and printed the figures of the tables here. The cuts that made it, with no row measuring less: the loop bench fits its ring from the band's three preset-tap runs on the ring bench's deck and two or three centre runs on its own deck, in place of a sweep, a plate run, five fit points and the Newton runs (about 4 minutes a corner), and measures the detector's on-time and the preset taps once; the model bench fits the ring's period to every fourth band (its blocks took 69 to 85 CPU-seconds in place of about 220); the ring bench runs the bands that bracket the overlap window (78 of 128 runs at tt, the same figures); the logic's shorter sequence shortens every real-number run. CI is still over the 30 minutes and 150 CPU-minutes aimed, which is listed in signoff/pending with its cause.
 
 ## Blocks
 
