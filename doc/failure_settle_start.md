@@ -11,7 +11,7 @@ Started from the open-loop fit's vint, with vprop at vprop_ref and vint offset b
 Three start errors, each of which leaves a slow tail of a picosecond or more.
 
 1. The proportional pump delivers a net charge every cycle (-0.37 fC at ss, -0.59 fC at tt, measured below), which holds vprop 1.1 to 1.8 mV below vprop_ref. The integral path must make up that frequency, so vint's lock value sits 0.3 to 0.5 mV above the open-loop fit's. At ss 1 mV of vint is worth about 12.5 ps of error through the proportional path, so the start was 4 to 6 ps away in the slow mode.
-2. The supply ramp and the detector's first cycle move vint. Read at 0.7 ns the step was +0.17 mV at ss, but the first pulses take half of it back, and +0.085 mV stays. With the later 8-fin detector, the first reference edge after the ramp took 88 uV off vint at ss even with ref and fb together (held run of c9104a5's clean-clone CI), and the settling run's first cycle, 20 ps early, took a different amount.
+2. The supply ramp and the detector's first cycle move vint. Read at 0.7 ns the step was +0.17 mV at ss, but the first pulses take half of it back, and +0.085 mV stays. With the later 8-fin detector, the first reference edge after the ramp took 88 uV off vint at ss even with ref and fb together (held run of 355e6cd's clean-clone CI), and the settling run's first cycle, 20 ps early, took a different amount.
 3. The static phase error itself, up to 2 ps, is reached through the slow pole when the run starts from zero error.
 
 ## Fix
