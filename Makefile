@@ -10,7 +10,7 @@ export CORNER
 
 include mk/logic.mk mk/model.mk mk/budget.mk
 
-.PHONY: all schematics netlist test loop loop-bench pump-bench frontend-bench vco-bench buffer-bench div-bench pfd-bench lpf-bench plots signoff clean
+.PHONY: all schematics netlist compare-leaves pictures test loop loop-bench pump-bench frontend-bench vco-bench buffer-bench div-bench pfd-bench lpf-bench plots signoff clean
 
 all: netlist
 
@@ -20,7 +20,7 @@ schematics:
 
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: analog/leaves/%.sch scripts/netlist.py analog/xschemrc $(wildcard analog/symbols/*.sym)
+build/netlist/%.spice: analog/leaves/%.sch scripts/netlist.py analog/xschemrc $(wildcard analog/symbols/*.sym analog/cells/*.sym analog/cells/*.sch)
 	$(PYTHON) scripts/netlist.py $< $@
 
 # Python packages, once a machine
@@ -64,6 +64,22 @@ pfd-bench: netlist
 
 lpf-bench: netlist
 	$(PYTHON) benches/lpf.py
+
+# each built leaf against the same leaf built elsewhere (REFERENCE=folder of .spice), by netgen
+compare-leaves: netlist
+	test -n "$(REFERENCE)" || { echo "set REFERENCE to a folder of leaf netlists"; exit 1; }
+	for leaf in $(LEAVES); do $(PYTHON) scripts/compare_leaf.py $(REFERENCE)/$$leaf.spice build/netlist/$$leaf.spice \
+		--report build/compare/$$leaf.txt || status=1; done; exit $${status:-0}
+
+# schematic pictures beside the block documents: xschem's SVG, as PNG by rsvg-convert (librsvg2-bin)
+PICTURES := $(LEAVES:%=doc/schematics/%.png)
+pictures: $(PICTURES)
+
+doc/schematics/%.png: analog/leaves/%.sch analog/xschemrc $(wildcard analog/symbols/*.sym analog/cells/*.sym)
+	mkdir -p build/pictures/home/.xschem doc/schematics
+	HOME=$(CURDIR)/build/pictures/home xschem -q -x --rcfile analog/xschemrc --tcl "set undo_type memory; set dark_colorscheme 0" \
+		--svg --plotfile $(CURDIR)/build/pictures/$*.svg $<
+	rsvg-convert -w 1400 -b white build/pictures/$*.svg -o $@
 
 signoff: netlist
 	signoff run $(CONFIG) -j $(shell nproc)
