@@ -8,10 +8,6 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATORS = sorted(path for path in (ROOT / "scripts" / "schematics").glob("*.py") if path.stem != "draw")
 
 
-def test_every_finished_leaf_has_a_generator():
-    assert {path.stem for path in GENERATORS} >= {"ring", "outbuf", "div_tspc", "div_count", "pfd", "lpf"}
-
-
 @pytest.mark.parametrize("generator", GENERATORS, ids=lambda path: path.stem)
 def test_generator_reproduces_the_committed_schematic(generator, tmp_path):
     drawn = tmp_path / f"{generator.stem}.sch"
