@@ -28,7 +28,7 @@ foreach model {r c} {
   }
 }
 """
-SIDE = re.compile(r"Circuit 1 contains (\d+) devices, Circuit 2 contains (\d+) devices\.\s*"
+SIDE = re.compile(r"Circuit 1 contains (\d+) devices, Circuit 2 contains (\d+) devices\.[^\n]*\s*"
                   r"Circuit 1 contains (\d+) nets,\s+Circuit 2 contains (\d+) nets\.")
 PASSIVE = re.compile(r"^\{(.+)\*[rc]?scale\}$")
 

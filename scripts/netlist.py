@@ -148,8 +148,6 @@ def resolve(value, params):
     if not quoted:
         return value
     expression = quoted.group(1) if quoted.group(1) is not None else quoted.group(2)
-    if not re.search(r"[a-z_]\w*", re.sub(r"[0-9.]+(e[-+]?[0-9]+)?(meg|[tgkmunpf])?", "", expression, flags=re.I), re.I):
-        return value
     result = evaluate(expression, params)
     return str(int(round(result))) if abs(result - round(result)) < 1e-9 * max(1.0, abs(result)) else f"{result:.9g}"
 
