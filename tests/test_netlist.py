@@ -162,3 +162,29 @@ def test_a_garbled_netlist_fails(tmp_path):
         compare_texts(tmp_path, REFERENCE_LEAF.replace("Rload out vss {10k*rscale}", "Rload out vss 10k extra"))
     with pytest.raises(compare_leaf.CompareError):
         compare_texts(tmp_path, "* nothing here\n")
+
+
+def loads_and_nets(text):
+    """Nets of the wire loads and nets of every other element of a built leaf."""
+    loads, nets = [], set()
+    for line in flat_lines(text):
+        words = line.split()
+        if words[0].startswith("Cwire"):
+            assert words[2] == "vss" and words[3].startswith("{cwire_"), line
+            loads.append(words[1])
+        else:
+            nets.update(words[1:5] if words[0][0].upper() == "N" else words[1:3])
+    return loads, nets
+
+
+@pytest.mark.parametrize("leaf", LEAVES)
+def test_every_net_of_a_built_leaf_has_one_wire_load(leaf):
+    loads, nets = loads_and_nets((ROOT / "build" / "netlist" / f"{leaf}.spice").read_text())
+    assert len(loads) == len(set(loads)), f"{leaf}: a net loaded twice"
+    assert set(loads) == nets - {"vss"}
+
+
+def test_a_net_without_its_load_is_found():
+    text = netlist.convert(XSCHEM_OUTPUT, "leaf", "cwire_leaf")
+    loads, nets = loads_and_nets(text.replace("Cwire3 mid vss {cwire_leaf}\n", ""))
+    assert nets - {"vss"} - set(loads) == {"mid"}
