@@ -40,7 +40,7 @@ finding, the fix that the plan or the design took, and the test or run that cove
        transistors from the settled state); the whole transistor run is ``make loop``, recorded
        outside CI.
      - ``loop`` bench prints the CPU time per simulated ns of both runs; ``make loop CORNER=tt`` is
-       recorded in doc/loop_runs.md.
+       recorded in doc/loop.md.
    * - R4
      - Static phase error at ss exceeds 2 ps from switch leakage, charge sharing at the switch
        nodes and the low Ii at ss.
