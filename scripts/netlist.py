@@ -149,7 +149,8 @@ def resolve(value, params):
         return value
     expression = quoted.group(1) if quoted.group(1) is not None else quoted.group(2)
     result = evaluate(expression, params)
-    return str(int(round(result))) if abs(result - round(result)) < 1e-9 * max(1.0, abs(result)) else f"{result:.9g}"
+    whole = round(result)
+    return str(whole) if whole != 0 and abs(result - whole) <= 1e-9 * abs(result) else f"{result:.9g}"
 
 
 def flatten(cells, name, nets=None, params=None, path=()):

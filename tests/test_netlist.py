@@ -115,6 +115,8 @@ def test_expressions_take_suffixes_and_parameters():
     assert netlist.evaluate("14f*units", {"units": "4"}) == pytest.approx(56e-15)
     assert netlist.resolve("'38*units'", {"units": "2"}) == "76"
     assert netlist.resolve("fins", {"fins": "12"}) == "12"
+    assert netlist.resolve("'14f*units'", {"units": "4"}) == "5.6e-14"
+    assert netlist.resolve("'0*units'", {"units": "4"}) == "0"
     assert netlist.resolve("0.4p", {}) == "0.4p"
     with pytest.raises(netlist.NetlistError):
         netlist.evaluate("units**2", {"units": "2"})
