@@ -71,19 +71,20 @@ compare-leaves: netlist
 	for leaf in $(LEAVES); do $(PYTHON) scripts/compare_leaf.py $(REFERENCE)/$$leaf.spice build/netlist/$$leaf.spice \
 		--report build/compare/$$leaf.txt || status=1; done; exit $${status:-0}
 
-# schematic pictures beside the block documents: xschem's SVG cut to the drawing, as PNG by rsvg-convert (librsvg2-bin)
+# schematic pictures beside the block documents: xschem's SVG cut to the drawing, as PNG by rsvg-convert (librsvg2-bin), cropped
 CELLS := $(notdir $(basename $(wildcard analog/cells/*.sch)))
 PICTURES := $(LEAVES:%=doc/schematics/%.png) $(CELLS:%=doc/schematics/%.png)
 PICTURE = mkdir -p build/pictures/home/.xschem doc/schematics && \
 	PICTURE=$(CURDIR)/build/pictures/$*.svg HOME=$(CURDIR)/build/pictures/home xschem -q -x --rcfile analog/xschemrc \
 		--tcl "set undo_type memory; set dark_colorscheme 0" --command "source $(CURDIR)/scripts/picture.tcl" $< && \
-	test -s build/pictures/$*.svg && rsvg-convert -w 1400 -b white build/pictures/$*.svg -o $@
+	test -s build/pictures/$*.svg && rsvg-convert -b white build/pictures/$*.svg -o build/pictures/$*.png && \
+	$(PYTHON) scripts/crop_picture.py build/pictures/$*.png $@
 pictures: $(PICTURES)
 
-doc/schematics/%.png: analog/leaves/%.sch scripts/picture.tcl analog/xschemrc $(wildcard analog/symbols/*.sym analog/cells/*.sym)
+doc/schematics/%.png: analog/leaves/%.sch scripts/picture.tcl scripts/crop_picture.py analog/xschemrc $(wildcard analog/symbols/*.sym analog/cells/*.sym)
 	$(PICTURE)
 
-doc/schematics/%.png: analog/cells/%.sch scripts/picture.tcl analog/xschemrc $(wildcard analog/symbols/*.sym analog/cells/*.sym)
+doc/schematics/%.png: analog/cells/%.sch scripts/picture.tcl scripts/crop_picture.py analog/xschemrc $(wildcard analog/symbols/*.sym analog/cells/*.sym)
 	$(PICTURE)
 
 signoff: netlist

@@ -1,10 +1,14 @@
-# The open schematic as an SVG cut to its drawing: xschem -x ... --command {source scripts/picture.tcl}
+# The open schematic as an SVG around its drawing: xschem -x ... --command {source scripts/picture.tcl}
+# Without a display xschem sizes texts too small, so the frame is generous and the PNG is cropped after.
 xschem select_all
 lassign [xschem get bbox_selected] left top right bottom
 xschem unselect_all
-set margin 20
-set width 1400
-set height [expr {int($width * ($bottom - $top + 2 * $margin) / ($right - $left + 2 * $margin))}]
-xschem print svg $::env(PICTURE) $width $height [expr {$left - $margin}] [expr {$top - $margin}] \
-    [expr {$right + $margin}] [expr {$bottom + $margin}]
+set side [expr {0.25 * ($right - $left) + 300}]
+set left [expr {$left - $side}]
+set right [expr {$right + $side}]
+set top [expr {$top - 150}]
+set bottom [expr {$bottom + 150}]
+set width [expr {int(min(2000, $right - $left))}]
+set height [expr {int($width * ($bottom - $top) / ($right - $left))}]
+xschem print svg $::env(PICTURE) $width $height $left $top $right $bottom
 exit
