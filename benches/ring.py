@@ -41,7 +41,7 @@ DIVIDER_LOAD = "1f"
 VECTORS = ("v(osc)", "i(vosc)")
 COLUMNS = ("osc", "supply")
 SERIALIZER_WIRE = "20f"
-# The ring's bias filter in the leaf (RF 10 kOhm, CF 2 pF), scaled by the corner's rscale and cscale
+# The ring's bias filter in the leaf (Rfilter 10 kOhm, Cfilter 2 pF), scaled by the corner's rscale and cscale
 BIAS_TAU = 20e-9
 BIAS = "v(xring.vbias)"
 # The drift probe reads the step that the kick couples onto vbias over these cycles

@@ -29,7 +29,7 @@ GAIN_VINT = (0.25, VMID, 0.40)
 GAIN_VPROP_STEP = 0.02
 # ring edge to fb edge, on the whole oscillator with its dividers
 DIVIDER_STOP = 3.5e-9
-# the ring's bias filter in the leaf, RF 10 kOhm and CF 2 pF, scaled by the corner
+# the ring's bias filter in the leaf, Rfilter 10 kOhm and Cfilter 2 pF, scaled by the corner
 RING_BIAS_TAU = 20e-9
 # the pump currents' slope with vint, from these two points
 SLOPE_VINT = (0.25, 0.40)

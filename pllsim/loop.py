@@ -170,7 +170,7 @@ def logic_controls(logic, cell=DRIVER_CELL):
 
 def plate_nodes(band):
     """The bank's bottom plates whose switches are off in this band, held to their stage node."""
-    return [f"bank{stage}b{bit}" for stage in (1, 2, 3) for bit in range(6) if not (band >> bit) & 1]
+    return [f"stage{stage}_bit{bit}_plate" for stage in (1, 2, 3) for bit in range(6) if not (band >> bit) & 1]
 
 
 def ring_plate_start(path, plates):

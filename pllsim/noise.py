@@ -51,8 +51,9 @@ STAGE_DECADES = (1e5, 1e10)
 FLICKER_LOW, FLICKER_HIGH = 1e5, 1e6
 # Devices whose channel noise enters stage1 itself or its foot, bank plates and stack nodes. The
 # rest of the leaf injects into other nodes, whose share the two other stages carry.
-STAGE_DEVICE = re.compile(r"^n\.xring\.(np1|nn1[ab]|nb1[ab]|ni1[ab]|nq1|ns1b\d|nh1b\d)$")
-BIAS_RESISTOR = "r.xring.rf"
+STAGE_DEVICE = re.compile(r"^n\.xring\.nstage1_(pull_up|pull_down_(upper|lower)|base_(upper|lower)|integral_(upper|lower)"
+                          r"|proportional|bit\d_(switch|hold))$")
+BIAS_RESISTOR = "r.xring.rfilter"
 
 BUFFER_POINTS = 5
 

@@ -292,11 +292,11 @@ def test_ring_frequency_offset_needs_ring_cycles(monkeypatch):
 
 def test_off_plates_are_the_zero_bits_of_every_stage():
     assert loop.plate_nodes(0b111111) == []
-    assert loop.plate_nodes(0b111110) == ["bank1b0", "bank2b0", "bank3b0"]
-    assert loop.plate_nodes(0b011111) == ["bank1b5", "bank2b5", "bank3b5"]
+    assert loop.plate_nodes(0b111110) == ["stage1_bit0_plate", "stage2_bit0_plate", "stage3_bit0_plate"]
+    assert loop.plate_nodes(0b011111) == ["stage1_bit5_plate", "stage2_bit5_plate", "stage3_bit5_plate"]
     assert len(loop.plate_nodes(0)) == 18
-    line = loop.ring_plate_start("xosc.xring", {"bank2b5": 0.31, "bank1b0": 0.3})
-    assert line == ".ic v(xosc.xring.bank1b0)=0.300000 v(xosc.xring.bank2b5)=0.310000"
+    line = loop.ring_plate_start("xosc.xring", {"stage2_bit5_plate": 0.31, "stage1_bit0_plate": 0.3})
+    assert line == ".ic v(xosc.xring.stage1_bit0_plate)=0.300000 v(xosc.xring.stage2_bit5_plate)=0.310000"
     assert loop.ring_plate_start("xosc.xring", {}) == ""
 
 
@@ -330,8 +330,9 @@ def test_settled_plates_average_the_end_of_the_run():
     time = np.linspace(0, 16e-9, 1601)
     waves = {node: np.where(time < 12e-9, 0.2, 0.45 + 0.01 * index) for index, node in enumerate(loop.plate_nodes(0b111110))}
     plates = loop.settled_plates(time, waves, 0b111110)
-    assert sorted(plates) == ["bank1b0", "bank2b0", "bank3b0"]
-    assert [plates[node] for node in ("bank1b0", "bank2b0", "bank3b0")] == pytest.approx([0.45, 0.46, 0.47], abs=2e-4)
+    nodes = ["stage1_bit0_plate", "stage2_bit0_plate", "stage3_bit0_plate"]
+    assert sorted(plates) == nodes
+    assert [plates[node] for node in nodes] == pytest.approx([0.45, 0.46, 0.47], abs=2e-4)
     with pytest.raises(MeasureError):
         loop.settled_plates(time, waves, 0b111110, start=17e-9)
 

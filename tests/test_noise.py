@@ -26,12 +26,13 @@ def raw_text(names, table, flags="real"):
 
 def test_raw_file_is_read_by_name(tmp_path):
     path = tmp_path / "point.raw"
-    path.write_text(raw_text(["frequency", "onoise_n.xring.np1", "onoise_n.xring.np1_1overf", "onoise_n.xring.np1"],
+    path.write_text(raw_text(["frequency", "onoise_n.xring.nstage1_pull_up", "onoise_n.xring.nstage1_pull_up_1overf",
+                              "onoise_n.xring.nstage1_pull_up"],
                              [[1e5, 2e-12, 1e-12, 9.0], [1e6, 3e-12, 4e-13, 9.0]]))
     vectors = noise.read_raw(path)
     assert vectors["frequency"] == pytest.approx([1e5, 1e6])
-    assert vectors["onoise_n.xring.np1"] == pytest.approx([2e-12, 3e-12])
-    assert vectors["onoise_n.xring.np1_1overf"] == pytest.approx([1e-12, 4e-13])
+    assert vectors["onoise_n.xring.nstage1_pull_up"] == pytest.approx([2e-12, 3e-12])
+    assert vectors["onoise_n.xring.nstage1_pull_up_1overf"] == pytest.approx([1e-12, 4e-13])
 
 
 def test_broken_raw_files_fail(tmp_path):
@@ -121,9 +122,9 @@ def test_kicks_step_through_the_cycle_with_alternating_charge():
 def test_ring_rates_for_known_sensitivities():
     phase = np.arange(64) / 64
     white, flicker, gains = noise.ring_rates(phase, np.full(64, 200.0), phase, np.full(64, 1e-21),
-                                             {"np1": np.full(64, 4e-20)}, {"vint": np.full(64, -2e-3)})
+                                             {"nstage1_pull_up": np.full(64, 4e-20)}, {"vint": np.full(64, -2e-3)})
     assert white == pytest.approx(3 * 200.0 ** 2 * 1e-21)
-    assert flicker["np1"] == pytest.approx(3 * 200.0 ** 2 * 4e-20)
+    assert flicker["nstage1_pull_up"] == pytest.approx(3 * 200.0 ** 2 * 4e-20)
     assert gains["vint"] == pytest.approx(3 * 200.0 * -2e-3)
 
     # A pull-up noisy only while the isf is positive and a pull-down only while it is negative each
@@ -150,29 +151,34 @@ def test_white_rate_is_hajimiri_and_lees_phase_noise():
     assert noise.isf_figures(phase, 2 * np.cos(2 * np.pi * phase) + 1) == pytest.approx((np.sqrt(3), 1.0), rel=1e-4)
 
 
-def device_vectors(white=1e-21, flicker=4e-14, devices=("np1", "nn1a", "nn1b", "nb1a", "nb1b", "ni1a", "ni1b", "nq1")):
+STAGE1 = ("nstage1_pull_up", "nstage1_pull_down_upper", "nstage1_pull_down_lower", "nstage1_base_upper",
+          "nstage1_base_lower", "nstage1_integral_upper", "nstage1_integral_lower", "nstage1_proportional")
+
+
+def device_vectors(white=1e-21, flicker=4e-14, devices=STAGE1):
     frequency = 10.0 ** np.arange(5, 11)
     vectors = {"frequency": frequency, f"onoise_{noise.BIAS_RESISTOR}": np.full(6, 3e-12)}
     for device in devices:
         vectors[f"onoise_n.xring.{device}"] = np.sqrt(white + flicker / frequency)
         vectors[f"onoise_n.xring.{device}_1overf"] = np.sqrt(flicker / frequency)
-    vectors["onoise_n.xring.np2"] = np.full(6, 1.0)
+    vectors["onoise_n.xring.nstage2_pull_up"] = np.full(6, 1.0)
     return vectors
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the white density at the carrier reads 0.5 % high from the decade points")
 def test_device_noise_splits_white_and_flicker():
     white, low, high, bias = noise.device_noise(device_vectors(), 6e9)
-    assert sorted(white) == sorted(f"n.xring.{name}" for name in ("np1", "nn1a", "nn1b", "nb1a", "nb1b", "ni1a", "ni1b", "nq1"))
-    assert white["n.xring.np1"] == pytest.approx(1e-21, rel=1e-6)
-    assert low["n.xring.nq1"] == pytest.approx(4e-19) and high["n.xring.nq1"] == pytest.approx(4e-20)
+    assert sorted(white) == sorted(f"n.xring.{name}" for name in STAGE1)
+    assert white["n.xring.nstage1_pull_up"] == pytest.approx(1e-21, rel=1e-6)
+    assert low["n.xring.nstage1_proportional"] == pytest.approx(4e-19)
+    assert high["n.xring.nstage1_proportional"] == pytest.approx(4e-20)
     assert bias == pytest.approx(9e-24)
     vectors = device_vectors()
-    del vectors["onoise_n.xring.nn1a_1overf"]
+    del vectors["onoise_n.xring.nstage1_pull_down_upper_1overf"]
     with pytest.raises(SimulationError):
         noise.device_noise(vectors, 6e9)
     with pytest.raises(SimulationError):
-        noise.device_noise(device_vectors(devices=("np1", "nn1a")), 6e9)
+        noise.device_noise(device_vectors(devices=STAGE1[:2]), 6e9)
     vectors = device_vectors()
     del vectors[f"onoise_{noise.BIAS_RESISTOR}"]
     with pytest.raises(SimulationError):
@@ -181,7 +187,8 @@ def test_device_noise_splits_white_and_flicker():
 
 def test_stage_devices_are_those_on_stage1_and_its_own_nodes():
     text = (ROOT / "build" / "netlist" / "ring.spice").read_text()
-    own = {"stage1", "down1", "foot1", "base1", "integral1"} | {f"bank1b{bit}" for bit in range(6)}
+    own = ({"stage1", "stage1_pull_down_middle", "stage1_foot", "stage1_base_middle", "stage1_integral_middle"}
+           | {f"stage1_bit{bit}_plate" for bit in range(6)})
     on_stage, devices = set(), set()
     for name, drain, gate, source in re.findall(r"(?m)^(N\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s", text):
         devices.add(name.lower())

@@ -285,11 +285,15 @@ def test_control_for_interpolates_across_the_span():
 
 
 def test_every_ring_device_is_drawable():
-    schematic = (Path(__file__).resolve().parent.parent / "analog" / "leaves" / "ring.sch").read_text()
-    devices = [line for line in schematic.splitlines() if line.startswith(("C {nfet.sym}", "C {pfet.sym}"))]
-    assert len(devices) > 50
+    analog = Path(__file__).resolve().parent.parent / "analog"
+    sheets = [analog / "leaves" / "ring.sch", analog / "cells" / "ring_stage.sch", analog / "cells" / "ring_bank_bit.sch"]
+    instances = [line for sheet in sheets for line in sheet.read_text().splitlines() if line.startswith("C {")]
+    devices = [line for line in instances if line.startswith(("C {nfet.sym}", "C {pfet.sym}"))]
+    # stage pull-up, proportional footer and tap, bank switch and hold
+    assert len(devices) == 6
     for line in devices:
         assert re.search(r"\bl=20n\b", line), line
+    for line in instances:
         assert not re.search(r"\bm=", line), line
 
 
