@@ -198,8 +198,8 @@ separate decks. These cases come from simulation, each under the conditions it n
      - high
      - The ``front_end`` bench traced it to unequal upb and dn widths under the pump load (+0.76 ps
        at ss, -0.59 ps at ff). The detector's output stage went from 4 to 8 fins, with 9 on the
-       NMOS of upb and dnb (doc/notes/pfd.md), and the settling run drives fb through the same kit
-       inverters as ref.
+       NMOS of upb and dnb (Detector output stage under the pump load), and the settling run
+       drives fb through the same kit inverters as ref.
      - Project row front_end_charge_offset (``front_end`` bench, -0.27, +0.40 and -0.56 ps at tt,
        ss and ff, 1.71, 2.14 and 1.34 ps at one sigma over 32 seeds); ``loop`` bench spe_ps
        (+0.04, -0.10 and +2.04; ff is pending ps).

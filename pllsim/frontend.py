@@ -9,15 +9,16 @@ class FrontendMeasureError(ValueError):
 
 
 # the detector's reset state: both latches clear, reset released, outputs idle
+# RESET_STATE names nets of the flip-flop cell, held in both halves (xup, xdn)
 RESET_STATE = {"q": 0, "qb": 1, "a": 1, "ab": 0, "sb": 1, "s": 0, "x": 1, "y": 0}
-RESET_LINES = {"rd0": 1, "rst": 0, "rstb": 1}
+RESET_LINES = {"reset_nand": 1, "rst": 0, "rstb": 1}
 IDLE_OUTPUTS = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
 
 
 def reset_state(path=""):
     """.ic of the detector in reset, each node at vdd or 0; path is the instance that holds xpfd."""
     prefix = f"{path}." if path else ""
-    nodes = {f"{prefix}xpfd.{name}_{side}": level for side in ("up", "dn") for name, level in RESET_STATE.items()}
+    nodes = {f"{prefix}xpfd.{side}_{name}": level for side in ("up", "dn") for name, level in RESET_STATE.items()}
     nodes.update({f"{prefix}xpfd.{name}": level for name, level in RESET_LINES.items()})
     nodes.update({f"{prefix}{name}": level for name, level in IDLE_OUTPUTS.items()})
     return " ".join(f"v({node})={{{level}*vdd}}" for node, level in nodes.items())

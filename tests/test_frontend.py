@@ -99,8 +99,8 @@ def test_deck_wires_the_blocks_as_the_upper_level_does():
 
 def test_operating_point_holds_the_detector_in_reset():
     held = dict(item.split("=") for item in frontend.reset_state().split())
-    assert held["v(xpfd.q_up)"] == held["v(xpfd.q_dn)"] == "{0*vdd}"
-    assert held["v(xpfd.qb_up)"] == held["v(xpfd.rstb)"] == "{1*vdd}"
+    assert held["v(xpfd.up_q)"] == held["v(xpfd.dn_q)"] == "{0*vdd}"
+    assert held["v(xpfd.up_qb)"] == held["v(xpfd.rstb)"] == "{1*vdd}"
     assert held["v(xpfd.rst)"] == "{0*vdd}"
     assert (held["v(upb)"], held["v(dn)"], held["v(up)"], held["v(dnb)"]) == ("{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}")
     assert f".ic {frontend.reset_state()}" in bench.deck(0.325, include="* cells\n")

@@ -345,6 +345,6 @@ def test_settling_deck_starts_with_the_supply_on_and_the_detector_in_reset():
         ic = [line for line in deck.splitlines() if line.startswith(".ic v(xfront.xpfd.")]
         assert len(ic) == 1
         held_nodes = dict(item.split("=") for item in ic[0][4:].split())
-        assert held_nodes["v(xfront.xpfd.q_up)"] == held_nodes["v(xfront.xpfd.rst)"] == "{0*vdd}"
+        assert held_nodes["v(xfront.xpfd.up_q)"] == held_nodes["v(xfront.xpfd.rst)"] == "{0*vdd}"
         assert held_nodes["v(xfront.xpfd.rstb)"] == held_nodes["v(xfront.upb)"] == "{1*vdd}"
         assert len(held_nodes) == 23

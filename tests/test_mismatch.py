@@ -61,7 +61,7 @@ Variables:
 	0	time	time
 	1	v(vint)	voltage
 	2	v(xint.xup)	voltage
-	3	v(xpfd.q_up)	voltage
+	3	v(xpfd.up_q)	voltage
 	4	i(vint)	current
 Values:
  0	0.000000000000000e+00
@@ -79,9 +79,9 @@ Values:
 
 
 def test_nominal_start_takes_the_first_point_and_skips():
-    line = nominal_start(RAW, skip=["xpfd.q_up"])
+    line = nominal_start(RAW, skip=["xpfd.up_q"])
     assert line == ".nodeset v(vint)=3.2500000000e-01 v(xint.xup)=3.7055537079e-01\n"
-    assert "v(xpfd.q_up)=1.0000000000e-06" in nominal_start(RAW)
+    assert "v(xpfd.up_q)=1.0000000000e-06" in nominal_start(RAW)
 
 
 def test_nominal_start_without_an_operating_point_fails():

@@ -1,12 +1,22 @@
 # Phase-frequency detector
 
-The PFD is a static edge-triggered detector built from two resettable edge latches, one clocked by `ref` and one by `fb`, and a NAND reset. Each latch has an arming node `a`, set while its clock is low and cleared by the reset, and a state node `q`. A rising clock pulls `qb` low through a three-high stack (clock, `a`, `rstb`) and `q` rises. When both states are high, the NAND of `q_up` and `q_dn` falls, and two inverters make `rst` (for the arming gates) and `rstb` (for the state gates). The state gates then pull `qb` back up. Every internal node is driven or held by its own feedback devices at all times, so the latches keep their state with the clocks stopped.
+The PFD is a static edge-triggered detector made of two copies of one flip-flop cell and a reset cell. xup is clocked by `ref` and drives `up` and `upb`, xdn is clocked by `fb` and drives `dn` and `dnb`, and xreset clears both halves once both states are high. The leaf (analog/leaves/pfd.sch) holds 78 devices, all at 20 nm, in the cells pfd_flop and pfd_reset.
 
-The reset path itself is the delay that sets the on-time. From the rising states through the NAND, the two reset drivers, the state gate and the state inverter it takes about 34 ps at tt, so no separate delay chain is needed. With aligned inputs both outputs are high for t_on, which lies between 25 and 50 ps at every corner. The NAND is made of two series stacks in parallel, one with `q_up` on top and one with `q_dn` on top, so both states see the same load and the same reset timing.
+![Phase-frequency detector, its two flip-flop halves and the reset](schematics/pfd.png)
 
-Each state drives its outputs through two buffers (2 and 4 fins), which keep the state node light, and then a phase splitter. The true branch is a 4-fin inverter, the complement branch a 3-fin always-on pass gate, and a 1-fin cross-coupled pair between the two pulls their edges together. Output inverters of 8 fins (8 and 9 fins on the NMOS of `upb` and `dnb`) then drive `up` and `upb` (and `dn` and `dnb`) into the switch gates of both pumps, 24 fins of gate on each output. The extra fin on the complement outputs evens the widths of `upb` and `dn` under that load, which sets the front end's net charge per cycle (doc/notes/pfd.md). Where a pump switches UP with `upb` on a PMOS and DN with `dn` on an NMOS, the skew that matters is the one between `upb` and `dn`. Because `up` and `dn` come from the same circuit, that skew equals the complement skew.
+## Flip-flop
 
-The leaf has 78 devices, all at 20 nm, and is captured in analog/leaves/pfd.sch.
+Each half is a resettable edge latch. Its arming gate sets node `a` while the clock is low and clears it while `rst` is high. A rising clock then pulls `qb` low through a three-high stack of the clock, `a` and `rstb`, and the state inverter lifts `q`, which holds `qb` low. In reset a 3-fin pull-up on `rstb` lifts `qb` again. Every node is driven or held by its own feedback at all times, so the latch keeps its state with the clocks stopped. The arming gate and the hold devices are off the timing path and have 1 fin.
+
+`q` drives two buffers of 2 and 4 fins, which keep the state node light, and then a phase splitter. Its true branch is a 4-fin inverter to `x`, its complement branch a 3-fin always-on pass gate to `y`, and a 1-fin cross-coupled keeper pulls their edges together. Output inverters of 8 fins drive `out` and `outb` into the switch gates of both pumps, 24 fins of gate on each. The NMOS of `outb` has 9 fins, so that `upb` and `dn` have the same width at the pumps (Detector output stage under the pump load). Since each pump switches UP with `upb` on a PMOS and DN with `dn` on an NMOS, the skew that matters is the one between `upb` and `dn`, and with two identical halves it equals the complement skew.
+
+## Reset
+
+The reset cell is a NAND of the two states and two 2-fin inverters, which make `rst` for the arming gates and `rstb` for the state gates. The path from the rising states through the NAND, both drivers, the state gate and the state inverter is itself the delay that sets the on-time, so there is no delay chain. The NAND is two 1-fin stacks in parallel, one with the up state on top and one with the dn state on top, so both states see the same load.
+
+## Sizing
+
+The figures of this section are from benches/pfd.py on the netlists of the sizing, with the 4-fin outputs of that time. The first cut drove the splitter straight from the state node and had four inverters in the reset path. It gave t_on = 74 ps at tt, and 51 ps without the inverters, because the state inverter took 17 ps to lift `q` against the whole splitter. Without them, and with the buffers and the 3-fin reset pull-up, it came to 34.4 ps. Reset drivers of 3 and 4 fins gave 25.3 ps at ff, too close to the lower limit. A single NAND stack left `up` and `dn` 0.25 ps apart, since the two inputs of a stack load their drivers differently. Against the 3-fin pass gate, a 3-fin inverter let `upb` lead `up` by up to 0.82 ps at tt, and the 4-fin inverter with the 1-fin keeper gave 0.11, 0.12 and 0.15 ps at tt, ss and ff.
 
 ## Ports
 
@@ -21,9 +31,11 @@ The leaf has 78 devices, all at 20 nm, and is captured in analog/leaves/pfd.sch.
 | vdd | inout | Supply, 0.7 V |
 | vss | inout | Ground |
 
+The front_end bench and the loop's settling and held-ring runs start the detector in reset with `.ic` on 19 inner nodes, named by instance path (`up_q`, `dn_qb`, `reset_nand`), and on its four outputs.
+
 ## Bench
 
-benches/pfd.py drives `ref` and `fb` from PULSE sources with 20 ps edges through kit INVx2_ASAP7_75t_L inverters on their own supply, at 250 MHz, and loads each output with 1.2 fF in place of the pump switch gates. It runs five cycles with a 0.5 ps maximum step and measures the last three at half the supply. Skews are printed to 1 fs. The PFD's supply ramps from 0 V in 100 ps, because ngspice finds no DC operating point for the latches and the reset loop at -40 C. A bench that instantiates the pfd at ff must start it the same way.
+benches/pfd.py drives `ref` and `fb` at 250 MHz from PULSE sources with 20 ps edges through kit INVx2_ASAP7_75t_L inverters on their own supply, and loads each output with 1.2 fF in place of the pump switch gates. It runs five cycles at a 0.5 ps maximum step and measures the last three at half the supply. Halving the step moved t_on by 0.01 ps at tt in a sizing run. The PFD's supply ramps from 0 V in 100 ps, because ngspice finds no DC operating point for the latches and the reset loop at ff, nor at tt with -40 C, even with gmin stepping, source stepping or `.nodeset` on the states. Every deck that places the pfd must start it that way or by `.ic`.
 
 | Figure | Definition |
 |---|---|
@@ -36,7 +48,7 @@ benches/pfd.py drives `ref` and `fb` from PULSE sources with 20 ps edges through
 
 ## Results
 
-Every figure below is from benches/pfd.py on the schematic netlist (build/netlist/pfd.spice), one run at each corner (`CORNER=tt|ss|ff python3 benches/pfd.py`).
+The figures are from benches/pfd.py on the schematic netlist, one run at each corner. The tt column is from `make pfd-bench CORNER=tt` on the drawn leaf. The ss and ff columns are from the runs before the leaf was drawn, on a netlist that netgen matches to it device for device, and were not run again.
 
 | Figure | tt | ss | ff | Requirement |
 |---|---|---|---|---|
@@ -48,14 +60,6 @@ Every figure below is from benches/pfd.py on the schematic netlist (build/netlis
 | up_minus_dn_late_ps | -20.45 | -20.65 | -20.38 | about -20 |
 | pfd_power_uw | 3.96 | 3.56 | 4.65 | |
 
-The skew between up and dn is zero to the printed 1 fs because both halves are the same circuit with the same loads, and it guards against an asymmetric change such as a single-stack NAND, which gave 0.25 ps. The switch skew into the bench's 1.2 fF loads is over the 0.5 ps aimed at tt and ss, because the 9-fin complement NMOS is sized for the pumps' 24 fins of gate. Under that load, in the front_end bench, UP is 0.19, 0.32 and 0.11 ps narrower than DN at tt, ss and ff, and the net charge per cycle is -0.27, +0.40 and -0.56 ps. The bench's load and aim should become the pumps', which is listed in signoff/pending (check.pfd_switch_skew).
+The skew between up and dn is zero to the printed 1 fs because the halves are the same cell with the same loads. The switch skew into 1.2 fF is over the 0.5 ps aimed at tt and ss, because the 9-fin NMOS is sized for the pumps' 24 fins of gate, under which UP is 0.19, 0.32 and 0.11 ps narrower than DN (front_end bench). The bench's load and aim should become the pumps', which is listed in the sign-off's pending items as check.pfd_switch_skew.
 
-The same bench was also run once at three crossings of the corners, with the models, temperature and supply set through its header (schematic netlist, 4-fin output stage, outside CI, not rerun with the 8-fin stage):
-
-| Crossing | t_on_ps | switch_skew_ps | up_minus_dn_early_ps | pfd_power_uw |
-|---|---|---|---|---|
-| ss, -40 C, 0.665 V | 39.95 | 0.434 | 20.22 | 2.88 |
-| ss, -40 C, 0.735 V | 35.62 | 0.151 | 20.21 | 3.58 |
-| ff, 105 C, 0.665 V | 33.46 | 0.137 | 20.30 | 3.56 |
-
-Slow and cold at low supply is the case where the pass gate and the inverter of the splitter track least well, and its 0.43 ps leaves little room under 0.5 ps.
+Slow and cold at low supply is where the splitter's pass gate and inverter track least well. At ss, -40 C and 0.665 V the switch skew was 0.434 ps, in a run outside CI with the 4-fin outputs that has not been repeated with the 8-fin stage.

@@ -208,7 +208,7 @@ The front-end figures are from `signoff sim` of the front_end bench at each corn
 
 With the 4-fin outputs the earlier form of this bench, which ran four periods after a supply ramp of the detector, gave +0.53, +2.20 and -0.90 ps at tt, ss and ff (worst of the three control points). The present bench gives worst offsets within 0.03 ps of those, and single control points within 0.08 ps, the size of the start-up and falling-edge errors of the earlier form (see the design notes).
 
-The loop settles where the net charge is zero, so its static phase error (fb less ref) should come out near the negative of the offset. With the 4-fin outputs that was about -0.4 ps at tt, -2.1 ps at ss and +0.5 ps at ff, and the settling run of the first loop gave -1.11, -3.05 and +0.56 ps with the first-cut pumps, which follow the same pattern. The pump bench gives -0.03, +0.23 and -0.05 ps at vint 0.325 V, so most of that offset arose between the detector and the pumps: at ss the UP pulse reached the pumps 0.76 ps wider than DN, and at ff 0.59 ps narrower, because `upb` comes from the PFD's complement branch and `dn` from its true branch, and their widths parted under the pumps' load. The 8-fin outputs keep that difference within -0.1 to -0.3 ps at every corner, and the offset stays within 0.6 ps (design notes of the PFD).
+The loop settles where the net charge is zero, so its static phase error (fb less ref) should come out near the negative of the offset. With the 4-fin outputs that was about -0.4 ps at tt, -2.1 ps at ss and +0.5 ps at ff, and the settling run of the first loop gave -1.11, -3.05 and +0.56 ps with the first-cut pumps, which follow the same pattern. The pump bench gives -0.03, +0.23 and -0.05 ps at vint 0.325 V, so most of that offset arose between the detector and the pumps: at ss the UP pulse reached the pumps 0.76 ps wider than DN, and at ff 0.59 ps narrower, because `upb` comes from the PFD's complement branch and `dn` from its true branch, and their widths parted under the pumps' load. The 8-fin outputs keep that difference within -0.1 to -0.3 ps at every corner, and the offset stays within 0.6 ps (Detector output stage under the pump load).
 
 The settling run adds a part of its own. Its fb is a tanh source through 100 Ohm, while ref comes through two kit inverters. With that fb drive, crossing half the supply where ref does, the net charge at ss and vint 0.325 V was 0.9 ps x Ii more positive than with kit drivers on both inputs, and the settling run's 5 ps step limit moved it by a further 0.08 ps (exploratory runs of this bench, ss, earlier cp_prop, see the design notes).
 
