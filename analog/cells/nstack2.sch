@@ -13,8 +13,8 @@ N 20 -30 60 -30 {lab=b}
 N 20 30 60 30 {lab=b}
 N 60 -30 60 30 {lab=b}
 N 60 0 90 0 {lab=b}
-C {nfet.sym} 0 -30 0 0 {name=Nupper model=nmos_lvt nfin=fins l=20n}
 C {nfet.sym} 0 30 0 0 {name=Nlower model=nmos_lvt nfin=fins l=20n}
+C {nfet.sym} 0 -30 0 0 {name=Nupper model=nmos_lvt nfin=fins l=20n}
 C {lab_pin.sym} 20 0 0 1 {name=l1 lab=middle}
 C {iopin.sym} 20 -90 3 0 {name=p1 lab=d}
 C {ipin.sym} -60 0 0 0 {name=p2 lab=g}

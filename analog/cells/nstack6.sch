@@ -18,12 +18,12 @@ N 20 90 120 90 {lab=b}
 N 20 150 120 150 {lab=b}
 N 120 -150 120 150 {lab=b}
 N 120 0 150 0 {lab=b}
-C {nfet.sym} 0 -150 0 0 {name=Nlevel6 model=nmos_lvt nfin=fins l=20n}
-C {nfet.sym} 0 -90 0 0 {name=Nlevel5 model=nmos_lvt nfin=fins l=20n}
-C {nfet.sym} 0 -30 0 0 {name=Nlevel4 model=nmos_lvt nfin=fins l=20n}
-C {nfet.sym} 0 30 0 0 {name=Nlevel3 model=nmos_lvt nfin=fins l=20n}
-C {nfet.sym} 0 90 0 0 {name=Nlevel2 model=nmos_lvt nfin=fins l=20n}
 C {nfet.sym} 0 150 0 0 {name=Nlevel1 model=nmos_lvt nfin=fins l=20n}
+C {nfet.sym} 0 90 0 0 {name=Nlevel2 model=nmos_lvt nfin=fins l=20n}
+C {nfet.sym} 0 30 0 0 {name=Nlevel3 model=nmos_lvt nfin=fins l=20n}
+C {nfet.sym} 0 -30 0 0 {name=Nlevel4 model=nmos_lvt nfin=fins l=20n}
+C {nfet.sym} 0 -90 0 0 {name=Nlevel5 model=nmos_lvt nfin=fins l=20n}
+C {nfet.sym} 0 -150 0 0 {name=Nlevel6 model=nmos_lvt nfin=fins l=20n}
 C {lab_pin.sym} 20 -120 0 1 {name=l5 lab=node5}
 C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=node4}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=node3}
