@@ -4,102 +4,74 @@ The feedback divider is two leaves. div_tspc divides the ring output by 4 with t
 
 ## div_tspc
 
-Each stage is a nine-device TSPC flip-flop on the rising clock, with its inverted output fed back to its data input, so it toggles on every rising edge. The first stage is clocked by `in`, the second by the first stage's output `half`. Two inverters of 1 and 3 fins buffer the second stage's output into ck4, so the loads of the counter and the logic never reach a dynamic node. Every device of both stages has 1 fin. The ring tap then sees four 1-fin gates and 0.15 fF of wire, and the first stage still has a wide speed margin at ss (Dividers: design notes, "First-stage sizes"). A dynamic node holds its charge for at most half an input period in the first stage and half a `half` period in the second, which is 250 and 500 ps at 2 GHz. The divider still works at ss, 105 C, with `in` at a tenth of that frequency (same section).
+Each stage is a nine-device TSPC flip-flop on the rising clock whose output feeds its own data input, so it toggles on every rising edge. The stage is one cell, div_tspc_stage, instanced as xstage1 (clocked by `in`, giving `half`) and xstage2 (clocked by `half`, giving `quarter`). A 1-fin and a 3-fin inverter buffer `quarter` into ck4, so the loads of the counter and the logic never reach a dynamic node.
 
-The leaf has 22 devices and is captured in analog/leaves/div_tspc.sch.
+Every stage device has 1 fin, so the ring tap sees four 1-fin gates. So sized, div_tspc alone still divided by 4 at 16 GHz at ss, against the bench's 9.5 GHz, and at ss, 105 C with `in` at 0.2 GHz (exploratory runs on the schematic netlist, kit driver on `in`, an INVx2_ASAP7_75t_L on ck4). With `in` static only leakage holds `half` and `quarter`, so a deck that starts from an operating point sets them by .ic, as the ring bench does.
+
+![div_tspc schematic](schematics/div_tspc.png)
 
 ## div_count
 
-The counter is a 3-bit synchronous down counter with load. Its state q2 q1 q0 counts down to 001, where it loads {1, ndiv1, ndiv0}, which is M. It therefore walks through M, M-1, ..., 1, which is M states. The terminal count is decoded one state early (q = 010) and registered in a fourth flip-flop, tc, so tc is high exactly in state 001, for one ck4 period in every M. tc selects the load, and an inverter from the flip-flop's buffered complement drives fb. fb rises one flip-flop and one inverter delay after the ck4 edge that enters state 001.
+The counter is a 3-bit synchronous down counter with load. Its state q2 q1 q0 counts down to 001, where it loads {1, ndiv1, ndiv0}, which is M, so it walks through M states. The terminal count is decoded one state early (q = 010) into a fourth flip-flop, so tc is high for one ck4 period in every M, in state 001. tc selects the load, and a 2-fin inverter on that flip-flop's complement tcb drives fb.
 
-The next state, where ' marks the value after a rising ck4 edge:
-
-| Bit | Next value |
+| Bit | Value after a rising ck4 edge |
 |---|---|
-| q0' | not q0, or tc and ndiv0 |
-| q1' | q1 xnor q0, or tc and ndiv1 |
-| q2' | q2 and (q1 or q0), or tc |
-| tc' | not q2 and q1 and not q0 |
+| q0 | not q0, or tc and ndiv0 |
+| q1 | q1 xnor q0, or tc and ndiv1 |
+| q2 | q2 and (q1 or q0), or tc |
+| tc | not q2 and q1 and not q0 |
 
-Because the load only happens in 001, where a decrement would give 000, the load value is ORed into the decremented value, and no term needs the complement of tc. Bit 2 leaves out the borrow from 000 to 111, so 000 goes to 011, which lies inside every cycle. Each next-state function is one complex gate (an AOI21, an AOI222, an AOI of q2 and (q1 or q0) with tc, and a NAND3). The gates compute the complement of the next state. A flip-flop's slave node holds the inverse of its data, so it carries the true state, and the flip-flop's output inverter gives the complement. Each flip-flop is a static C2MOS master-slave flip-flop of four clocked inverters and two inverters. Two 2-fin inverters make ckn and ckp from ck4 for all four, so ck4 sees one 2-fin inverter.
+The load only happens in 001, where a decrement would give 000, so the load value is ORed into the decrement and no term needs the complement of tc. Bit 2 leaves out the borrow, so 000 goes to 011, inside every cycle. Each function is one complex gate, drawn as a cell (xnext0, xnext1, xnext2, xnext_tc), that gives the complement of the next state. Each flip-flop is the cell div_count_flop, a static C2MOS master-slave flip-flop whose slave node `store` holds the inverse of its data, so it carries the true state (q0, q1, q2, tc). Two 2-fin inverters make clockb and clock from ck4 for the sixteen clock gates on each line.
 
-There is no reset. From any state the decrement reaches 010 within five edges. A tc that powers up high in another state forces an early load, but tc is then recomputed from the state, and after at most two edges it is high only in 001. The start sweep below measures the next-state table of the transistors from all 16 pairs of state and tc.
+There is no reset. From any state the decrement reaches 010 within five edges. A tc that powers up high in another state forces an early load, and after at most two edges tc is high only in 001.
 
-Every device has 1 fin except the clock and fb inverters (2 fins). The leaf has 118 devices and is captured in analog/leaves/div_count.sch.
+Every other device has 1 fin. Driven from the kit inverter with M = 7, the counter gave seven ck4 periods in every fb period of an 8 ns run at 3.5 GHz at tt, 4 GHz at ss and 4.5 GHz at ff (exploratory runs on the schematic netlist), against the bench's 2.9, 2.4 and 3.6 GHz.
+
+![div_count schematic](schematics/div_count.png)
 
 ## Ports
 
-div_tspc:
-
-| Port | Direction | Function |
-|---|---|---|
-| in | in | Ring output from the tap inverter, 0.7 V rail to rail, 2.0 to 12.5 GHz |
-| ck4 | out | in / 4, to div_count and to the logic's ck4 domain |
-| vdd | inout | Supply, 0.7 V |
-| vss | inout | Ground |
-
-div_count:
-
-| Port | Direction | Function |
-|---|---|---|
-| ck4 | in | Clock from div_tspc; the counter advances on its rising edge |
-| ndiv1, ndiv0 | in | Static modulus select, M = 4 + ndiv |
-| fb | out | High for one ck4 period in every M; its rising edge goes to the PFD's fb input |
-| vdd | inout | Supply, 0.7 V |
-| vss | inout | Ground |
+| Leaf | Port | Direction | Function |
+|---|---|---|---|
+| div_tspc | in | in | Ring output from the tap inverter, rail to rail |
+| div_tspc | ck4 | out | in / 4, to div_count and to the logic's ck4 domain |
+| div_count | ck4 | in | Counter clock, rising edge |
+| div_count | ndiv1, ndiv0 | in | Static modulus select, M = 4 + ndiv |
+| div_count | fb | out | High for one ck4 period in every M, to the PFD's fb input |
+| both | vdd, vss | inout | Supply (0.7 V) and ground |
 
 ## Bench
 
-benches/div.py drives its clock from a PULSE source with 15 ps edges through a kit INVx2_ASAP7_75t_L. All supplies, and the ndiv levels, ramp from 0 V in 100 ps, because ngspice finds no operating point for either divider at -40 C. A deck that instantiates them at ff must start the same way. fb is loaded with 1.65 fF (the PFD's fb input and its wire). In the decks with div_tspc, ck4 drives div_count and an INVx2_ASAP7_75t_L in place of the logic's clock input. The counter's own decks drive ck4 from the kit inverter directly. Edges are taken at half the supply. Decks with div_tspc use a 1 ps maximum step, and the counter decks 2 ps.
+benches/div.py drives its clock from a PULSE source with 15 ps edges through a kit INVx2_ASAP7_75t_L. The supplies and ndiv levels ramp from 0 V in 100 ps, because ngspice finds no operating point for either divider at -40 C (Dividers without an operating point at -40 C). fb carries 1.65 fF for the PFD input and its wire, and in the chain decks ck4 also drives an INVx2_ASAP7_75t_L in place of the logic. Edges are taken at half the supply, with a 1 ps maximum step in the chain decks and 2 ps in the counter decks (Divider bench failures, "Time step").
 
 | Corner | Low band (in) | High band (in) | Counter top (ck4) |
 |---|---|---|---|
-| tt | 2.0 GHz | 9.5 GHz | 2.6 GHz |
-| ss | 2.0 GHz | 9.5 GHz | 2.4 GHz |
-| ff | 2.0 GHz | 12.5 GHz | 3.1 GHz |
+| tt | 1.5 GHz | 11.5 GHz | 2.9 GHz |
+| ss | 1.5 GHz | 9.5 GHz | 2.4 GHz |
+| ff | 1.5 GHz | 14.5 GHz | 3.6 GHz |
 
 | Figure | Definition |
 |---|---|
-| div_tspc_ok_low, div_tspc_ok_high | 1 when every ck4 period holds exactly four `in` rising edges, over 20 ck4 periods after 2 periods of settling |
-| div_count_ok_M4 to _M7 | 1 when every fb period holds exactly M ck4 rising edges, over 10 fb periods after 10 ck4 periods of start-up from the supply ramp |
-| div_delay_ps | Mean time from the `in` rising edge that launches ck4 to the fb rising edge, at 6 GHz, M = 6 |
-| div_power_mw | Mean power from the dividers' supply over three whole fb periods, at 6 GHz, M = 6 |
-| div_count_start_ok_M4 to _M7 | 1 when every start pair falls into one cycle of M states with tc high once (start sweep) |
-| div_count_start_cycles_M4 to _M7 | Most ck4 edges any start pair needs to enter that cycle (start sweep) |
+| div_tspc_ok_low, _high | 1 when each of 20 ck4 periods, after 2 of settling, holds exactly four `in` rising edges |
+| div_count_ok_M4 to _M7 | 1 when each of 10 fb periods, after 10 ck4 periods of start-up, holds exactly M ck4 rising edges |
+| div_delay_ps | Mean time from the `in` edge that launches ck4 to the fb rising edge, 6 GHz, M = 6 |
+| div_power_mw | Mean supply power over three whole fb periods, 6 GHz, M = 6 |
+| div_count_start_ok_M4 to _M7 | 1 when every start pair enters one cycle of M states with tc high once |
+| div_count_start_cycles_M4 to _M7 | Most ck4 edges any start pair needs to enter that cycle |
 
-The delay is taken in two parts, `in` to ck4 and ck4 to fb, each from the latest clock edge before the output edge. The first part would read short by a whole input period if it ever exceeded one, so the bench stops when it differs from the low-band run's value by more than half a period at 6 GHz.
-
-`python3 benches/div.py starts` runs the start sweep. It sets the counter's flip-flops by .ic to each of the 16 pairs of state and tc, reads the state after one ck4 edge at the corner's counter top clock, and follows the table from every start. It needs the operating point with the flip-flops held, which ngspice does not find at ff, so it runs at tt and ss.
+The delay is read as `in` to ck4 plus ck4 to fb, and the bench stops if the first part differs from the low-band run's by more than half a period at 6 GHz, which would mean it had wrapped. The start sweep (`python3 benches/div.py starts`) sets the flip-flops by .ic (`xcount.q2` to `xcount.tc` and their complements) to each of the 16 pairs of state and tc and reads the state after one ck4 edge. It needs an operating point with the flip-flops held, which ngspice does not find at ff.
 
 ## Results
 
-Every figure below is from benches/div.py on the schematic netlists (build/netlist/div_tspc.spice and div_count.spice), one run at each corner (`CORNER=tt|ss|ff python3 benches/div.py`).
+The tt column is from `make div-bench CORNER=tt` and `CORNER=tt python3 benches/div.py starts` on the drawn schematic netlists of this revision, and `make div-bench` on the generated netlists of revision cb88243 gave the same figures to the last digit. The ss and ff columns were recorded when the leaves were first captured (revision 91f5fb9, same circuits), with the bench's earlier frequencies of 2.0 GHz low band, 9.5 and 12.5 GHz high band and 2.4 and 3.1 GHz counter top.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| div_tspc_ok_low | 1 | 1 | 1 |
-| div_tspc_ok_high | 1 | 1 | 1 |
-| div_count_ok_M4 | 1 | 1 | 1 |
-| div_count_ok_M5 | 1 | 1 | 1 |
-| div_count_ok_M6 | 1 | 1 | 1 |
-| div_count_ok_M7 | 1 | 1 | 1 |
+| div_tspc_ok_low, _high | 1, 1 | 1, 1 | 1, 1 |
+| div_count_ok_M4 to _M7 | 1 | 1 | 1 |
 | div_delay_ps | 117.0 | 160.3 | 87.2 |
 | div_power_mw | 0.0115 | 0.0102 | 0.0133 |
+| div_count_start_ok_M4 to _M7 | 1 | 1 | no operating point |
+| div_count_start_cycles_M4, _M5, _M6, _M7 | 4, 3, 2, 2 | 4, 3, 2, 2 | no operating point |
 
-At 6 GHz the dividers take about 12 uW, far inside the 1 mW that the power budget gives them (Transmit clock PLL: architecture, "Loop budget").
-
-The start sweep (`CORNER=tt|ss python3 benches/div.py starts`, schematic netlist) gave:
-
-| Figure | tt | ss |
-|---|---|---|
-| div_count_start_ok_M4 to _M7 | 1 | 1 |
-| div_count_start_cycles_M4, _M5, _M6, _M7 | 4, 3, 2, 2 | 4, 3, 2, 2 |
-
-The measured start-up matches what the next-state equations above give. At ff the sweep was run once and stopped at its first deck, because ngspice found no operating point.
-
-The bench was also run once at two crossings of the corners, outside CI, with the models, temperature and supply set through its header and the frequencies of the named corner (schematic netlists):
-
-| Crossing | div_tspc_ok_low, _high | div_count_ok_M4 to _M7 | div_delay_ps | div_power_mw |
-|---|---|---|---|---|
-| ss, -40 C, 0.665 V (ss frequencies) | 1, 1 | 1 | 137.8 | 0.0095 |
-| ff, 105 C, 0.665 V (ff frequencies) | 1, 1 | 1 | 111.4 | 0.0114 |
+At ff both leaves also divide at the present 14.5 and 3.6 GHz (`make div-bench` at ff, Design review, item V7). The start-up matches the next-state equations. At 6 GHz the dividers take about 12 uW, far inside the 1 mW of the power budget (Transmit clock PLL: architecture, "Loop budget").
