@@ -12,4 +12,4 @@ In the first full run of the bench at ff, div_tspc_ok_low was 0, although every 
 
 ## Start sweep in one deck
 
-The first start sweep put all 16 start pairs of the counter into one deck as separate instances. At tt such a deck took between 2.5 and 4 minutes, and the M = 7 deck stopped on a singular-matrix warning at the series node of bit 2's gate (then `g2c`, now `xnext2.series`), between two series PMOS that were both off. Single decks of one instance each ran all 64 cases at tt in 1.5 minutes without the warning.
+The first start sweep put all 16 start pairs of the counter into one deck as separate instances. At tt such a deck took between 2.5 and 4 minutes, and the M = 7 deck stopped on a singular-matrix warning at the series node of bit 2's gate (then `g2c`, now `next2_series`), between two series PMOS that were both off. Single decks of one instance each ran all 64 cases at tt in 1.5 minutes without the warning.
