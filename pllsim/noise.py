@@ -516,7 +516,7 @@ def ring_noise(folder, band, vint, vprop, kicked):
 BUFFER_BENCH = """vdd vdd 0 {{vdd}}
 vin in 0 dc {{vdd/2}}
 xbuf in clkp clkn vdd 0 outbuf
-* x is set through its own Rf from the held y by a noiseless current, so Rf, Rin and Cc stay in place
+* x is set through its own Rfeedback from the held y by a noiseless current, so Rfeedback, Rinput and Ccoupling stay in place
 iinj 0 xbuf.x dc 1u ac 1
 {holds}{solver}.control
 op

@@ -4,243 +4,181 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by scripts/schematics/lpf.py; edit the script and rerun it} 0 -200 0 0 0.3 0.3 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vint}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vprop}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=preset_en}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=preset_sel1}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=preset_sel0}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=vss}
-T {Filter} 60 -90 0 0 0.4 0.4 {}
-C {cap.sym} 100 0 0 0 {name=C1 value=40p}
-C {lab_pin.sym} 100 -30 0 0 {name=l_C1_P lab=vint}
-C {lab_pin.sym} 100 30 0 0 {name=l_C1_M lab=vss}
-T {Ci, 40 pF integral capacitor} 60 45 0 0 0.2 0.2 {}
-C {res.sym} 360 0 0 0 {name=R1 value=9.671k}
-C {lab_pin.sym} 360 -30 0 0 {name=l_R1_P lab=vprop}
-C {lab_pin.sym} 360 30 0 0 {name=l_R1_M lab=vprop_ref}
-T {Rp, with the 329 Ohm of the vprop_ref tap the port sees 10k} 320 45 0 0 0.2 0.2 {}
-C {cap.sym} 620 0 0 0 {name=C2 value=0.4p}
-C {lab_pin.sym} 620 -30 0 0 {name=l_C2_P lab=vprop}
-C {lab_pin.sym} 620 30 0 0 {name=l_C2_M lab=vss}
-T {Cp, ripple pole at 7 times the crossover} 580 45 0 0 0.2 0.2 {}
-C {cap.sym} 880 0 0 0 {name=C3 value=2p}
-C {lab_pin.sym} 880 -30 0 0 {name=l_C3_P lab=vprop_ref}
-C {lab_pin.sym} 880 30 0 0 {name=l_C3_M lab=vss}
-T {decouples vprop_ref, pole near 240 MHz, above the loop band} 840 45 0 0 0.2 0.2 {}
-T {Preset ladder} 60 110 0 0 0.4 0.4 {}
-C {res.sym} 100 200 0 0 {name=R2 value=470}
-C {lab_pin.sym} 100 170 0 0 {name=l_R2_P lab=tap_low}
-C {lab_pin.sym} 100 230 0 0 {name=l_R2_M lab=vss}
-T {ladder, 10 units to the 0.25 V tap, the unit sets preset settling} 60 245 0 0 0.2 0.2 {}
-C {res.sym} 360 200 0 0 {name=R3 value=141}
-C {lab_pin.sym} 360 170 0 0 {name=l_R3_P lab=tap_mid}
-C {lab_pin.sym} 360 230 0 0 {name=l_R3_M lab=tap_low}
-T {ladder, 3 units to the 0.325 V tap} 320 245 0 0 0.2 0.2 {}
-C {res.sym} 620 200 0 0 {name=R4 value=47}
-C {lab_pin.sym} 620 170 0 0 {name=l_R4_P lab=vprop_ref}
-C {lab_pin.sym} 620 230 0 0 {name=l_R4_M lab=tap_mid}
-T {ladder, 1 unit to vdd/2 (vprop_ref)} 580 245 0 0 0.2 0.2 {}
-C {res.sym} 880 200 0 0 {name=R5 value=94}
-C {lab_pin.sym} 880 170 0 0 {name=l_R5_P lab=tap_high}
-C {lab_pin.sym} 880 230 0 0 {name=l_R5_M lab=vprop_ref}
-T {ladder, 2 units to the 0.40 V tap} 840 245 0 0 0.2 0.2 {}
-C {res.sym} 1140 200 0 0 {name=R6 value=564}
-C {lab_pin.sym} 1140 170 0 0 {name=l_R6_P lab=vdd}
-C {lab_pin.sym} 1140 230 0 0 {name=l_R6_M lab=tap_high}
-T {ladder, 12 units to vdd} 1100 245 0 0 0.2 0.2 {}
-T {Tap decode} 60 310 0 0 0.4 0.4 {}
-C {pfet.sym} 100 400 0 0 {name=N1p model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 120 370 0 1 {name=l_N1p_s lab=vdd}
-C {lab_pin.sym} 80 400 0 0 {name=l_N1p_g lab=preset_sel1}
-C {lab_pin.sym} 120 430 0 1 {name=l_N1p_d lab=sel1b}
-C {lab_pin.sym} 120 400 0 1 {name=l_N1p_b lab=vdd}
-T {select inverter, 1 fin, static level} 60 445 0 0 0.2 0.2 {}
-C {nfet.sym} 360 400 0 0 {name=N1n model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 380 370 0 1 {name=l_N1n_d lab=sel1b}
-C {lab_pin.sym} 340 400 0 0 {name=l_N1n_g lab=preset_sel1}
-C {lab_pin.sym} 380 430 0 1 {name=l_N1n_s lab=vss}
-C {lab_pin.sym} 380 400 0 1 {name=l_N1n_b lab=vss}
-T {select inverter, 1 fin, static level} 320 445 0 0 0.2 0.2 {}
-C {pfet.sym} 620 400 0 0 {name=N2p model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 640 370 0 1 {name=l_N2p_s lab=vdd}
-C {lab_pin.sym} 600 400 0 0 {name=l_N2p_g lab=preset_sel0}
-C {lab_pin.sym} 640 430 0 1 {name=l_N2p_d lab=sel0b}
-C {lab_pin.sym} 640 400 0 1 {name=l_N2p_b lab=vdd}
-T {select inverter, 1 fin, static level} 580 445 0 0 0.2 0.2 {}
-C {nfet.sym} 880 400 0 0 {name=N2n model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 900 370 0 1 {name=l_N2n_d lab=sel0b}
-C {lab_pin.sym} 860 400 0 0 {name=l_N2n_g lab=preset_sel0}
-C {lab_pin.sym} 900 430 0 1 {name=l_N2n_s lab=vss}
-C {lab_pin.sym} 900 400 0 1 {name=l_N2n_b lab=vss}
-T {select inverter, 1 fin, static level} 840 445 0 0 0.2 0.2 {}
-C {pfet.sym} 1140 400 0 0 {name=N3a model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1160 370 0 1 {name=l_N3a_s lab=vdd}
-C {lab_pin.sym} 1120 400 0 0 {name=l_N3a_g lab=preset_sel1}
-C {lab_pin.sym} 1160 430 0 1 {name=l_N3a_d lab=low_on_p1}
-C {lab_pin.sym} 1160 400 0 1 {name=l_N3a_b lab=vdd}
-T {code 00, 4 fins drive the 600-fin select} 1100 445 0 0 0.2 0.2 {}
-C {pfet.sym} 1400 400 0 0 {name=N3b model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1420 370 0 1 {name=l_N3b_s lab=low_on_p1}
-C {lab_pin.sym} 1380 400 0 0 {name=l_N3b_g lab=preset_sel0}
-C {lab_pin.sym} 1420 430 0 1 {name=l_N3b_d lab=low_on}
-C {lab_pin.sym} 1420 400 0 1 {name=l_N3b_b lab=vdd}
-T {code 00, 4 fins drive the 600-fin select} 1360 445 0 0 0.2 0.2 {}
-C {nfet.sym} 1660 400 0 0 {name=N3c model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1680 370 0 1 {name=l_N3c_d lab=low_on}
-C {lab_pin.sym} 1640 400 0 0 {name=l_N3c_g lab=preset_sel1}
-C {lab_pin.sym} 1680 430 0 1 {name=l_N3c_s lab=vss}
-C {lab_pin.sym} 1680 400 0 1 {name=l_N3c_b lab=vss}
-T {code 00, 4 fins drive the 600-fin select} 1620 445 0 0 0.2 0.2 {}
-C {nfet.sym} 1920 400 0 0 {name=N3d model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1940 370 0 1 {name=l_N3d_d lab=low_on}
-C {lab_pin.sym} 1900 400 0 0 {name=l_N3d_g lab=preset_sel0}
-C {lab_pin.sym} 1940 430 0 1 {name=l_N3d_s lab=vss}
-C {lab_pin.sym} 1940 400 0 1 {name=l_N3d_b lab=vss}
-T {code 00, 4 fins drive the 600-fin select} 1880 445 0 0 0.2 0.2 {}
-C {pfet.sym} 100 600 0 0 {name=N4a model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 120 570 0 1 {name=l_N4a_s lab=vdd}
-C {lab_pin.sym} 80 600 0 0 {name=l_N4a_g lab=preset_sel1}
-C {lab_pin.sym} 120 630 0 1 {name=l_N4a_d lab=mid_on_p1}
-C {lab_pin.sym} 120 600 0 1 {name=l_N4a_b lab=vdd}
-T {code 01, 4 fins drive the 600-fin select} 60 645 0 0 0.2 0.2 {}
-C {pfet.sym} 360 600 0 0 {name=N4b model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 380 570 0 1 {name=l_N4b_s lab=mid_on_p1}
-C {lab_pin.sym} 340 600 0 0 {name=l_N4b_g lab=sel0b}
-C {lab_pin.sym} 380 630 0 1 {name=l_N4b_d lab=mid_on}
-C {lab_pin.sym} 380 600 0 1 {name=l_N4b_b lab=vdd}
-T {code 01, 4 fins drive the 600-fin select} 320 645 0 0 0.2 0.2 {}
-C {nfet.sym} 620 600 0 0 {name=N4c model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 640 570 0 1 {name=l_N4c_d lab=mid_on}
-C {lab_pin.sym} 600 600 0 0 {name=l_N4c_g lab=preset_sel1}
-C {lab_pin.sym} 640 630 0 1 {name=l_N4c_s lab=vss}
-C {lab_pin.sym} 640 600 0 1 {name=l_N4c_b lab=vss}
-T {code 01, 4 fins drive the 600-fin select} 580 645 0 0 0.2 0.2 {}
-C {nfet.sym} 880 600 0 0 {name=N4d model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 900 570 0 1 {name=l_N4d_d lab=mid_on}
-C {lab_pin.sym} 860 600 0 0 {name=l_N4d_g lab=sel0b}
-C {lab_pin.sym} 900 630 0 1 {name=l_N4d_s lab=vss}
-C {lab_pin.sym} 900 600 0 1 {name=l_N4d_b lab=vss}
-T {code 01, 4 fins drive the 600-fin select} 840 645 0 0 0.2 0.2 {}
-C {pfet.sym} 1140 600 0 0 {name=N5p model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1160 570 0 1 {name=l_N5p_s lab=vdd}
-C {lab_pin.sym} 1120 600 0 0 {name=l_N5p_g lab=sel1b}
-C {lab_pin.sym} 1160 630 0 1 {name=l_N5p_d lab=high_on}
-C {lab_pin.sym} 1160 600 0 1 {name=l_N5p_b lab=vdd}
-T {codes 10 and 11, 4 fins drive the 600-fin select} 1100 645 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 600 0 0 {name=N5n model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1420 570 0 1 {name=l_N5n_d lab=high_on}
-C {lab_pin.sym} 1380 600 0 0 {name=l_N5n_g lab=sel1b}
-C {lab_pin.sym} 1420 630 0 1 {name=l_N5n_s lab=vss}
-C {lab_pin.sym} 1420 600 0 1 {name=l_N5n_b lab=vss}
-T {codes 10 and 11, 4 fins drive the 600-fin select} 1360 645 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 600 0 0 {name=N6p model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1680 570 0 1 {name=l_N6p_s lab=vdd}
-C {lab_pin.sym} 1640 600 0 0 {name=l_N6p_g lab=low_on}
-C {lab_pin.sym} 1680 630 0 1 {name=l_N6p_d lab=low_b}
-C {lab_pin.sym} 1680 600 0 1 {name=l_N6p_b lab=vdd}
-T {complement for the select, 4 fins} 1620 645 0 0 0.2 0.2 {}
-C {nfet.sym} 1920 600 0 0 {name=N6n model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1940 570 0 1 {name=l_N6n_d lab=low_b}
-C {lab_pin.sym} 1900 600 0 0 {name=l_N6n_g lab=low_on}
-C {lab_pin.sym} 1940 630 0 1 {name=l_N6n_s lab=vss}
-C {lab_pin.sym} 1940 600 0 1 {name=l_N6n_b lab=vss}
-T {complement for the select, 4 fins} 1880 645 0 0 0.2 0.2 {}
-C {pfet.sym} 100 800 0 0 {name=N7p model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 120 770 0 1 {name=l_N7p_s lab=vdd}
-C {lab_pin.sym} 80 800 0 0 {name=l_N7p_g lab=mid_on}
-C {lab_pin.sym} 120 830 0 1 {name=l_N7p_d lab=mid_b}
-C {lab_pin.sym} 120 800 0 1 {name=l_N7p_b lab=vdd}
-T {complement for the select, 4 fins} 60 845 0 0 0.2 0.2 {}
-C {nfet.sym} 360 800 0 0 {name=N7n model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 380 770 0 1 {name=l_N7n_d lab=mid_b}
-C {lab_pin.sym} 340 800 0 0 {name=l_N7n_g lab=mid_on}
-C {lab_pin.sym} 380 830 0 1 {name=l_N7n_s lab=vss}
-C {lab_pin.sym} 380 800 0 1 {name=l_N7n_b lab=vss}
-T {complement for the select, 4 fins} 320 845 0 0 0.2 0.2 {}
-C {pfet.sym} 620 800 0 0 {name=N8p model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 640 770 0 1 {name=l_N8p_s lab=vdd}
-C {lab_pin.sym} 600 800 0 0 {name=l_N8p_g lab=high_on}
-C {lab_pin.sym} 640 830 0 1 {name=l_N8p_d lab=high_b}
-C {lab_pin.sym} 640 800 0 1 {name=l_N8p_b lab=vdd}
-T {complement for the select, 4 fins} 580 845 0 0 0.2 0.2 {}
-C {nfet.sym} 880 800 0 0 {name=N8n model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 900 770 0 1 {name=l_N8n_d lab=high_b}
-C {lab_pin.sym} 860 800 0 0 {name=l_N8n_g lab=high_on}
-C {lab_pin.sym} 900 830 0 1 {name=l_N8n_s lab=vss}
-C {lab_pin.sym} 900 800 0 1 {name=l_N8n_b lab=vss}
-T {complement for the select, 4 fins} 840 845 0 0 0.2 0.2 {}
-C {pfet.sym} 1140 800 0 0 {name=N9p model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1160 770 0 1 {name=l_N9p_s lab=vdd}
-C {lab_pin.sym} 1120 800 0 0 {name=l_N9p_g lab=preset_en}
-C {lab_pin.sym} 1160 830 0 1 {name=l_N9p_d lab=enable_b}
-C {lab_pin.sym} 1160 800 0 1 {name=l_N9p_b lab=vdd}
-T {complement for the preset switch, 4 fins} 1100 845 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 800 0 0 {name=N9n model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1420 770 0 1 {name=l_N9n_d lab=enable_b}
-C {lab_pin.sym} 1380 800 0 0 {name=l_N9n_g lab=preset_en}
-C {lab_pin.sym} 1420 830 0 1 {name=l_N9n_s lab=vss}
-C {lab_pin.sym} 1420 800 0 1 {name=l_N9n_b lab=vss}
-T {complement for the preset switch, 4 fins} 1360 845 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 800 0 0 {name=N10p model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1680 770 0 1 {name=l_N10p_s lab=vdd}
-C {lab_pin.sym} 1640 800 0 0 {name=l_N10p_g lab=enable_b}
-C {lab_pin.sym} 1680 830 0 1 {name=l_N10p_d lab=enable_on}
-C {lab_pin.sym} 1680 800 0 1 {name=l_N10p_b lab=vdd}
-T {drives the preset switch, 4 fins} 1620 845 0 0 0.2 0.2 {}
-C {nfet.sym} 1920 800 0 0 {name=N10n model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 1940 770 0 1 {name=l_N10n_d lab=enable_on}
-C {lab_pin.sym} 1900 800 0 0 {name=l_N10n_g lab=enable_b}
-C {lab_pin.sym} 1940 830 0 1 {name=l_N10n_s lab=vss}
-C {lab_pin.sym} 1940 800 0 1 {name=l_N10n_b lab=vss}
-T {drives the preset switch, 4 fins} 1880 845 0 0 0.2 0.2 {}
-T {Preset switch and tap select} 60 910 0 0 0.4 0.4 {}
-C {nfet.sym} 100 1000 0 0 {name=N11n model=nmos_lvt nfin=100 l=20n}
-C {lab_pin.sym} 120 970 0 1 {name=l_N11n_d lab=vint}
-C {lab_pin.sym} 80 1000 0 0 {name=l_N11n_g lab=enable_on}
-C {lab_pin.sym} 120 1030 0 1 {name=l_N11n_s lab=bus}
-C {lab_pin.sym} 120 1000 0 1 {name=l_N11n_b lab=vss}
-T {preset switch, 100 fins set settling against leakage} 60 1045 0 0 0.2 0.2 {}
-C {pfet.sym} 360 1000 0 0 {name=N11p model=pmos_lvt nfin=100 l=20n}
-C {lab_pin.sym} 380 970 0 1 {name=l_N11p_s lab=bus}
-C {lab_pin.sym} 340 1000 0 0 {name=l_N11p_g lab=enable_b}
-C {lab_pin.sym} 380 1030 0 1 {name=l_N11p_d lab=vint}
-C {lab_pin.sym} 380 1000 0 1 {name=l_N11p_b lab=vdd}
-T {preset switch, 100 fins set settling against leakage} 320 1045 0 0 0.2 0.2 {}
-C {nfet.sym} 620 1000 0 0 {name=N12n model=nmos_lvt nfin=600 l=20n}
-C {lab_pin.sym} 640 970 0 1 {name=l_N12n_d lab=bus}
-C {lab_pin.sym} 600 1000 0 0 {name=l_N12n_g lab=low_on}
-C {lab_pin.sym} 640 1030 0 1 {name=l_N12n_s lab=tap_low}
-C {lab_pin.sym} 640 1000 0 1 {name=l_N12n_b lab=vss}
-T {tap select, 600 fins, off vint, so size costs no leakage} 580 1045 0 0 0.2 0.2 {}
-C {pfet.sym} 880 1000 0 0 {name=N12p model=pmos_lvt nfin=600 l=20n}
-C {lab_pin.sym} 900 970 0 1 {name=l_N12p_s lab=tap_low}
-C {lab_pin.sym} 860 1000 0 0 {name=l_N12p_g lab=low_b}
-C {lab_pin.sym} 900 1030 0 1 {name=l_N12p_d lab=bus}
-C {lab_pin.sym} 900 1000 0 1 {name=l_N12p_b lab=vdd}
-T {tap select, 600 fins, off vint, so size costs no leakage} 840 1045 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 1000 0 0 {name=N13n model=nmos_lvt nfin=600 l=20n}
-C {lab_pin.sym} 1160 970 0 1 {name=l_N13n_d lab=bus}
-C {lab_pin.sym} 1120 1000 0 0 {name=l_N13n_g lab=mid_on}
-C {lab_pin.sym} 1160 1030 0 1 {name=l_N13n_s lab=tap_mid}
-C {lab_pin.sym} 1160 1000 0 1 {name=l_N13n_b lab=vss}
-T {tap select, 600 fins, off vint, so size costs no leakage} 1100 1045 0 0 0.2 0.2 {}
-C {pfet.sym} 1400 1000 0 0 {name=N13p model=pmos_lvt nfin=600 l=20n}
-C {lab_pin.sym} 1420 970 0 1 {name=l_N13p_s lab=tap_mid}
-C {lab_pin.sym} 1380 1000 0 0 {name=l_N13p_g lab=mid_b}
-C {lab_pin.sym} 1420 1030 0 1 {name=l_N13p_d lab=bus}
-C {lab_pin.sym} 1420 1000 0 1 {name=l_N13p_b lab=vdd}
-T {tap select, 600 fins, off vint, so size costs no leakage} 1360 1045 0 0 0.2 0.2 {}
-C {nfet.sym} 1660 1000 0 0 {name=N14n model=nmos_lvt nfin=600 l=20n}
-C {lab_pin.sym} 1680 970 0 1 {name=l_N14n_d lab=bus}
-C {lab_pin.sym} 1640 1000 0 0 {name=l_N14n_g lab=high_on}
-C {lab_pin.sym} 1680 1030 0 1 {name=l_N14n_s lab=tap_high}
-C {lab_pin.sym} 1680 1000 0 1 {name=l_N14n_b lab=vss}
-T {tap select, 600 fins, off vint, so size costs no leakage} 1620 1045 0 0 0.2 0.2 {}
-C {pfet.sym} 1920 1000 0 0 {name=N14p model=pmos_lvt nfin=600 l=20n}
-C {lab_pin.sym} 1940 970 0 1 {name=l_N14p_s lab=tap_high}
-C {lab_pin.sym} 1900 1000 0 0 {name=l_N14p_g lab=high_b}
-C {lab_pin.sym} 1940 1030 0 1 {name=l_N14p_d lab=bus}
-C {lab_pin.sym} 1940 1000 0 1 {name=l_N14p_b lab=vdd}
-T {tap select, 600 fins, off vint, so size costs no leakage} 1880 1045 0 0 0.2 0.2 {}
+T {Tap decode} 40 -1170 0 0 0.3 0.3 {}
+T {1 fin: static level} 160 -905 0 0 0.2 0.2 {}
+T {4 fins drive the 600-fin select} 400 -905 0 0 0.2 0.2 {}
+T {Preset enable} 40 -430 0 0 0.3 0.3 {}
+T {4 fins drive the 100-fin switch} 40 -400 0 0 0.2 0.2 {}
+T {Preset switch} 1060 -1010 0 0 0.3 0.3 {}
+T {100 fins: settling
+against leakage} 1060 -970 0 0 0.2 0.2 {}
+T {Tap select} 1340 -1170 0 0 0.3 0.3 {}
+T {600 fins, off vint,
+so size costs no leakage} 1340 -1130 0 0 0.2 0.2 {}
+T {Preset ladder} 1600 -1190 0 0 0.3 0.3 {}
+T {unit 47 Ohm, sets the preset settling} 1600 -1150 0 0 0.2 0.2 {}
+T {12 units} 1570 -1090 0 0 0.2 0.2 {}
+T {2 units to the 0.40 V tap} 1570 -890 0 0 0.2 0.2 {}
+T {1 unit to vdd/2} 1570 -690 0 0 0.2 0.2 {}
+T {3 units to the 0.325 V tap} 1570 -490 0 0 0.2 0.2 {}
+T {10 units to the 0.25 V tap} 1570 -290 0 0 0.2 0.2 {}
+T {Filter} 1720 -1060 0 0 0.3 0.3 {}
+T {with the 329 Ohm of the
+tap, the port sees 10k} 1850 -860 0 0 0.2 0.2 {}
+T {pole near 240 MHz,
+above the loop band} 1730 -700 0 0 0.2 0.2 {}
+T {ripple pole at 7
+times the crossover} 2195 -885 0 0 0.2 0.2 {}
+N -40 -1200 1560 -1200 {lab=vdd}
+N 0 -1200 0 -360 {lab=vdd}
+N 0 -1080 620 -1080 {lab=vdd}
+N 0 -840 620 -840 {lab=vdd}
+N 0 -600 620 -600 {lab=vdd}
+N 0 -360 440 -360 {lab=vdd}
+N -40 -200 2180 -200 {lab=vss}
+N 820 -920 820 -200 {lab=vss}
+N 200 -920 820 -920 {lab=vss}
+N 200 -680 820 -680 {lab=vss}
+N 440 -440 820 -440 {lab=vss}
+N 940 -800 1140 -800 {lab=vint}
+N 1020 -800 1020 -630 {lab=vint}
+N 1020 -570 1020 -200 {lab=vss}
+N 1180 -840 1180 -860 {lab=enable_b}
+N 1210 -840 1210 -860 {lab=vdd}
+N 1180 -760 1180 -740 {lab=enable_on}
+N 1210 -760 1210 -740 {lab=vss}
+N 1220 -800 1300 -800 {lab=bus}
+N 1300 -1000 1300 -400 {lab=bus}
+N 1300 -1000 1340 -1000 {lab=bus}
+N 1300 -600 1340 -600 {lab=bus}
+N 1300 -400 1340 -400 {lab=bus}
+N 1380 -1040 1380 -1060 {lab=high_b}
+N 1410 -1040 1410 -1060 {lab=vdd}
+N 1380 -960 1380 -940 {lab=high_on}
+N 1410 -960 1410 -940 {lab=vss}
+N 1380 -640 1380 -660 {lab=mid_b}
+N 1410 -640 1410 -660 {lab=vdd}
+N 1380 -560 1380 -540 {lab=mid_on}
+N 1410 -560 1410 -540 {lab=vss}
+N 1380 -440 1380 -460 {lab=low_b}
+N 1410 -440 1410 -460 {lab=vdd}
+N 1380 -360 1380 -340 {lab=low_on}
+N 1410 -360 1410 -340 {lab=vss}
+N 1420 -1000 1560 -1000 {lab=tap_high}
+N 1420 -600 1560 -600 {lab=tap_mid}
+N 1420 -400 1560 -400 {lab=tap_low}
+N 1560 -1200 1560 -1130 {lab=vdd}
+N 1560 -1070 1560 -930 {lab=tap_high}
+N 1560 -870 1560 -730 {lab=vprop_ref}
+N 1560 -670 1560 -530 {lab=tap_mid}
+N 1560 -470 1560 -330 {lab=tap_low}
+N 1560 -270 1560 -200 {lab=vss}
+N 1560 -800 1840 -800 {lab=vprop_ref}
+N 1720 -800 1720 -770 {lab=vprop_ref}
+N 1720 -710 1720 -200 {lab=vss}
+N 1840 -840 1840 -800 {lab=vprop_ref}
+N 1840 -900 1840 -960 {lab=vprop}
+N 1840 -960 2260 -960 {lab=vprop}
+N 2180 -960 2180 -930 {lab=vprop}
+N 2180 -870 2180 -200 {lab=vss}
+N 120 -1000 160 -1000 {lab=preset_sel1}
+N 240 -1000 400 -1000 {lab=sel1b}
+N 480 -1000 580 -1000 {lab=high_on}
+N 660 -1000 720 -1000 {lab=high_b}
+N 200 -1040 200 -1080 {lab=vdd}
+N 440 -1040 440 -1080 {lab=vdd}
+N 620 -1040 620 -1080 {lab=vdd}
+N 200 -960 200 -920 {lab=vss}
+N 440 -960 440 -920 {lab=vss}
+N 620 -960 620 -920 {lab=vss}
+N 120 -760 160 -760 {lab=preset_sel0}
+N 240 -760 280 -760 {lab=sel0b}
+N 280 -760 280 -740 {lab=sel0b}
+N 280 -740 380 -740 {lab=sel0b}
+N 500 -760 580 -760 {lab=mid_on}
+N 660 -760 720 -760 {lab=mid_b}
+N 200 -800 200 -840 {lab=vdd}
+N 440 -800 440 -840 {lab=vdd}
+N 620 -800 620 -840 {lab=vdd}
+N 200 -720 200 -680 {lab=vss}
+N 440 -720 440 -680 {lab=vss}
+N 620 -720 620 -680 {lab=vss}
+N 160 -540 380 -540 {lab=preset_sel1}
+N 160 -500 380 -500 {lab=preset_sel0}
+N 500 -520 580 -520 {lab=low_on}
+N 660 -520 720 -520 {lab=low_b}
+N 440 -560 440 -600 {lab=vdd}
+N 620 -560 620 -600 {lab=vdd}
+N 440 -480 440 -440 {lab=vss}
+N 620 -480 620 -440 {lab=vss}
+N 120 -280 160 -280 {lab=preset_en}
+N 240 -280 400 -280 {lab=enable_b}
+N 480 -280 540 -280 {lab=enable_on}
+N 200 -320 200 -360 {lab=vdd}
+N 440 -320 440 -360 {lab=vdd}
+N 200 -240 200 -200 {lab=vss}
+N 440 -240 440 -200 {lab=vss}
+C {cap.sym} 1020 -600 0 0 {name=Cintegral value=40p}
+C {res.sym} 1840 -870 0 0 {name=Rproportional value=9.671k}
+C {cap.sym} 2180 -900 0 0 {name=Cripple value=0.4p}
+C {cap.sym} 1720 -740 0 0 {name=Cdecoupling value=2p}
+C {res.sym} 1560 -300 0 0 {name=Rground value=470}
+C {res.sym} 1560 -500 0 0 {name=Rlow_mid value=141}
+C {res.sym} 1560 -700 0 0 {name=Rmid_reference value=47}
+C {res.sym} 1560 -900 0 0 {name=Rreference_high value=94}
+C {res.sym} 1560 -1100 0 0 {name=Rsupply value=564}
+C {lpf_inverter.sym} 200 -1000 0 0 {name=xsel1_inverter fins=1}
+C {lpf_inverter.sym} 200 -760 0 0 {name=xsel0_inverter fins=1}
+C {lpf_nor.sym} 440 -520 0 0 {name=xlow_decode fins=4}
+C {lpf_nor.sym} 440 -760 0 0 {name=xmid_decode fins=4}
+C {lpf_inverter.sym} 440 -1000 0 0 {name=xhigh_decode fins=4}
+C {lpf_inverter.sym} 620 -520 0 0 {name=xlow_complement fins=4}
+C {lpf_inverter.sym} 620 -760 0 0 {name=xmid_complement fins=4}
+C {lpf_inverter.sym} 620 -1000 0 0 {name=xhigh_complement fins=4}
+C {lpf_inverter.sym} 200 -280 0 0 {name=xenable_inverter fins=4}
+C {lpf_inverter.sym} 440 -280 0 0 {name=xenable_buffer fins=4}
+C {lpf_transmission_gate.sym} 1180 -800 0 0 {name=xpreset fins=100}
+C {lpf_transmission_gate.sym} 1380 -400 0 0 {name=xlow_select fins=600}
+C {lpf_transmission_gate.sym} 1380 -600 0 0 {name=xmid_select fins=600}
+C {lpf_transmission_gate.sym} 1380 -1000 0 0 {name=xhigh_select fins=600}
+C {iopin.sym} 940 -800 2 0 {name=p1 lab=vint}
+C {iopin.sym} 2260 -960 0 0 {name=p2 lab=vprop}
+C {ipin.sym} 120 -280 0 0 {name=p3 lab=preset_en}
+C {ipin.sym} 160 -540 0 0 {name=p4 lab=preset_sel1}
+C {ipin.sym} 160 -500 0 0 {name=p5 lab=preset_sel0}
+C {iopin.sym} -40 -1200 2 0 {name=p6 lab=vdd}
+C {iopin.sym} -40 -200 2 0 {name=p7 lab=vss}
+C {lab_pin.sym} 1180 -860 0 0 {name=l1 lab=enable_b}
+C {lab_pin.sym} 1210 -860 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 1180 -740 0 0 {name=l3 lab=enable_on}
+C {lab_pin.sym} 1210 -740 0 1 {name=l4 lab=vss}
+C {lab_wire.sym} 1290 -800 0 0 {name=l5 lab=bus}
+C {lab_pin.sym} 1380 -1060 0 0 {name=l6 lab=high_b}
+C {lab_pin.sym} 1410 -1060 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 1380 -940 0 0 {name=l8 lab=high_on}
+C {lab_pin.sym} 1410 -940 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 1380 -660 0 0 {name=l10 lab=mid_b}
+C {lab_pin.sym} 1410 -660 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 1380 -540 0 0 {name=l12 lab=mid_on}
+C {lab_pin.sym} 1410 -540 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 1380 -460 0 0 {name=l14 lab=low_b}
+C {lab_pin.sym} 1410 -460 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1380 -340 0 0 {name=l16 lab=low_on}
+C {lab_pin.sym} 1410 -340 0 1 {name=l17 lab=vss}
+C {lab_wire.sym} 1550 -1000 0 0 {name=l18 lab=tap_high}
+C {lab_wire.sym} 1550 -600 0 0 {name=l19 lab=tap_mid}
+C {lab_wire.sym} 1550 -400 0 0 {name=l20 lab=tap_low}
+C {lab_wire.sym} 1700 -800 0 0 {name=l21 lab=vprop_ref}
+C {lab_pin.sym} 120 -1000 0 0 {name=l22 lab=preset_sel1}
+C {lab_wire.sym} 330 -1000 0 0 {name=l23 lab=sel1b}
+C {lab_wire.sym} 570 -1000 0 0 {name=l24 lab=high_on}
+C {lab_pin.sym} 720 -1000 0 1 {name=l25 lab=high_b}
+C {lab_pin.sym} 120 -760 0 0 {name=l26 lab=preset_sel0}
+C {lab_wire.sym} 350 -740 0 0 {name=l27 lab=sel0b}
+C {lab_pin.sym} 380 -780 0 0 {name=l28 lab=preset_sel1}
+C {lab_wire.sym} 570 -760 0 0 {name=l29 lab=mid_on}
+C {lab_pin.sym} 720 -760 0 1 {name=l30 lab=mid_b}
+C {lab_wire.sym} 570 -520 0 0 {name=l31 lab=low_on}
+C {lab_pin.sym} 720 -520 0 1 {name=l32 lab=low_b}
+C {lab_wire.sym} 330 -280 0 0 {name=l33 lab=enable_b}
+C {lab_pin.sym} 540 -280 0 1 {name=l34 lab=enable_on}
