@@ -1,16 +1,16 @@
 # Loop filter
 
-The loop filter holds the integral capacitor Ci = 40 pF from `vint` to vss, the proportional resistor from `vprop` to `vprop_ref`, and the ripple capacitor Cp = 0.4 pF from `vprop` to vss. It also holds the preset that the sequencer uses to park `vint` at 0.25, 0.325 or 0.40 V before the pumps are enabled. Resistors and capacitors are the ideal kit passives, so the corner's spread (rscale, cscale) applies to each.
+The loop filter holds the integral capacitor Ci = 40 pF (Cintegral) from `vint` to vss, the proportional resistor Rproportional from `vprop` to `vprop_ref`, and the ripple capacitor Cp = 0.4 pF (Cripple) from `vprop` to vss. It also holds the preset that the sequencer uses to park `vint` at 0.25, 0.325 or 0.40 V before the pumps are enabled. The passives are the ideal kit ones, so the corner's spread (rscale, cscale) applies to each.
 
-A resistor ladder of 28 units of 47 Ohm (1316 Ohm in all) runs from vdd to vss. Counted from vss, its segments are 10, 3, 1, 2 and 12 units, which put taps at 0.25, 0.325, 0.35 and 0.40 V at 0.7 V. Every tap is a fixed fraction of vdd. The 0.35 V tap is `vprop_ref`. Its Thevenin resistance of 329 Ohm is in series with the 9.671 kOhm resistor, so the port sees 10.0 kOhm, and both scale with rscale. A 2 pF capacitor decouples `vprop_ref`. With the 329 Ohm it makes a pole near 240 MHz, above the ripple pole (40 MHz), so the resistance seen at `vprop` stays flat through the loop band.
+A ladder of 28 units of 47 Ohm runs from vdd to vss. Counted from vss, its segments are 10, 3, 1, 2 and 12 units, which put taps at 0.25, 0.325, 0.35 and 0.40 V at 0.7 V, each a fixed fraction of vdd. The 0.35 V tap is `vprop_ref`. Its Thevenin resistance of 329 Ohm adds to the 9.671 kOhm of Rproportional, so the port sees Rp = 10.0 kOhm, and Cdecoupling (2 pF) puts the tap's pole near 240 MHz, far above the ripple pole at 40 MHz. A divider of its own for `vprop_ref` would double the ladder's power or, if weak, add a pole-zero pair near the integral zero that a single Rp in the loop model cannot describe.
 
-We take `vprop_ref` from the preset ladder instead of a divider of its own. A separate divider as stiff as this tap would double the ladder's power. A weak one, for example 5 kOhm with a large decoupling capacitor, would add several kOhm to Rp near the integral zero (about 550 kHz) and put a pole-zero pair into the proportional path, which a single Rp in the loop model cannot describe. The preset current moves `vprop_ref` only while `vint` settles, and in lock the ladder carries no signal current from `vint`.
+One transmission gate of 100 n and 100 p fins (xpreset) connects `vint` to an internal `bus` while `preset_en` is high. Three tap-select gates of 600 fins each connect the bus to the tap chosen by `preset_sel1` and `preset_sel0`, decoded by two 4-fin NOR gates (codes 00 and 01) and an inverter of `sel1b` (codes 10 and 11). Four-fin inverters make the complements for the PMOS devices. The selection follows `preset_sel` alone, so the bus stays on its tap while the preset is open. The preset switch is the only transistor on `vint`, and in lock its gates sit at the rails with `vint` and the bus between 0.2 and 0.45 V. The select gates leak only between the taps and the bus, which the ladder holds. An earlier cut with one switch on every tap leaked too much (Preset leakage with one switch per tap, in the failure notes).
 
-One preset switch, a transmission gate of 100 n and 100 p fins, connects `vint` to an internal bus while `preset_en` is high. Three tap-select gates of 600 n and 600 p fins each connect the bus to the tap chosen by `preset_sel1` and `preset_sel0`. The selection is decoded from `preset_sel` alone, so the bus stays on the selected tap while the preset is open. The preset switch is the only transistor on `vint`. In lock, its devices are held past cut-off at mid-rail (the NMOS gate at vss and the PMOS gate at vdd, with `vint` and the bus between 0.2 and 0.45 V), and its Vds is the distance between `vint` and the selected tap. The tap-select gates leak only between the taps and the bus, which the ladder holds.
+The settling time constant is Ci times the sum of the preset switch, the select gate and the tap's Thevenin resistance (up to 390 Ohm at ss, with rscale 1.2), and settling from 0.20 V to the 0.40 V tap within 1 mV takes 5.3 of them. A wider preset switch would settle faster but leaks in proportion to its width. With 300-fin select gates and a 51 Ohm unit the preset took 135.6 ns at ss (benches/lpf.py on the schematic netlist of that sizing). The select gates, which are off `vint`, therefore went to 600 fins and the unit to 47 Ohm, which raised the ladder's power at tt from 343 uW (vdd squared over the 51 Ohm ladder) to the 372 uW measured below.
 
-The settling time constant is Ci times the sum of the preset switch (about 135 Ohm at ss), the select gate (about 22 Ohm) and the tap's Thevenin resistance (up to 390 Ohm at ss, with rscale 1.2). From 0.20 V to the 0.40 V tap, settling to 1 mV takes ln(200) = 5.3 time constants, which is what sizes the switch and the ladder. A larger switch settles faster, but its leakage grows with its width, and a stiffer ladder costs power in lock. At ss the off switch leaks about 5 pA per fin pair with 0.2 V across it. At tt and ff it leaks about 1.2 pA per fin pair at 0.45 V whatever the voltage across it, mostly from the drain to the body, with a little gate current.
+![Loop filter schematic](schematics/lpf.png)
 
-The leaf is captured in analog/leaves/lpf.sch.
+The decode and enable logic is drawn as rows of the cells lpf_inverter and lpf_nor, and the four switches as lpf_transmission_gate cells. The nets the benches set or read, from `sel1b` to `enable_on` and the taps, stay at the leaf's top level. The flattened leaf has 41 elements and 23 loaded nets.
 
 ## Ports
 
@@ -28,16 +28,15 @@ The leaf is captured in analog/leaves/lpf.sch.
 |---|---|
 | 00 | 0.25 V |
 | 01 | 0.325 V |
-| 10 | 0.40 V |
-| 11 | 0.40 V |
+| 10, 11 | 0.40 V |
 
 ## Bench
 
-benches/lpf.py starts `vint` at 0.20 V and at 0.45 V (.ic) and raises `preset_en` through a kit INVx2_ASAP7_75t_L driven by a PULSE with 20 ps edges, for each of the codes 00, 01 and 10. It takes the unloaded tap voltage just before the enable as the target and reports the worst time from the enable's rising edge until `vint` stays within 1 mV of it. The enable falls after 250 ns, and the change of `vint` from just before the release to 50 ns after it is reported as release_step_uv. Off-switch leakage is the current of a 0 V meter between a source that holds `vint` at 0.20 or 0.45 V and the port, with `preset_en` low, for every code. Positive leakage flows out of `vint`. The port values come from one AC point at 5.5 MHz, near the crossover: Ci from the admittance at `vint`, and Rp and Cp as a parallel resistor and capacitor from the admittance at `vprop`. vprop_ref_v is the operating point of `vprop`, and lpf_power_uw is the power drawn from vdd with the preset open.
+benches/lpf.py starts `vint` at 0.20 and at 0.45 V and raises `preset_en` through a kit INVx2_ASAP7_75t_L for the codes 00, 01 and 10. It reports the worst time from the enable's edge until `vint` stays within 1 mV of the unloaded tap, and the step of `vint` in the 50 ns after the enable falls at 250 ns. Leakage is the current out of `vint`, held at 0.20 or 0.45 V with `preset_en` low, for every code. Ci, Rp and Cp come from the port admittances at 5.5 MHz, near the crossover, and the power is drawn with the preset open. The leakage and port decks hold one instance each, with .nodeset on the decode nodes, because ngspice met a singular matrix in the decode or the select devices with several instances in one deck.
 
 ## Results
 
-Every figure below is from benches/lpf.py on the schematic netlist (build/netlist/lpf.spice), one run at each corner (`CORNER=tt|ss|ff python3 benches/lpf.py`).
+Every figure below is from one run of `make lpf-bench CORNER=tt|ss|ff` on the schematic netlist built from the drawn leaf.
 
 | Figure | tt | ss | ff | Requirement |
 |---|---|---|---|---|
@@ -53,9 +52,9 @@ Every figure below is from benches/lpf.py on the schematic netlist (build/netlis
 | vprop_ref_v | 0.3500 | 0.3325 | 0.3675 | vdd / 2 |
 | lpf_power_uw | 372 | 280 | 513 | |
 
-The worst settling case at every corner is the 0.40 V tap from 0.20 V. The worst leakage is at `vint` = 0.45 V with code 00, where the switch sees the full 0.21 V to the 0.2375 V tap. With the nearest tap selected, the ss leakage at 0.45 V is 0.37 nA, and at 0.20 V it is between -0.14 and -0.27 nA for the three taps. The ladder's 372 uW at tt is the largest part of the 0.8 mW that the architecture allows for the pumps, their bias, the ladder and the dump buffer.
+The worst settling case is the 0.40 V tap from 0.20 V, and the worst leakage is at `vint` = 0.45 V with code 00. The ladder's 372 uW at tt is the largest part of the 0.8 mW that the architecture allows for the pumps, their bias, the ladder and the dump buffer.
 
-The same bench was also run once at crossings of the corners, with the models, temperature, supply and passive spread set through its header (schematic netlist, outside CI):
+One run of the same bench at each crossing below, on the schematic netlist outside CI, set the models, temperature, supply and passive spread through its header.
 
 | Crossing | preset_settle_ns | leak_na | lpf_power_uw |
 |---|---|---|---|
@@ -66,4 +65,4 @@ The same bench was also run once at crossings of the corners, with the models, t
 | ff, 105 C, 0.665 V, fast passives | 65.8 | 0.909 | 420 |
 | ff, -40 C, 0.735 V, slow passives | 110.7 | 0.169 | 342 |
 
-Fast devices at 105 C give the highest leakage, 0.91 nA at `vint` = 0.45 V with code 00. It is inside the 2 nA but uses almost half of it.
+Fast devices at 105 C leak most, 0.91 nA, almost half of the 2 nA allowed.
