@@ -3,12 +3,13 @@
 xschem select_all
 lassign [xschem get bbox_selected] left top right bottom
 xschem unselect_all
-set side [expr {0.25 * ($right - $left) + 300}]
+set side 400
 set left [expr {$left - $side}]
 set right [expr {$right + $side}]
-set top [expr {$top - 150}]
-set bottom [expr {$bottom + 150}]
-set width [expr {int(min(2000, $right - $left))}]
+set top [expr {$top - 300}]
+set bottom [expr {$bottom + 200}]
+# 0.7 pixels a unit, at most 2400 pixels before the crop
+set width [expr {int(min(2400, 0.7 * ($right - $left)))}]
 set height [expr {int($width * ($bottom - $top) / ($right - $left))}]
 xschem print svg $::env(PICTURE) $width $height $left $top $right $bottom
 exit
