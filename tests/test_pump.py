@@ -243,18 +243,27 @@ def test_every_pump_device_has_the_one_gate_length():
         assert lengths == {"l=20n"}, f"{leaf}: {lengths}"
 
 
-def test_stacks_are_series_devices_with_tied_gates():
-    import sys
-    sys.path.insert(0, str(ROOT / "scripts" / "schematics"))
-    from cp_int import stack
-    from draw import pfet
-    devices = stack(pfet, "Nsource", "out", "bias", "vdd", "vdd", 8, "test", height=3)
-    chain = [(device.pins["s"], device.pins["d"]) for device in devices]
-    assert chain[0][0] == "vdd" and chain[-1][1] == "out"
-    assert all(first[1] == second[0] for first, second in zip(chain, chain[1:]))
-    assert {device.pins["g"] for device in devices} == {"bias"}
-    assert {device.attributes["nfin"] for device in devices} == {8}
-    assert {device.attributes["l"] for device in devices} == {"20n"}
+@pytest.mark.parametrize("stack, source, drain, gate, fins", [
+    ("Nsource_up", "vdd", "xup", "ibias_int", 288),
+    ("Nsource_dn", "vss", "xdn", "nbias", 288),
+    ("Nbuffer_tail_p", "vdd", "buffer_tail_p", "ibias_int", 24),
+])
+def test_stacks_are_series_devices_with_tied_gates(stack, source, drain, gate, fins):
+    # device lines: name d g s b model nfin= l=
+    lines = [line.split() for line in (spice.NETLISTS / "cp_int.spice").read_text().splitlines()]
+    devices = [words for words in lines if words and words[0].startswith(f"{stack}_")]
+    assert len(devices) in (2, 6)
+    # follow the chain from the source: each device's drain is the next one's source
+    chain, net = [], source
+    while len(chain) < len(devices):
+        following = [words for words in devices if words[3] == net and words not in chain]
+        assert len(following) == 1, f"{stack}: {len(following)} devices with their source on {net}"
+        chain.append(following[0])
+        net = following[0][1]
+    assert net == drain
+    assert {words[2] for words in chain} == {gate}
+    assert {words[6] for words in chain} == {f"nfin={fins}"}
+    assert {words[7] for words in chain} == {"l=20n"}
 
 
 def write_transient(path, up_lead, up_trail, dn_lead, dn_trail, up_current, dn_current, idle=0.0, vdd=0.7,
