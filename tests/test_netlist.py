@@ -190,3 +190,27 @@ def test_a_net_without_its_load_is_found():
     text = netlist.convert(XSCHEM_OUTPUT, "leaf", "cwire_leaf")
     loads, nets = loads_and_nets(text.replace("Cwire3 mid vss {cwire_leaf}\n", ""))
     assert nets - {"vss"} - set(loads) == {"mid"}
+
+
+WHOLE_WORD = re.compile(r"^[a-z][a-z0-9_]*$", re.I)
+
+
+def badly_named(text):
+    """Elements whose name after the first letter, or nets whose name, is not a word."""
+    bad = []
+    for line in flat_lines(text):
+        words = line.split()
+        if words[0].startswith("Cwire"):
+            continue
+        pins = words[1:5] if words[0][0].upper() == "N" else words[1:3]
+        bad += [name for name in [words[0][1:]] + pins if not WHOLE_WORD.match(name)]
+    return bad
+
+
+def test_names_that_are_not_words_are_found():
+    assert badly_named("R0 a b {1k*rscale}\nNpull_up out 1in vdd vdd pmos_lvt nfin=1 l=20n\n") == ["0", "1in"]
+
+
+@pytest.mark.parametrize("leaf", LEAVES)
+def test_built_leaves_use_whole_word_names(leaf):
+    assert badly_named((ROOT / "build" / "netlist" / f"{leaf}.spice").read_text()) == []
