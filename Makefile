@@ -10,13 +10,9 @@ export CORNER
 
 include mk/logic.mk mk/model.mk mk/budget.mk
 
-.PHONY: all schematics netlist compare-leaves pictures test loop loop-bench pump-bench frontend-bench vco-bench buffer-bench div-bench pfd-bench lpf-bench plots signoff clean
+.PHONY: all netlist compare-leaves pictures test loop loop-bench pump-bench frontend-bench vco-bench buffer-bench div-bench pfd-bench lpf-bench plots signoff clean
 
 all: netlist
-
-# redraw the leaves that scripts/schematics draws
-schematics:
-	for leaf in $(LEAVES); do $(PYTHON) scripts/schematics/$$leaf.py || exit 1; done
 
 netlist: $(NETLISTS)
 

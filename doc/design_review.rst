@@ -338,3 +338,16 @@ read against the files and the model bench's runs.
        started with the supply on): 32.2 minutes and 135.7 CPU-minutes, SIGNOFF OPEN with the
        three faults caught. CPU met; wall time stays in check.bench_times after three recorded
        attempts (doc/failure_ci_time.md).
+   * - W13
+     - Stale documents: the dividers' document gave the ff test speeds as 12.5 and 3.1 GHz where
+       benches/div.py runs 14.5 and 3.6 GHz; the pump notes said the sense pair stays at 8 fins
+       where the netlist has 24; the loop runs kept the first loop's drifts of -10.1, +28.1 and
+       -6.6 ps beside today's hold figures without naming their netlists.
+     - low
+     - The dividers' bench table gives the frequencies of benches/div.py, and the ss and ff
+       columns name the revision and frequencies that made them; the pump notes were merged
+       into the pump document and its failure notes, which give the 24-fin sense pair; the old
+       drifts stand only in the loop start failure note, named as the first sign-off run on the
+       netlists of 3a0ed06.
+     - Reading: doc/div.md, doc/pump.md, doc/failure_pump_source_slope.md,
+       doc/failure_loop_start.md and doc/loop.md against benches/div.py and the built netlists.

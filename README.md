@@ -37,7 +37,7 @@ The control logic txpll_ctrl starts the PLL, searches the band, measures Kv, tri
 | loop bench and `make loop` | benches/loop.py, benches/loop_full.py, pllsim/loop.py | [Loop bench](doc/loop.md) |
 | co-simulation of the logic | rtl/cosim/txpll_cosim.v, pllsim/cosim.py | [Control logic in the transistor decks](doc/cosim.md) |
 
-The upper level analog/txpll.sp is hand-written SPICE, and `make netlist` netlists every leaf with xschem (scripts/netlist.py), with a wire load of 0.15 fF (cwire_BLOCK) on every leaf net. The leaves are still written by scripts/schematics rather than drawn (pending as schematic.drawn). Each design failure has a note with its cause and fix (doc/failure_*.md), and doc/design_review.rst keeps every review finding with the run that covers it.
+The leaves are xschem schematics, drawn and wired, with their repeated cells and the series stacks of 20 nm devices in analog/cells. The upper level analog/txpll.sp is hand-written SPICE. `make netlist` netlists every leaf with xschem and flattens its cells into it (scripts/netlist.py), with one wire load of 0.15 fF (cwire_BLOCK) on every net of the flattened leaf. `make compare-leaves REFERENCE=folder` matches each built leaf against another build of it with netgen, and `make pictures` exports the schematics to doc/schematics. The drawings replaced generated grids of unwired devices, and netgen matched each one to the netlist it replaced ([Leaf comparison](doc/leaf_compare.md)). Each design failure has a note with its cause and fix (doc/failure_*.md), and doc/design_review.rst keeps every review finding with the run that covers it.
 
 ## Results
 
