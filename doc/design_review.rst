@@ -163,7 +163,7 @@ separate decks. These cases come from simulation, each under the conditions it n
    * - V4
      - The pump missed at ss, -40 C, 0.665 V (3.09 % and 1.42 ps).
      - high
-     - The six-high source stacks cut the uncompensated slope to about 19 %/V, which one R4 follows
+     - The six-high source stacks cut the uncompensated slope to about 19 %/V, which one Rslope follows
        over every condition.
      - Project rows pump_mismatch_cold_low and pump_charge_offset_cold_low (``pump`` bench with
        ``at``, 0.65 % and 0.26 ps at ss). The bench finds its operating points there with vdd at DC

@@ -246,7 +246,7 @@ def test_every_pump_device_has_the_one_gate_length():
 @pytest.mark.parametrize("stack, source, drain, gate, fins", [
     ("Nsource_up", "vdd", "xup", "ibias_int", 288),
     ("Nsource_dn", "vss", "xdn", "nbias", 288),
-    ("Nbuffer_tail_p", "vdd", "buffer_tail_p", "ibias_int", 24),
+    ("Ntail_p", "vdd", "tail_p", "ibias_int", 24),
 ])
 def test_stacks_are_series_devices_with_tied_gates(stack, source, drain, gate, fins):
     # device lines: name d g s b model nfin= l=

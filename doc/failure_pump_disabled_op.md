@@ -14,11 +14,11 @@ With its current gone, each of these nodes was held only by the leakage of off d
 
 | Leaf | Nodes left to leakage |
 |---|---|
-| cp_int | `nbias`, `sense`, `buffer_nbias`, the buffer's folding and summing mirrors, its first-stage output `buffer_first`, and through it the dump node |
+| cp_int | `nbias`, `sense`, `buffer_nbias`, the buffer's folding and summing mirrors, its first-stage output `first`, and through it the dump node |
 | cp_prop | `nref`, the DN units' gate line |
 | pump_bias | `tail_bias`, `amp_tail`, `amp_mirror` |
 
-Each step of the sweep therefore found a different solution, or none. In the UP sweep above, `buffer_first` fell from 0.19 to 0.04 V, the dump node rose from 14 uV to 19 mV and `nbias` from 0.7 to 22 mV, and the node of the UP source stack next to its drain jumped from 17 mV to between 0.35 and 0.44 V at the points where 120 nA appeared (the bench's deck with its node voltages written out, ss, -40 C, 0.665 V).
+Each step of the sweep therefore found a different solution, or none. In the UP sweep above, `first` fell from 0.19 to 0.04 V, the dump node rose from 14 uV to 19 mV and `nbias` from 0.7 to 22 mV, and the node of the UP source stack next to its drain jumped from 17 mV to between 0.35 and 0.44 V at the points where 120 nA appeared (the bench's deck with its node voltages written out, ss, -40 C, 0.665 V).
 
 ## Fix
 
@@ -26,11 +26,11 @@ cp_int and cp_prop now take `en` and invert it themselves. 2-fin static devices 
 
 | Leaf | Held at vss | Held at vdd |
 |---|---|---|
-| cp_int | `nbias`, `sense`, `buffer_nbias`, `buffer_fold_n_in`, `buffer_fold_n_out` | `buffer_fold_p_in`, `buffer_fold_p_out`, `buffer_first` |
+| cp_int | `nbias`, `sense`, `buffer_nbias`, `fold_n_in`, `fold_n_out` | `fold_p_in`, `fold_p_out`, `first` |
 | cp_prop | `nref` | |
 | pump_bias | `amp_tail`, `amp_mirror` | `tail_bias` |
 
-With `buffer_first` at vdd the buffer's 32-fin output NMOS holds the dump node at vss, and R4 then ends at vss on both sides. Each clamp is off while `en` is high and adds only its leakage and capacitance to its node. The new `en` pin is wired in analog/txpll.sp and in every deck that places the pumps (benches/pump.py, benches/frontend.py, benches/model.py, pllsim/loop.py, model/budget.py).
+With `first` at vdd the buffer's 32-fin output NMOS holds the dump node at vss, and Rslope then ends at vss on both sides. Each clamp is off while `en` is high and adds only its leakage and capacitance to its node. The new `en` pin is wired in analog/txpll.sp and in every deck that places the pumps (benches/pump.py, benches/frontend.py, benches/model.py, pllsim/loop.py, model/budget.py).
 
 ## Runs
 

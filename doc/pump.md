@@ -14,11 +14,11 @@ The UP source is a six-high stack of 288-fin PMOS devices, copied 1:1 from an id
 
 Each source is steered between `vint` and the dump node by two equal switches, 18-fin PMOS for UP and 12-fin NMOS for DN. A unity-gain buffer holds the dump node at vint, so a source's drain sees the same voltage whichever way its current goes. The buffer's NMOS and PMOS input pairs are both subthreshold, so that one of them conducts anywhere from 0.20 to 0.45 V, and they are folded into one summing pair. The first stage drives a 32-fin output NMOS against a 60 uA source, with a 50 fF Miller capacitor that lets a 20 uA load step settle within 1 mV in 0.5 ns at tt and ff and 1.5 ns at ss (the three leaves with a current step on the dump node, schematic).
 
-Channel-length modulation makes Iup - Idn fall by about 19 % of Ii per volt of vint (R4 opened, pump bench DC deck, tt, exploratory netlists). As in section 2.2.3 of Design of a Low Current Mismatch Phase Frequency Detector and Charge Pump, R4 (130k) turns that change into a correction. R4 runs from the dump node into a sense diode, a six-high stack of 24 fins kept on by a 48-fin copy of Ii, and a 1:1 copy of the sense diode takes its current out of the DN reference. Idn then falls by delta V / R4 as vint rises, and vint itself carries no correction current.
+Channel-length modulation makes Iup - Idn fall by about 19 % of Ii per volt of vint (Rslope opened, pump bench DC deck, tt, exploratory netlists). Rslope (130k), the R4 of section 2.2.3 of Design of a Low Current Mismatch Phase Frequency Detector and Charge Pump, turns that change into a correction. Rslope runs from the dump node into a sense diode, a six-high stack of 24 fins kept on by a 48-fin copy of Ii, and a 1:1 copy of the sense diode takes its current out of the DN reference. Idn then falls by delta V / Rslope as vint rises, and vint itself carries no correction current.
 
 The switch drive is made inside the leaf. `upb` and `dn` each go through an inverter and an always-on pass gate of equal delay into two final drivers, one for each switch of the side. The UP drivers pull up weakly and the DN drivers pull down weakly, so both switches of a side are on together through each transition (Charge per cycle from the integral pump's switch drive). With `en` low the leaf's own inverse of `en` drives 2-fin static devices that hold `nbias`, the sense diode and every bias node of the buffer at their off rails (Disabled pumps without an operating point).
 
-The drawing has two cells of its own, cp_int_drive for the drive of one side, with its drivers' fins as parameters, and cp_int_buffer for the dump buffer with its clamps. A device or node inside an instance takes the instance's name in the flat netlist, so the buffer's first-stage output is `buffer_first`, and the stack cells give devices such as `Nsource_up_level1`, the one at the supply.
+The drawing has one cell of its own, cp_int_drive for the drive of one side, with its drivers' fins as parameters. The dump buffer and its clamps are drawn flat in the leaf, so their devices and nodes have the names of the generated netlist, such as the first-stage output `first`. A device or node inside an instance takes the instance's name in the flat netlist, and the stack cells give devices such as `Nsource_up_level1`, the one at the supply, and `Nfold_p_in_upper`.
 
 ![cp_int](schematics/cp_int.png)
 
