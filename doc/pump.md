@@ -68,13 +68,13 @@ All figures are from `signoff sim` on schematic netlists, one run for each bench
 
 The charge offset at ss and ff lies within the bench's own resolution of its limit, since the alignment tolerance of 0.05 ps on each edge is worth up to 0.1 ps. disabled_na at ss is the leakage of a source stack with zero gate voltage through its closed vint switch.
 
-The drawn leaves list their devices in another order than the generated ones, because the NMOS stack cells list their devices from the drain and the buffer's clamps come before the enable inverter. Each seed's offsets therefore land on other devices, and the mismatch runs give other figures for the same circuit. With the drawn netlist's devices put back in the generated order, the pump's mismatch run at tt repeated the generated figures to the last printed digit.
+The mismatch runs draw each device's offset in the order of the devices in the netlist, so the drawn leaves keep the generated order, with each stack's device at the source first and the buffer's clamps after the enable inverter. The mismatch runs of the pump and front-end benches at tt on the drawn leaves repeat the generated figures to the last printed digit.
 
-| Mismatch run, 32 seeds | tt, drawn | tt, generated | ss, generated | ff, generated |
-|---|---|---|---|---|
-| mismatch_sigma_pct | 1.148 | 1.208 | 1.002 | 1.448 |
-| mismatch_worst_pct | 2.990 | 2.936 | 2.500 | 4.132 |
-| charge_offset_sigma_ps | 2.258 | 2.274 | 2.658 | 1.845 |
+| Mismatch run, 32 seeds | tt | ss | ff |
+|---|---|---|---|
+| mismatch_sigma_pct | 1.208 | 1.002 | 1.448 |
+| mismatch_worst_pct | 2.936 | 2.500 | 4.132 |
+| charge_offset_sigma_ps | 2.274 | 2.658 | 1.845 |
 
 The charge offset spreads far more than the current mismatch explains, because the 1 to 8-fin devices of the switch drive move the UP and DN edges by picoseconds.
 
@@ -83,4 +83,4 @@ The charge offset spreads far more than the current mismatch explains, because t
 | charge_offset_ps | 0.27 | 0.40 | 0.56 | 1 or less |
 | switch_width_difference_ps | 2.59 | 4.51 | 1.51 | |
 | t_on_ps | 41.4 | 55.1 | 32.1 | |
-| charge_offset_sigma_ps, 32 seeds | 1.68 (1.71 generated) | 2.14 | 1.34 | |
+| charge_offset_sigma_ps, 32 seeds | 1.71 | 2.14 | 1.34 | |
