@@ -10,6 +10,8 @@ Every stage device has 1 fin, so the ring tap sees four 1-fin gates. So sized, d
 
 ![div_tspc schematic](schematics/div_tspc.png)
 
+Cells: [TSPC stage](schematics/div_tspc_stage.png).
+
 ## div_count
 
 The counter is a 3-bit synchronous down counter with load. Its state q2 q1 q0 counts down to 001, where it loads {1, ndiv1, ndiv0}, which is M, so it walks through M states. The terminal count is decoded one state early (q = 010) into a fourth flip-flop, so tc is high for one ck4 period in every M, in state 001. tc selects the load, and a 2-fin inverter on that flip-flop's complement tcb drives fb.
@@ -28,6 +30,8 @@ There is no reset. From any state the decrement reaches 010 within five edges. A
 Every other device has 1 fin. Driven from the kit inverter with M = 7, the counter gave seven ck4 periods in every fb period of an 8 ns run at 3.5 GHz at tt, 4 GHz at ss and 4.5 GHz at ff (exploratory runs on the schematic netlist), against the bench's 2.9, 2.4 and 3.6 GHz.
 
 ![div_count schematic](schematics/div_count.png)
+
+Cells: [counter flip-flop](schematics/div_count_flop.png), [next-state gates of bit 0](schematics/div_count_next0.png), [bit 1](schematics/div_count_next1.png), [bit 2](schematics/div_count_next2.png), [terminal count](schematics/div_count_next_tc.png).
 
 ## Ports
 

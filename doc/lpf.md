@@ -10,6 +10,8 @@ The settling time constant is Ci times the sum of the preset switch, the select 
 
 ![Loop filter schematic](schematics/lpf.png)
 
+Cells: [inverter](schematics/lpf_inverter.png), [NOR](schematics/lpf_nor.png), [transmission gate](schematics/lpf_transmission_gate.png).
+
 The decode and enable logic is drawn as rows of the cells lpf_inverter and lpf_nor, and the four switches as lpf_transmission_gate cells. The nets the benches set or read, from `sel1b` to `enable_on` and the taps, stay at the leaf's top level. The flattened leaf has 41 elements and 23 loaded nets.
 
 ## Ports

@@ -10,6 +10,8 @@ From `w` the true chain is three inverters (4/5, 12/14 and 36/44 n/p fins) to cl
 
 ![Output buffer schematic](schematics/outbuf.png)
 
+Cells: [inverter](schematics/outbuf_inverter.png).
+
 The chain inverters are instances of the cell outbuf_inverter, with pfins and nfins per stage. The nodes `m`, `x`, `y`, `z`, `w`, `p1`, `n1`, `p2` and `n2` are the leaf's own nets, which the bench and the jitter budget hold and read. The flattened leaf has 30 elements and 13 loaded nets.
 
 ## Ports

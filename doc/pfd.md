@@ -4,6 +4,8 @@ The PFD is a static edge-triggered detector made of two copies of one flip-flop 
 
 ![Phase-frequency detector, its two flip-flop halves and the reset](schematics/pfd.png)
 
+Cells: [flip-flop half](schematics/pfd_flop.png), [reset path](schematics/pfd_reset.png).
+
 ## Flip-flop
 
 Each half is a resettable edge latch. Its arming gate sets node `a` while the clock is low and clears it while `rst` is high. A rising clock then pulls `qb` low through a three-high stack of the clock, `a` and `rstb`, and the state inverter lifts `q`, which holds `qb` low. In reset a 3-fin pull-up on `rstb` lifts `qb` again. Every node is driven or held by its own feedback at all times, so the latch keeps its state with the clocks stopped. The arming gate and the hold devices are off the timing path and have 1 fin.

@@ -8,6 +8,8 @@ A 500k and 200k divider sets `reference` at 2/7 of vdd. A PMOS-input amplifier d
 
 ![pump_bias](schematics/pump_bias.png)
 
+Cells: [two-high NMOS stack](schematics/nstack2.png), [two-high PMOS stack](schematics/pstack2.png).
+
 ## cp_int
 
 The UP source is a six-high stack of 288-fin PMOS devices, copied 1:1 from an identical reference stack on `ibias_int`. A 333-fin copy feeds the 288-fin DN reference stack, which the DN source copies 1:1. At 0.14 uA a fin the sources run in subthreshold, where a whole stack stays saturated with a few thermal voltages across it, and the height shields each source from its drain (Integral pump source slope over the corners).
@@ -22,11 +24,15 @@ The drawing has one cell of its own, cp_int_drive for the drive of one side, wit
 
 ![cp_int](schematics/cp_int.png)
 
+Cells: [switch drive](schematics/cp_int_drive.png), [six-high NMOS stack](schematics/nstack6.png), [six-high PMOS stack](schematics/pstack6.png).
+
 ## cp_prop
 
 Each side has fourteen 13 uA units, two-high stacks of 12 fins, copied from a two-unit reference stack on `ibias_prop`. Seven are always on, and `icp0`, `icp1` and `icp2` enable 1, 2 and 4 more by connecting their gates to the bias line, so Ip = (7 + icp) x 13 uA with no switch in series with a source. Two 12-fin transmission gates steer each side between vprop and a dump node, which a self-biased inverter holds near vdd/2 with 50 fF on it. With `en` low a 2-fin device holds every DN unit off.
 
 ![cp_prop](schematics/cp_prop.png)
+
+Cells: [unit source pair](schematics/cp_prop_unit.png), [group select](schematics/cp_prop_select.png).
 
 ## Ports
 

@@ -4,6 +4,8 @@ The oscillator is a single-ended ring of three inverting stages on its own suppl
 
 ![Ring oscillator](schematics/ring.png)
 
+Cells: [stage](schematics/ring_stage.png), [bank bit](schematics/ring_bank_bit.png).
+
 The kit draws one gate length, 20 nm, so the pull-down and the base and integral footers are two-high stacks, which lowers the flicker of the footers that set the falling edges. The pull-up stays single, because a stacked one held the top band near 7 to 8 GHz at tt (failure note "Stacked ring pull-up"). The proportional footer is single too, so that its gain tracks the integral footer's over the corners. Kvi/f is about 0.55 /V at the window centre in every band, and the tuning curve rises slowly near 0.20 V, where the integral footer is below threshold, and faster towards 0.45 V.
 
 Rfilter and Cfilter (10 kOhm, 2 pF) take vbias from vddosc through an 8 MHz low-pass, which passes supply ripple at 100 MHz 12 times smaller and leaves slower changes to the loop. Its 20 ns time constant sets how soon the ring settles after a supply ramp (failure note "Slow ring bias after start-up").
