@@ -94,7 +94,7 @@ Each bench runs its ngspice runs one after another, and signoff runs the benches
 
 The loop bench is the longest path. It starts 3.3 to 3.5 minutes in, behind the benches of earlier rows, and at ff its two transistor runs take 14.6 of its 27.4 minutes. The three faults run after every bench has ended, 4.4 minutes in all.
 
-`time bash .ci/run` on a clean clone with an empty HOME and nothing else running on the 8 cores took 35.3 minutes and 157.8 CPU-minutes (pip and the tests included) for commit c9104a5 and ended SIGNOFF OPEN with the three faults caught. For commit 6136470 it took 32.2 minutes and 135.7 CPU-minutes, with the loop bench at 23.7, 18.0 and 25.0 minutes at tt, ss and ff. CPU time meets the aim of 150 CPU-minutes, but wall time is still over its 30 minutes, which is pending with its cause ([CI time over its aim](doc/failure_ci_time.md)).
+`time bash .ci/run` on a clean clone with an empty HOME and nothing else running on the 8 cores took 35.3 minutes and 157.8 CPU-minutes (pip and the tests included) for commit c9104a5 and ended SIGNOFF OPEN with the three faults caught. For commit 6136470 it took 32.2 minutes and 135.7 CPU-minutes, with the loop bench at 23.7, 18.0 and 25.0 minutes at tt, ss and ff. For commit 1e0ef7e, with the leaves drawn and the same netlists, it took 44.6 minutes and 193.0 CPU-minutes on a slower day of the machine, where the generated and the drawn leaves ran the loop, ring and model benches in the same time side by side. At 6136470 CPU time met the aim of 150 CPU-minutes, but wall time was over its 30 minutes, which is pending with its cause ([CI time over its aim](doc/failure_ci_time.md)).
 
 ## Build and test
 

@@ -15,3 +15,15 @@ The longest path is fixed by three things. The loop bench starts about 3.3 minut
 ## Fix
 
 CPU is met. Wall time stays listed in signoff/pending (check.bench_times) with this figure: the remaining levers shorten what a row measures (fewer cycles in the transistor runs, a coarser step) and are not taken.
+
+## Clean-clone CI of 1e0ef7e
+
+The clean-clone CI of 1e0ef7e, the leaves drawn in xschem with the same netlists, took 44.6 minutes and 193.0 CPU-minutes (exit 0, SIGNOFF OPEN, faults 3 of 3). The machine ran slower that day, not the design. Side by side on it, at tt, with the generated leaves of cb88243 and the drawn leaves of 1e0ef7e (`signoff sim`, six runs at once on 8 cores):
+
+| Bench | Generated leaves (s, wall / user) | Drawn leaves (s, wall / user) | In the CI of 6136470 (s, wall) |
+|---|---|---|---|
+| loop | 2073 / 2071 | 2059 / 2057 | 1422 |
+| ring | 701 / 700 | 707 / 706 | 546 |
+| model | 175 / 172 | 171 / 168 | 120 |
+
+The drawn leaves cost the same, and every bench ran about 1.4 to 1.5 times longer than in the CI of 6136470, with its 24 runs on 8 cores.

@@ -25,3 +25,21 @@ Every net but vss carries exactly one wire load on both sides (tests/test_netlis
 ## Device order
 
 The mismatch runs (pump_mc and the front_end seeds) draw each device's threshold offset in the order of the devices in the netlist, so the drawn pump and detector leaves list their devices in the reference order, and the series-stack cells list the source-side device first as the generated pumps did. The ring, lpf and div_count leaves list theirs in another order, which no seeded run reads.
+
+## Figures at tt
+
+Every bench was run at tt on both sides (schematic netlists). The generated side ran `signoff sim signoff/txpll.toml BENCH --corner tt` on cb88243 and `make pfd-bench`, `lpf-bench` and `div-bench` with CORNER=tt; the drawn side is the clean-clone CI of 1e0ef7e for the sign-off benches and the same make targets on 0e9cedf, whose pfd, lpf and divider netlists are those of 1e0ef7e. Of 125 figures, these differ in the fifth digit or earlier:
+
+| Bench | Figure | Generated | Drawn |
+|---|---|---|---|
+| ring | startup_ns | 86.821 | 87.168 |
+| ring | drift_ppm | 0.48674 | 0.48670 |
+| model | bw_min_mhz, bw_max_mhz | 7.8331, 7.9076 | 7.8320, 7.9096 |
+| model | peaking_max_db | 0.60412 | 0.60410 |
+| loop | spe_ps | -0.087619 | -0.087611 |
+| loop | model_error_pct | 6.6217 | 6.7096 |
+| loop | hold_drift_ps | 0.20502 | 0.20688 |
+| loop | ring_offset_ppm | -42.243 | -44.362 |
+| loop | deterministic_jitter_pp_ps, settle_tail_ps | 0.44627, 0.076467 | 0.44626, 0.076470 |
+
+The rest, the pump, pump_mc, front_end, buffer, detector, filter and divider figures among them, agree to five digits. The ring's start-up time follows the order of its elements: the generated ring netlist with only its stacks' two devices listed source side first, as the stack cells list them, gave startup_ns 87.168 and drift_ppm 0.4867 (`signoff sim ... ring --corner tt` on that netlist), the drawn ring's figures. The model and loop benches fit and run this ring, and their differences were not traced further. Every row stays met.
