@@ -75,7 +75,7 @@ def split_params(words):
     """Positional words, then name=value pairs."""
     positional = [word for word in words if "=" not in word]
     params = dict(word.split("=", 1) for word in words if "=" in word)
-    if words[len(positional):] and any("=" not in word for word in words[len(positional):]):
+    if any("=" not in word for word in words[len(positional):]):
         raise NetlistError(f"a positional word after a parameter: {' '.join(words)}")
     return positional, params
 

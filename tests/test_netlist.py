@@ -175,7 +175,7 @@ def loads_and_nets(text):
             assert words[2] == "vss" and words[3].startswith("{cwire_"), line
             loads.append(words[1])
         else:
-            nets.update(words[1:5] if words[0][0].upper() == "N" else words[1:3])
+            nets.update(netlist.device_nets(words))
     return loads, nets
 
 
@@ -202,7 +202,7 @@ def badly_named(text):
         words = line.split()
         if words[0].startswith("Cwire"):
             continue
-        pins = words[1:5] if words[0][0].upper() == "N" else words[1:3]
+        pins = netlist.device_nets(words)
         bad += [name for name in [words[0][1:]] + pins if not WHOLE_WORD.match(name)]
     return bad
 
