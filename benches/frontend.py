@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Front-end bench: the PFD driving both pumps and the filter, net charge onto vint with aligned inputs."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from pllsim import frontend, measure, mismatch, pump, spice  # noqa: E402
+from pllsim import frontend, loop, measure, mismatch, pump, spice  # noqa: E402
 from pllsim.pfd import kit_cells, with_kit_cells  # noqa: E402
 
 VINT_POINTS = {"020": 0.20, "0325": 0.325, "045": 0.45}
@@ -42,6 +41,30 @@ LEAD_TOLERANCE = 1e-18
 # not enough for every seed at ss.
 SEED_TAIL = TAIL
 SEED_TOLERANCE = 1e-18
+
+FRONT_END = """xpfd ref fb up upb dn dnb vdd 0 pfd
+xbias ibias_int ibias_prop en vdd 0 pump_bias
+xint upb dn en vint ibias_int vdd 0 cp_int
+xprop up upb dn dnb icp2 icp1 icp0 en vprop ibias_prop vdd 0 cp_prop
+xlpf vint vprop preset_en preset_sel1 preset_sel0 vdd 0 lpf
+"""
+
+# fb from div_count as txpll_osc drives it, at the lock points of N = 24 (loop bench fit) and N = 28
+# (model bench) of each corner, with the logic's trim there
+DIVIDER_POINTS = {"tt": {24: 0.3315, 28: 0.2918}, "ss": {24: 0.2972, 28: 0.3230}, "ff": {24: 0.3498, 28: 0.3432}}
+DIVIDER_ICP = {"tt": 2, "ss": 4, "ff": 1}
+DIVIDER_TARGETS = (-1.5e-12, 1.5e-12)
+PROBE_REF = 1e-9
+PROBE_STOP = PROBE_REF + 2 * PERIOD
+RAMP = 100e-12
+CK4_START = 0.2e-9
+# The first cycle carries the pumps' start. The next two agree within 0.002 fC (0.05 ps of error at
+# tt, N = 28), so the bound is 0.005 fC.
+SKIP_CYCLES = 1
+DIVIDER_CYCLES = 2
+CYCLE_TOLERANCE = 5e-18
+# the last reference edge of the last cycle is inside the run
+EDGE_AFTER = 0.1e-9
 
 
 def deck(vint, lead=0.0, include=None, tail=TAIL, start=None, start_file=None):
@@ -82,12 +105,7 @@ xrefa 0 drive refsource refb {DRIVER}
 xrefb 0 drive refb ref {DRIVER}
 xfba 0 drive fbsource fbb {DRIVER}
 xfbb 0 drive fbb fb {DRIVER}
-xpfd ref fb up upb dn dnb vdd 0 pfd
-xbias ibias_int ibias_prop en vdd 0 pump_bias
-xint upb dn en vint ibias_int vdd 0 cp_int
-xprop up upb dn dnb icp2 icp1 icp0 en vprop ibias_prop vdd 0 cp_prop
-xlpf vint vprop preset_en preset_sel1 preset_sel0 vdd 0 lpf
-vint vint 0 {vint}
+{FRONT_END}vint vint 0 {vint}
 .option method=trap
 .tran {STEP:g} {EDGE_AT + tail:g} 0 {STEP:g}
 .control
@@ -96,6 +114,89 @@ wrdata waves.txt i(vint) v(ref) v(fb) v(upb) v(dn) v(xint.up_gate_vint) v(xint.d
 .endc
 .end
 """
+
+
+def divider_deck(vint, n, icp, ref_delay, stop, include=None):
+    """The front end with fb from div_count, its ck4 from a kit pair, and every control line on the
+    logic's driver cells."""
+    ndiv = n // 4 - 4
+    ck4_period = PERIOD / (n // 4)
+    return f"""* front-end bench with fb from div_count, vint {vint} V, N = {n}
+{spice.header()}{include or with_kit_cells([DRIVER])}
+* The detector is held in reset as in the aligned decks. The counter's supply and modulus lines
+* ramp from zero, since ngspice finds no operating point for the counter at -40 C.
+.option noopiter
+.nodeset v(xbias.reference)={{2*vdd/7}}
+.ic {frontend.reset_state()}
+vdd vdd 0 {{vdd}}
+vdrive drive 0 {{vdd}}
+vcount vcount 0 pwl(0 0 {RAMP:g} {{vdd}})
+vndiv1 ndiv1 0 pwl(0 0 {RAMP:g} {{{(ndiv >> 1) & 1}*vdd}})
+vndiv0 ndiv0 0 pwl(0 0 {RAMP:g} {{{ndiv & 1}*vdd}})
+{loop.front_controls(icp, cell=DRIVER)}vrefsource refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6e} {PERIOD:g})
+xrefa 0 drive refsource refb {DRIVER}
+xrefb 0 drive refb ref {DRIVER}
+vck4source ck4source 0 pulse(0 {{vdd}} {CK4_START:g} {EDGE:g} {EDGE:g} {ck4_period / 2 - EDGE:.6e} {ck4_period:.6e})
+xck4a 0 drive ck4source ck4b {DRIVER}
+xck4b 0 drive ck4b ck4 {DRIVER}
+xcount ck4 ndiv1 ndiv0 fb vcount 0 div_count
+{FRONT_END}vint vint 0 {vint}
+.option method=trap
+.tran {STEP:g} {stop:.6e} 0 {STEP:g}
+.control
+run
+wrdata waves.txt i(vint) v(ref) v(fb)
+.endc
+.end
+"""
+
+
+DIVIDER_COLUMNS = ["current", "ref", "fb"]
+
+
+def divider_run(name, vint, n, icp, ref_delay, stop):
+    folder = spice.run_folder(f"frontend/{name}")
+    spice.run(divider_deck(vint, n, icp, ref_delay, stop), folder)
+    time, waves = spice.read_wrdata(folder / "waves.txt", DIVIDER_COLUMNS, stop)
+    level = 0.5 * spice.corner_value("vdd")
+    return time, waves, measure.crossings(time, waves["ref"], level, "rise"), measure.crossings(time, waves["fb"], level, "rise")
+
+
+def divider_offset(vint, n, icp):
+    """fb - ref where the net charge into vint per cycle is zero, with fb from div_count.
+
+    A probe gives the counter's fb edges and the reference drivers' delay, and two runs with the
+    reference placed about the balance give the charge on each side of it."""
+    time, waves, ref, fb = divider_run(f"divider{n}_probe", vint, n, icp, PROBE_REF, PROBE_STOP)
+    fb = fb[fb > CK4_START]
+    if ref.size < 1 or fb.size < 2 or np.any(np.abs(np.diff(fb) - PERIOD) > 1e-12):
+        raise spice.SimulationError(f"the counter's fb edges {fb} are not one every reference period from the start")
+    driver_delay = ref[0] - (PROBE_REF + EDGE / 2)
+    rise = {name: loop.rise_time(time, waves[name]) for name in ("ref", "fb")}
+    points = []
+    for index, target in enumerate(DIVIDER_TARGETS):
+        first_ref = fb[0] - target
+        stop = first_ref + (SKIP_CYCLES + DIVIDER_CYCLES) * PERIOD + EDGE_AFTER
+        time, waves, ref, fb_edges = divider_run(f"divider{n}_{index}", vint, n, icp, first_ref - driver_delay - EDGE / 2, stop)
+        ref = ref[SKIP_CYCLES:SKIP_CYCLES + DIVIDER_CYCLES + 1]
+        if ref.size != DIVIDER_CYCLES + 1:
+            raise spice.SimulationError(f"{ref.size} reference edges after the first, {DIVIDER_CYCLES + 1} needed")
+        charges = frontend.cycle_charges(time, waves["current"], ref, PERIOD)
+        points.append((float(np.mean(loop.pair_errors(ref[:-1], fb_edges))), frontend.settled_charge(charges, CYCLE_TOLERANCE)))
+    errors, charges = zip(*points)
+    return frontend.zero_crossing(errors, charges), rise
+
+
+def divider_case():
+    corner = spice.corner_name()
+    offsets = {}
+    for n, vint in DIVIDER_POINTS[corner].items():
+        offsets[n], rise = divider_offset(vint, n, DIVIDER_ICP[corner])
+        spice.figure(f"divider_offset_ps_n{n}", 1e12 * offsets[n])
+        if n == 24:
+            spice.figure("divider_ref_rise_ps", 1e12 * rise["ref"])
+            spice.figure("divider_fb_rise_ps", 1e12 * rise["fb"])
+    spice.figure("divider_offset_ps", 1e12 * frontend.worst_signed(list(offsets.values())))
 
 
 COLUMNS = ["current", "ref", "fb", "upb", "dn", "up_gate", "dn_gate"]
@@ -154,14 +255,8 @@ def nominal():
     return charges[CENTRE], early
 
 
-def netlist_text():
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    return "".join(path.read_text(errors="replace") for path in sorted(spice.NETLISTS.glob("*.spice")))
-
-
 def mismatch_run(aligned, early):
-    text = netlist_text()
+    text = spice.netlist_text()
     for name in CELLS:
         if len(re.findall(rf"(?im)^\.subckt\s+{name}\s", text)) != 1:
             raise spice.SimulationError(f"the netlist does not hold exactly one subcircuit {name}")
@@ -184,6 +279,7 @@ def mismatch_run(aligned, early):
 
 def main():
     aligned, early = nominal()
+    divider_case()
     if "--no-mismatch" not in sys.argv:
         mismatch_run(aligned, early)
 

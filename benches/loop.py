@@ -146,18 +146,18 @@ def loop_bench():
 
     # settling run from the lock state that a held-ring run and the model predict, the reference early by the step
     rest = loop.pump_rest_state(folder, fit.vint0, vprop_ref)
-    lock, held = loop.predicted_lock(folder, fit, N, ci, rp, vprop_ref, ii, ip, rest)
+    lock, held, skew = loop.predicted_lock(folder, fit, N, ci, rp, vprop_ref, ii, ip, rest)
     offset = quiet_start(parameters, loop.STEP - lock["error"])
     quiet = settled_cycle(phase_error_trajectory(parameters, loop.STEP - lock["error"], 0.0, 0, loop.SETTLE_CYCLES, offset),
                           QUIET_LIMIT)
     least = max(loop.SETTLE_LEAST_CYCLES, quiet + 2 * loop.WINDOW)
-    log(f"held ring: error {held['error'] * 1e12:.3f} ps, net charge {held['charge_int'] * 1e15:+.4f} fC on vint and "
+    log(f"held ring: fb driver {skew * 1e12:+.3f} ps from the reference drivers, error {held['error'] * 1e12:.3f} ps, net charge {held['charge_int'] * 1e15:+.4f} fC on vint and "
         f"{held['charge_prop'] * 1e15:+.4f} fC on vprop per cycle, {lock['slope'] * 1e6:.2f} uA of integral charge a second of "
         f"error, so lock at {lock['error'] * 1e12:+.3f} ps with vint {lock['vint']:.6f} V and vprop {lock['vprop']:.6f} V")
     log(f"model: slow closed-loop time constant {tau * 1e9:.0f} ns, vint started {offset * 1e6:+.1f} uV off its lock value, "
         f"within {QUIET_LIMIT * 1e12:g} ps from cycle {quiet}")
     starts = loop.compensated_starts(dict(vint=lock["vint"] + offset, vprop=lock["vprop"]), held["steps"])
-    settle = loop.settling_run(folder, fit, starts["vint"], starts["vprop"], N, tau, least=least, rest=rest)
+    settle = loop.settling_run(folder, fit, starts["vint"], starts["vprop"], N, tau, early=loop.STEP - skew, least=least, rest=rest)
     errors = settle["errors"]
     spe, remainder = loop.settled_remainder(errors, tau)
     log(f"settling run: {errors.size} cycles, first error {errors[0] * 1e12:.2f} ps, last ten {spe * 1e12:.3f} ps, "

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Pump mismatch run: the integral pump's currents and charge per cycle for 32 fixed seeds."""
 import importlib.util
-import os
 import re
 import sys
 from pathlib import Path
@@ -29,16 +28,6 @@ bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
 
-def netlist_text():
-    """The text of the leaves under test: $SIGNOFF_NETLIST under signoff, else every built netlist."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    files = sorted(spice.NETLISTS.glob("*.spice"))
-    if not files:
-        raise spice.SimulationError(f"no built netlists in {spice.NETLISTS}; run make netlist")
-    return "".join(path.read_text(errors="replace") for path in files)
-
-
 def split_pump_cells(text):
     """The netlist without the pump subcircuits, and those subcircuits alone in CELLS order."""
     blocks = {}
@@ -52,7 +41,7 @@ def split_pump_cells(text):
 
 
 def main():
-    rest, cells = split_pump_cells(netlist_text())
+    rest, cells = split_pump_cells(spice.netlist_text())
 
     # Offsets leave the kit drivers alone, so the nominal alignment serves every seed.
     nominal = spice.run_folder("pump_charge_mc_nominal") / "start.raw"

@@ -351,3 +351,9 @@ read against the files and the model bench's runs.
        netlists of 3a0ed06.
      - Reading: doc/div.md, doc/pump.md, doc/failure_pump_source_slope.md,
        doc/failure_loop_start.md and doc/loop.md against benches/div.py and the built netlists.
+   * - W14
+     - fb from div_count's 2-fin inverter rose in 10.2 ps against ref's 3.85 ps, and the front end
+       balanced with fb 2.16 ps early at ss.
+     - medium
+     - 2, 6 and 8-fin fb driver, copied into the settling runs.
+     - Rows front_end_divider_offset, static_phase_error.

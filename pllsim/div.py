@@ -1,4 +1,6 @@
-"""Checks of the divider bench."""
+"""Checks of the divider bench, and the counter's fb driver for the loop's decks."""
+import re
+
 import numpy as np
 
 from pllsim import measure
@@ -90,3 +92,33 @@ def start_up(table, modulus):
     cycle = next(iter(cycles))
     ok = len(cycle) == modulus and sum(tc for _, tc in cycle) == 1
     return int(ok), worst
+
+
+FB_DRIVER = "div_count_fb_driver"
+
+
+def fb_driver(netlist, leaf="div_count", prefix="Nfb_"):
+    """The counter's fb driver as a subcircuit of its own (input, fb, vdd, vss), copied from the built leaf.
+
+    The driver is the chain of devices named prefix..., and the wire loads on the nets that they drive
+    go with it. A deck can then drive it from a behavioural terminal count and give the detector the
+    edge that the counter gives it."""
+    blocks = re.findall(rf"(?ims)^\.subckt\s+{leaf}\s+(.*?)$(.*?)^\.ends\b", netlist)
+    if len(blocks) != 1:
+        raise DividerError(f"the netlist holds {len(blocks)} subcircuits {leaf}, not one")
+    ports, body = blocks[0][0].split(), blocks[0][1]
+    devices = [line.split() for line in body.splitlines() if line.lower().startswith(prefix.lower())]
+    if len(devices) < 2 or any(len(words) < 6 for words in devices):
+        raise DividerError(f"{leaf} has no fb driver devices named {prefix}")
+    drains = {words[1] for words in devices}
+    gates = {words[2] for words in devices}
+    rails = {words[index] for words in devices for index in (3, 4)}
+    inputs, outputs = gates - drains, drains - gates
+    if len(inputs) != 1 or outputs != {"fb"} or "fb" not in ports or not rails <= {"vdd", "vss"}:
+        raise DividerError(f"the fb driver of {leaf} is not one chain from one net to fb between vdd and vss")
+    loads = [line for line in body.splitlines() if line[:1].lower() == "c" and len(line.split()) >= 4
+             and line.split()[1] in drains and line.split()[2] == "vss"]
+    if {line.split()[1] for line in loads} != drains:
+        raise DividerError(f"a net of the fb driver of {leaf} has no wire load")
+    lines = [f".subckt {FB_DRIVER} {inputs.pop()} fb vdd vss"] + [" ".join(words) for words in devices] + loads + [f".ends {FB_DRIVER}"]
+    return "\n".join(lines) + "\n"

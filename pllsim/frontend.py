@@ -2,6 +2,7 @@
 import numpy as np
 
 from pllsim.measure import edges
+from pllsim.pump import net_charge
 
 
 class FrontendMeasureError(ValueError):
@@ -61,3 +62,38 @@ def worst_signed(values):
     if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
         raise FrontendMeasureError("no figures to judge")
     return float(values[np.argmax(np.abs(values))])
+
+
+def cycle_charges(time, current, ref_edges, period):
+    """Net charge over each whole reference cycle between the given edges, each cycle from a quarter
+    period before its edge to a quarter period before the next."""
+    ref_edges = np.asarray(ref_edges, float)
+    if ref_edges.ndim != 1 or ref_edges.size < 2 or np.any(np.diff(ref_edges) <= 0):
+        raise FrontendMeasureError("whole cycles need two or more rising reference edges")
+    starts = ref_edges - period / 4
+    return np.array([net_charge(time, current, start, stop) for start, stop in zip(starts[:-1], starts[1:])])
+
+
+def settled_charge(charges, tolerance):
+    """Mean charge per cycle of cycles that agree within tolerance, or the front end has not settled."""
+    charges = np.asarray(charges, float)
+    if charges.ndim != 1 or charges.size < 2 or not np.all(np.isfinite(charges)):
+        raise FrontendMeasureError("a settled charge needs two or more finite cycles")
+    if np.ptp(charges) > tolerance:
+        raise FrontendMeasureError(f"cycle charges spread {np.ptp(charges):.3g} C, more than {tolerance:.3g} C: not settled")
+    return float(charges.mean())
+
+
+def zero_crossing(errors, charges):
+    """fb - ref where the net charge per cycle, a line through the measured points, is zero.
+
+    The charge must rise with the error, since a later fb leaves UP on for longer."""
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise FrontendMeasureError("a zero crossing needs two or more points")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))) or np.ptp(errors) <= 0:
+        raise FrontendMeasureError("a zero crossing needs finite points at different errors")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise FrontendMeasureError("the charge does not rise with fb - ref")
+    return float(-intercept / slope)

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model.params import VMID
-from pllsim import cosim, frontend, measure, spice
+from pllsim import cosim, div, frontend, measure, spice
 from pllsim.spice import SimulationError
 
 F_REF = 250e6
@@ -84,11 +84,11 @@ xpfd 0 fb up upb dn dnb vdd 0 pfd
 .tran 0.5p {stop:.4e} 0 {step}
 .control
 run
-wrdata {name}.txt v(osc) v(fb) v(xosc.xring.vbias){extra}
+wrdata {name}.txt v(osc) v(fb) v(xosc.xring.vbias) v(xosc.xcount.tcb){extra}
 .endc
 .end
 """
-OSC_COLUMNS = ["osc", "fb", "vbias"]
+OSC_COLUMNS = ["osc", "fb", "vbias", "tcb"]
 # the ring's first cycles after its kick, well inside the bias filter's 20 ns
 BIAS_WINDOW = (0.3e-9, 1.5e-9)
 
@@ -221,7 +221,7 @@ def osc_waves_frequency(time, waves, start=2e-9, with_fb=True):
     fb_edges = measure.crossings(time, waves["fb"], level, "rise")
     fb_edges = fb_edges[fb_edges > osc_edges[0]]
     delay = float(np.mean([edge - osc_edges[osc_edges < edge][-1] for edge in fb_edges])) if fb_edges.size else float("nan")
-    return frequency, delay, rise_time(time, waves["fb"], start)
+    return frequency, delay, fall_time(time, waves["tcb"], start)
 
 
 def rise_time(time, value, start=0.0):
@@ -235,6 +235,12 @@ def rise_time(time, value, start=0.0):
     return float(np.median(spans))
 
 
+def fall_time(time, value, start=0.0):
+    """Median 80 to 20 % fall time of a rail-to-rail clock."""
+    vdd = spice.corner_value("vdd")
+    return rise_time(time, vdd - np.asarray(value, float), start)
+
+
 @dataclass
 class RingFit:
     band: int
@@ -245,7 +251,7 @@ class RingFit:
     kvi2: float
     kvp: float
     delay: float
-    fb_rise: float = 7e-12
+    tcb_fall: float = 10e-12
     bias_step: float = 0.0
     plates: dict = field(default_factory=dict)
     sweep: list = field(default_factory=list)
@@ -309,10 +315,10 @@ def fit_ring(folder, vprop0, target, band, sweep):
         vint = newton_step(vint, frequency, target, curve_slope(curve, vint), curve[2])
         name = f"fit{attempt}"
         spice.run(osc_deck(band, vint, vprop0, FIT_STOP, name, bias_step=bias_step, plates=plates), folder, name)
-        frequency, delay, rise = osc_frequency(folder, name, FIT_STOP, start=FIT_START)
+        frequency, delay, fall = osc_frequency(folder, name, FIT_STOP, start=FIT_START)
         runs.append((vint, frequency))
         if abs(frequency / target - 1) < FIT_TOLERANCE:
-            return RingFit(band, vint, vprop0, frequency, curve_slope(curve, vint), curve[2], float("nan"), delay, rise, bias_step, plates,
+            return RingFit(band, vint, vprop0, frequency, curve_slope(curve, vint), curve[2], float("nan"), delay, fall, bias_step, plates,
                            list(sweep), runs)
     raise SimulationError(f"vint for {target / 1e9:.4f} GHz did not settle to {FIT_TOLERANCE:g} in band {band}: {runs}")
 
@@ -477,11 +483,11 @@ xfront ref fb en preset_en preset_sel1 preset_sel0 icp2 icp1 icp0 vint vprop vdd
 bphase 0 phase i='1n*({f0:.9e} + {kvi:.9e}*(v(vint)-{vint0:.6f}) + {kvi2:.9e}*(v(vint)-{vint0:.6f})**2 + {kvp:.9e}*(v(vprop)-{vprop0:.6f}) - {f_target:.9e})/{n}'
 cphase phase 0 1n
 rphase phase 0 1g
-* fb through the same kit drivers as ref, so the detector sees matched edges on both inputs
-bfb fbsource 0 v='{{vdd}}*0.5*(1+tanh({steepness:.4g}*sin(2*pi*({f_ref:.6e}*time + v(phase)))))'
-xfba 0 drive fbsource fbb INVx2_ASAP7_75t_L
-xfbb 0 drive fbb fb INVx2_ASAP7_75t_L
-
+* The counter's terminal count, with the fall time of the fit's tcb, drives the counter's own fb
+* driver, so the detector sees the fb edge of the whole PLL.
+btcb tcb 0 v='{{vdd}}*0.5*(1-tanh({steepness:.4g}*sin(2*pi*({f_ref:.6e}*time + v(phase)))))'
+xfbdriver tcb fb vdd 0 {fb_driver}
+{fb_driver_text}
 .ic v(vint)={vint_start:.6f} v(vprop)={vprop_start:.6f} v(phase)={phase_start:.6f} v(xfront.xlpf.vprop_ref)={vprop0:.6f}
 .ic {reset}
 * A longer step limit stalls the kit driver at its first edge at -40 C.
@@ -521,7 +527,8 @@ def settling_deck(fit, vint_start, vprop_start, n, early, cycles, rest=None, hel
     deck = deck_head("settling run, behavioural ring and dividers") + SETTLE_BENCH.format(
         codes=front_controls(ICP), ref_delay=first_ref - 10e-12, high=PERIOD / 2 - 20e-12, period=PERIOD,
         vint0=fit.vint0, vprop0=fit.vprop0, f_target=n * F_REF, n=n,
-        f_ref=F_REF, steepness=2 * np.arctanh(0.6) / (2 * np.pi * F_REF * fit.fb_rise), vint_start=vint_start,
+        f_ref=F_REF, steepness=2 * np.arctanh(0.6) / (2 * np.pi * F_REF * fit.tcb_fall), vint_start=vint_start,
+        fb_driver=div.FB_DRIVER, fb_driver_text=div.fb_driver(spice.netlist_text()),
         vprop_start=vprop_start, phase_start=phase_start, reset=frontend.reset_state("xfront"), control=control, **gains)
     return deck, stop
 
@@ -584,14 +591,15 @@ def held_run(folder, fit, vint, vprop, n, ci, rp, vprop_at, rest, early=0.0, nam
 
 
 def predicted_lock(folder, fit, n, ci, rp, vprop_at, ii, ip, rest):
-    """The lock state from two held runs: one with fb on the reference, one at the error that the
-    first predicts from Ii alone."""
+    """The lock state from two held runs: one with the behavioural phase on the reference, one at the
+    error that the first predicts from Ii alone. Also gives the first run's error, the skew of the fb
+    driver against the reference drivers, which the settling run's start takes back out."""
     first = held_run(folder, fit, fit.vint0, vprop_at, n, ci, rp, vprop_at, rest, name="held")
     shift = -first["charge_int"] / ii
     if abs(shift) < HELD_LEAST_SHIFT:
         shift = HELD_LEAST_SHIFT if shift >= 0 else -HELD_LEAST_SHIFT
     second = held_run(folder, fit, fit.vint0, vprop_at, n, ci, rp, vprop_at, rest, early=shift, name="held_near")
-    return lock_state(fit, (first, second), n, ip, rp), second
+    return lock_state(fit, (first, second), n, ip, rp), second, first["error"]
 
 
 def analyse_settling(folder):

@@ -58,6 +58,16 @@ def netlist_include():
     return "".join(f".include {path}\n" for path in files)
 
 
+def netlist_text():
+    """The text of the leaves under test: $SIGNOFF_NETLIST under signoff, else every built netlist."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    files = sorted(NETLISTS.glob("*.spice"))
+    if not files:
+        raise SimulationError(f"no built netlists in {NETLISTS}; run make netlist")
+    return "".join(path.read_text(errors="replace") for path in files)
+
+
 def run_folder(name):
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "runs" / corner_name()
     folder = base / name

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -202,3 +204,31 @@ def test_incomplete_table_raises(change):
     change(table)
     with pytest.raises(div.DividerError):
         div.start_up(table, 5)
+
+
+FB_CASE = (Path(__file__).resolve().parent / "cases" / "fb_driver_netlist.spice").read_text()
+
+
+def test_fb_driver_is_the_chain_from_tcb_with_its_wire_loads():
+    text = div.fb_driver(FB_CASE)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt div_count_fb_driver tcb fb vdd vss"
+    assert lines[-1] == ".ends div_count_fb_driver"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert names == ["Nfb_input_pull_up", "Nfb_input_pull_down", "Nfb_middle_pull_up", "Nfb_middle_pull_down", "Nfb_pull_up",
+                     "Nfb_pull_down", "Cwire1", "Cwire3", "Cwire4"]
+    assert "nfin=8" in lines[5] and "Nfb_stray" not in text and "Nterminal" not in text
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".subckt div_count ", ".subckt div_counter "),
+    lambda text: text + text[text.index(".subckt div_count "):text.index(".ends div_count") + 15],
+    lambda text: text.replace("Nfb_", "Nbuffer_"),
+    lambda text: text.replace("Nfb_pull_up fb ", "Nfb_pull_up fbx ").replace("Nfb_pull_down fb ", "Nfb_pull_down fbx "),
+    lambda text: text.replace("Cwire4 fb_buffer2 vss", "Cwire4 fb_buffer2 ck4"),
+    lambda text: text.replace("fb_buffer1 tcb vss vss", "fb_buffer1 tcb vdd vdd").replace("fb_buffer1 tcb vdd vdd", "fb_buffer1 tcb vx vx", 1),
+    lambda text: text.replace("Nfb_middle_pull_down fb_buffer2 fb_buffer1", "Nfb_middle_pull_down fb_buffer2 ck4"),
+])
+def test_fb_driver_that_is_not_one_loaded_chain_fails(change):
+    with pytest.raises(div.DividerError):
+        div.fb_driver(change(FB_CASE))

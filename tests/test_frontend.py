@@ -140,3 +140,68 @@ def test_one_cycle_without_an_edge_fails(monkeypatch):
     waves["ref"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
         bench.one_cycle(time, waves, 0.0)
+
+
+def test_cycle_charges_of_known_pulses():
+    # a 0.1 fC pulse after the first edge, then a 0.3 fC pulse after the second, on a 2 pA idle current
+    period, step = 4e-9, 2e-12
+    time = step * np.arange(6000)
+    current = np.full_like(time, 2e-12)
+    for first, charge in ((500, 0.1e-15), (2500, 0.3e-15)):
+        current[first:first + 20] += charge / 40e-12
+    found = frontend.cycle_charges(time, current, [1e-9, 5e-9, 9e-9], period)
+    assert found == pytest.approx([0.1e-15 + 2e-12 * period, 0.3e-15 + 2e-12 * period], abs=0.001e-15)
+
+
+def test_cycle_charges_need_whole_cycles():
+    time = np.linspace(0, 7.5e-9, 3751)
+    with pytest.raises(frontend.FrontendMeasureError):
+        frontend.cycle_charges(time, np.zeros_like(time), [1e-9], 4e-9)
+    with pytest.raises(frontend.FrontendMeasureError):
+        frontend.cycle_charges(time, np.zeros_like(time), [5e-9, 1e-9], 4e-9)
+    with pytest.raises(ValueError):
+        frontend.cycle_charges(time, np.zeros_like(time), [5e-9, 9e-9], 4e-9)
+
+
+def test_settled_charge_is_the_mean_of_agreeing_cycles():
+    assert frontend.settled_charge([0.1e-15, 0.1005e-15], 1e-18) == pytest.approx(0.10025e-15)
+    with pytest.raises(frontend.FrontendMeasureError):
+        frontend.settled_charge([0.1e-15, 0.11e-15], 1e-18)
+    with pytest.raises(frontend.FrontendMeasureError):
+        frontend.settled_charge([0.1e-15], 1e-18)
+    with pytest.raises(frontend.FrontendMeasureError):
+        frontend.settled_charge([0.1e-15, np.nan], 1e-18)
+
+
+def test_zero_crossing_of_a_known_line_in_both_orders():
+    # 0.035 fC a picosecond, zero at -0.6 ps
+    errors = [-1.5e-12, 1.5e-12]
+    charges = [0.035e-15 * (error / 1e-12 + 0.6) for error in errors]
+    assert frontend.zero_crossing(errors, charges) == pytest.approx(-0.6e-12)
+    assert frontend.zero_crossing(errors[::-1], charges[::-1]) == pytest.approx(-0.6e-12)
+    assert frontend.zero_crossing([-4e-12, 0.0], [-0.06e-15, 0.07e-15]) == pytest.approx(-4e-12 + 0.06 / 0.13 * 4e-12)
+
+
+def test_zero_crossing_of_a_falling_or_garbled_line_fails():
+    with pytest.raises(frontend.FrontendMeasureError):
+        frontend.zero_crossing([-1.5e-12, 1.5e-12], [0.05e-15, -0.05e-15])
+    with pytest.raises(frontend.FrontendMeasureError):
+        frontend.zero_crossing([1e-12, 1e-12], [0.05e-15, 0.06e-15])
+    with pytest.raises(frontend.FrontendMeasureError):
+        frontend.zero_crossing([1e-12], [0.05e-15])
+    with pytest.raises(frontend.FrontendMeasureError):
+        frontend.zero_crossing([-1e-12, np.nan], [0.05e-15, 0.06e-15])
+
+
+def test_divider_deck_drives_fb_from_the_counter():
+    text = bench.divider_deck(0.297, 28, 4, 1.5e-9, 14e-9, include="* cells\n")
+    placed = {line.split()[-1]: line.split()[1:] for line in text.splitlines() if line.startswith("x")}
+    assert placed["div_count"] == ["ck4", "ndiv1", "ndiv0", "fb", "vcount", "0", "div_count"]
+    assert placed["pfd"][:2] == ["ref", "fb"]
+    assert "vfbsource" not in text and "vint vint 0 0.297" in text
+    # ndiv = 3 for N = 28, the clock at 7 x 250 MHz, icp 4 on the driver cells
+    assert "vndiv1 ndiv1 0 pwl(0 0 1e-10 {1*vdd})" in text and "vndiv0 ndiv0 0 pwl(0 0 1e-10 {1*vdd})" in text
+    ck4 = text.split("vck4source ck4source 0 pulse(")[1].split(")")[0].split()
+    assert float(ck4[-1]) == pytest.approx(4e-9 / 7)
+    assert "vicp2_b icp2_b 0 {0*vdd}" in text and "vicp0_b icp0_b 0 {1*vdd}" in text
+    assert float(text.split("vrefsource refsource 0 pulse(0 {vdd} ")[1].split()[0]) == pytest.approx(1.5e-9)

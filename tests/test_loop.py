@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -138,7 +140,7 @@ def test_supply_steps_outside_the_run_or_without_a_node_fail():
 def ring_waves(path, bias, stop=2e-9, frequency=6e9, vdd=0.7):
     time = np.arange(0, stop, 1e-12)
     osc = vdd * (np.sin(2 * np.pi * frequency * time) > 0)
-    columns = [time, osc, time, np.zeros(time.size), time, bias(time)]
+    columns = [time, osc, time, np.zeros(time.size), time, bias(time), time, vdd - osc]
     np.savetxt(path / "ring.txt", np.column_stack(columns))
 
 
@@ -349,3 +351,29 @@ def test_settling_deck_starts_with_the_supply_on_and_the_detector_in_reset():
         assert held_nodes["v(xfront.xpfd.up_q)"] == held_nodes["v(xfront.xpfd.rst)"] == "{0*vdd}"
         assert held_nodes["v(xfront.xpfd.rstb)"] == held_nodes["v(xfront.upb)"] == "{1*vdd}"
         assert len(held_nodes) == 23
+
+
+def test_fall_time_of_a_known_ramp_and_not_its_rise(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    time = np.arange(0, 2e-9, 0.1e-12)
+    # falls over 30 ps from 0.5 ns, rises over 10 ps from 1.5 ns
+    value = 0.7 * (1 - np.clip((time - 0.5e-9) / 30e-12, 0, 1) + np.clip((time - 1.5e-9) / 10e-12, 0, 1))
+    assert loop.fall_time(time, value) == pytest.approx(18e-12, abs=0.2e-12)
+    assert loop.rise_time(time, value) == pytest.approx(6e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        loop.fall_time(time, np.full(time.size, 0.7))
+
+
+def test_settling_deck_gives_the_detector_the_counters_own_fb_driver(monkeypatch, tmp_path):
+    case = Path(__file__).resolve().parent / "cases" / "fb_driver_netlist.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(case))
+    fit = loop.RingFit(band=10, vint0=0.30, vprop0=0.3325, f0=6e9, kvi=3e9, kvi2=0.0, kvp=0.75e9, delay=0.15e-9, tcb_fall=12e-12)
+    deck, _ = loop.settling_deck(fit, 0.30, 0.3325, 24, 20e-12, 12)
+    assert "xfbdriver tcb fb vdd 0 div_count_fb_driver" in deck
+    assert ".subckt div_count_fb_driver tcb fb vdd vss" in deck and "Nfb_pull_down fb fb_buffer2 vss vss" in deck
+    assert "xfba" not in deck and "fbsource" not in deck
+    # tcb falls, so fb rises, where the phase crosses a whole cycle, 20 to 80 % in the fit's tcb fall time
+    source = deck.split("btcb tcb 0 v='")[1].split("'")[0]
+    assert source.startswith("{vdd}*0.5*(1-tanh(")
+    steepness = float(source.split("tanh(")[1].split("*")[0])
+    assert 2 * np.arctanh(0.6) / (steepness * 2 * np.pi * 250e6) == pytest.approx(12e-12, rel=1e-3)

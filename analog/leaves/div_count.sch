@@ -14,8 +14,14 @@ T {bit 1} 920 190 0 0 0.3 0.3 {}
 T {bit 2} -40 630 0 0 0.3 0.3 {}
 T {terminal count, one state early} 920 630 0 0 0.3 0.3 {}
 T {fb driver} 1540 630 0 0 0.3 0.3 {}
-T {2 fins: 16 ps edges at tt
-into the PFD input and its wire} 1630 690 0 0 0.2 0.2 {}
+T {2 fins: light load
+on tcb} 1630 700 0 0 0.2 0.2 {}
+T {6 fins: fan-out
+of three} 1830 700 0 0 0.2 0.2 {}
+T {8 fins: fb edge at the PFD
+input near the kit driver's
+on ref, so the detector's
+inputs match} 2030 690 0 0 0.2 0.2 {}
 N -120 -150 480 -150 {lab=vdd}
 N -120 150 480 150 {lab=vss}
 N -120 0 80 0 {lab=ck4}
@@ -45,8 +51,8 @@ N 1120 550 1120 570 {lab=vss}
 N 1210 400 1340 400 {lab=next1b}
 N 1420 230 1420 360 {lab=vdd}
 N 1420 520 1420 570 {lab=vss}
-N -40 670 1800 670 {lab=vdd}
-N -40 1010 1800 1010 {lab=vss}
+N -40 670 2060 670 {lab=vdd}
+N -40 1010 2060 1010 {lab=vss}
 N 160 670 160 690 {lab=vdd}
 N 160 990 160 1010 {lab=vss}
 N 250 840 380 840 {lab=next2b}
@@ -61,14 +67,28 @@ N 1500 900 1580 900 {lab=tcb}
 N 1580 830 1580 900 {lab=tcb}
 N 1580 900 1580 970 {lab=tcb}
 N 1620 670 1620 800 {lab=vdd}
-N 1620 860 1620 900 {lab=fb}
-N 1620 900 1620 940 {lab=fb}
+N 1620 860 1620 900 {lab=fb_buffer1}
+N 1620 900 1620 940 {lab=fb_buffer1}
 N 1620 1000 1620 1010 {lab=vss}
-N 1620 900 1720 900 {lab=fb}
+N 1620 900 1780 900 {lab=fb_buffer1}
+N 1780 830 1780 900 {lab=fb_buffer1}
+N 1780 900 1780 970 {lab=fb_buffer1}
+N 1820 670 1820 800 {lab=vdd}
+N 1820 860 1820 900 {lab=fb_buffer2}
+N 1820 900 1820 940 {lab=fb_buffer2}
+N 1820 1000 1820 1010 {lab=vss}
+N 1820 900 1980 900 {lab=fb_buffer2}
+N 1980 830 1980 900 {lab=fb_buffer2}
+N 1980 900 1980 970 {lab=fb_buffer2}
+N 2020 670 2020 800 {lab=vdd}
+N 2020 860 2020 900 {lab=fb}
+N 2020 900 2020 940 {lab=fb}
+N 2020 1000 2020 1010 {lab=vss}
+N 2020 900 2120 900 {lab=fb}
 C {ipin.sym} -120 0 0 0 {name=p1 lab=ck4}
 C {ipin.sym} 1220 -60 0 0 {name=p2 lab=ndiv1}
 C {ipin.sym} 1220 -20 0 0 {name=p3 lab=ndiv0}
-C {opin.sym} 1720 900 0 0 {name=p4 lab=fb}
+C {opin.sym} 2120 900 0 0 {name=p4 lab=fb}
 C {iopin.sym} -120 -150 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -120 150 0 1 {name=p6 lab=vss}
 C {pfet.sym} 100 -70 0 0 {name=Nclockb_pull_up model=pmos_lvt nfin=2 l=20n}
@@ -121,8 +141,12 @@ C {lab_pin.sym} 540 860 0 1 {name=l39 lab=q2}
 C {lab_pin.sym} 540 900 0 1 {name=l40 lab=q2b}
 C {div_count_next_tc.sym} 1120 840 0 0 {name=xnext_tc}
 C {div_count_flop.sym} 1420 880 0 0 {name=xterminal}
-C {pfet.sym} 1600 830 0 0 {name=Nfb_pull_up model=pmos_lvt nfin=2 l=20n}
-C {nfet.sym} 1600 970 0 0 {name=Nfb_pull_down model=nmos_lvt nfin=2 l=20n}
+C {pfet.sym} 1600 830 0 0 {name=Nfb_input_pull_up model=pmos_lvt nfin=2 l=20n}
+C {nfet.sym} 1600 970 0 0 {name=Nfb_input_pull_down model=nmos_lvt nfin=2 l=20n}
+C {pfet.sym} 1800 830 0 0 {name=Nfb_middle_pull_up model=pmos_lvt nfin=6 l=20n}
+C {nfet.sym} 1800 970 0 0 {name=Nfb_middle_pull_down model=nmos_lvt nfin=6 l=20n}
+C {pfet.sym} 2000 830 0 0 {name=Nfb_pull_up model=pmos_lvt nfin=8 l=20n}
+C {nfet.sym} 2000 970 0 0 {name=Nfb_pull_down model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 1030 800 0 0 {name=l43 lab=q2b}
 C {lab_pin.sym} 1030 840 0 0 {name=l44 lab=q1}
 C {lab_pin.sym} 1030 880 0 0 {name=l45 lab=q0b}
@@ -133,3 +157,9 @@ C {lab_pin.sym} 1500 860 0 1 {name=l49 lab=tc}
 C {lab_wire.sym} 1560 900 0 0 {name=l50 lab=tcb}
 C {lab_pin.sym} 1620 830 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1620 970 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1820 830 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1820 970 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 2020 830 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 2020 970 0 1 {name=l56 lab=vss}
+C {lab_wire.sym} 1720 900 0 0 {name=l57 lab=fb_buffer1}
+C {lab_wire.sym} 1920 900 0 0 {name=l58 lab=fb_buffer2}

@@ -14,7 +14,7 @@ Cells: [TSPC stage](schematics/div_tspc_stage.png).
 
 ## div_count
 
-The counter is a 3-bit synchronous down counter with load. Its state q2 q1 q0 counts down to 001, where it loads {1, ndiv1, ndiv0}, which is M, so it walks through M states. The terminal count is decoded one state early (q = 010) into a fourth flip-flop, so tc is high for one ck4 period in every M, in state 001. tc selects the load, and a 2-fin inverter on that flip-flop's complement tcb drives fb.
+The counter is a 3-bit synchronous down counter with load. Its state q2 q1 q0 counts down to 001, where it loads {1, ndiv1, ndiv0}, which is M, so it walks through M states. The terminal count is decoded one state early (q = 010) into a fourth flip-flop, so tc is high for one ck4 period in every M, in state 001. tc selects the load, and three inverters of 2, 6 and 8 fins drive fb from that flip-flop's complement tcb. The taper gives fb an edge at the detector close to that of the kit driver on ref, since the detector's flip-flops switch later on a slower clock edge and the loop would settle with fb early by the difference ([PFD input edges](pfd.md#input-edges)).
 
 | Bit | Value after a rising ck4 edge |
 |---|---|
@@ -27,7 +27,7 @@ The load only happens in 001, where a decrement would give 000, so the load valu
 
 There is no reset. From any state the decrement reaches 010 within five edges. A tc that powers up high in another state forces an early load, and after at most two edges tc is high only in 001.
 
-Every other device has 1 fin. Driven from the kit inverter with M = 7, the counter gave seven ck4 periods in every fb period of an 8 ns run at 3.5 GHz at tt, 4 GHz at ss and 4.5 GHz at ff (exploratory runs on the schematic netlist), against the bench's 2.9, 2.4 and 3.6 GHz.
+Every device outside the clock buffer and the fb driver has 1 fin. Driven from the kit inverter with M = 7, the counter gave seven ck4 periods in every fb period of an 8 ns run at 3.5 GHz at tt, 4 GHz at ss and 4.5 GHz at ff (exploratory runs on the schematic netlist), against the bench's 2.9, 2.4 and 3.6 GHz.
 
 ![div_count schematic](schematics/div_count.png)
 
@@ -67,14 +67,14 @@ The delay is read as `in` to ck4 plus ck4 to fb, and the bench stops if the firs
 
 ## Results
 
-The tt column is from `make div-bench CORNER=tt` and `CORNER=tt python3 benches/div.py starts` on the drawn schematic netlists of this revision, and `make div-bench` on the generated netlists of revision cb88243 gave the same figures to the last digit. The ss and ff columns were recorded when the leaves were first captured (revision 91f5fb9, same circuits), with the bench's earlier frequencies of 2.0 GHz low band, 9.5 and 12.5 GHz high band and 2.4 and 3.1 GHz counter top.
+Every figure is from `make div-bench CORNER=...` on the schematic netlists of this revision, at the frequencies above, and the start rows are from `python3 benches/div.py starts` at tt and ss.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | div_tspc_ok_low, _high | 1, 1 | 1, 1 | 1, 1 |
 | div_count_ok_M4 to _M7 | 1 | 1 | 1 |
-| div_delay_ps | 117.0 | 160.3 | 87.2 |
-| div_power_mw | 0.0115 | 0.0102 | 0.0133 |
+| div_delay_ps | 121.7 | 165.7 | 91.4 |
+| div_power_mw | 0.0119 | 0.0105 | 0.0138 |
 | div_count_start_ok_M4 to _M7 | 1 | 1 | no operating point |
 | div_count_start_cycles_M4, _M5, _M6, _M7 | 4, 3, 2, 2 | 4, 3, 2, 2 | no operating point |
 

@@ -20,6 +20,8 @@ netgen 1.5.321, run on the drawn leaves as merged (`make compare-leaves` with th
 | div_count | 189, 72 | 189, 72 | match | 118, 71 | 118, 71 |
 | outbuf | 42, 14 | 42, 14 | match | 30, 13 | 30, 13 |
 
+div_count has since changed: its fb driver became three inverters of 2, 6 and 8 fins ([Static phase error from the counter's fb edge](failure_fb_edge.md)), so today's leaf has 122 elements and 73 loaded nets and no longer matches the reference. The other eight leaves are unchanged.
+
 Every net but vss carries exactly one wire load on both sides (tests/test_netlist.py checks it on every built leaf). A net that a cell shares with its neighbours, such as a ring stage's output with its six bank bits, is one net of the flattened leaf and gets one load.
 
 ## Device order

@@ -16,6 +16,20 @@ Each half is a resettable edge latch. Its arming gate sets node `a` while the cl
 
 The reset cell is a NAND of the two states and two 2-fin inverters, which make `rst` for the arming gates and `rstb` for the state gates. The path from the rising states through the NAND, both drivers, the state gate and the state inverter is itself the delay that sets the on-time, so there is no delay chain. The NAND is two 1-fin stacks in parallel, one with the up state on top and one with the dn state on top, so both states see the same load.
 
+## Input edges
+
+A flip-flop switches later on a slower clock edge, so the loop settles where the two halves switch together, not where `ref` and `fb` cross mid-supply together. The two inputs must therefore arrive with similar edges. `ref` comes from the reference buffer, which the benches model as two INVx2_ASAP7_75t_L, and div_count drives `fb` through a 2, 6 and 8-fin taper ([Dividers](div.md)). With the counter's earlier single 2-fin inverter, fb rose in 10.2 ps against 3.85 ps for ref at ss, and the loop would have settled with fb 2.2 ps early ([Static phase error from the counter's fb edge](failure_fb_edge.md)).
+
+The front_end bench measures that balance point with fb from div_count itself, clocked by ck4 from a kit pair, at the lock points of N = 24 and 28 of each corner and with the logic's trim there. vint is held. A probe run finds the counter's fb edges, and two runs with the reference placed 1.5 ps either side of them give the net charge per cycle over two whole cycles after the first. The zero crossing of the line through the two points is divider_offset_ps, held to 2 ps either way by the project row front_end_divider_offset. The figures below are from `signoff sim signoff/txpll.toml front_end --corner ...` on the schematic netlists of this revision.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vint at N = 24, 28 (V) | 0.3315, 0.2918 | 0.2972, 0.3230 | 0.3498, 0.3432 |
+| icp | 2 | 4 | 1 |
+| divider_offset_ps_n24 | -0.078 | -0.448 | +0.316 |
+| divider_offset_ps_n28 | -0.153 | -0.408 | +0.307 |
+| divider_ref_rise_ps, divider_fb_rise_ps (20 to 80 %, N = 24) | 2.96, 3.39 | 3.85, 4.67 | 2.65, 2.70 |
+
 ## Sizing
 
 The figures of this section are from benches/pfd.py on the netlists of the sizing, with the 4-fin outputs of that time. The first cut drove the splitter straight from the state node and had four inverters in the reset path. It gave t_on = 74 ps at tt, and 51 ps without the inverters, because the state inverter took 17 ps to lift `q` against the whole splitter. Without them, and with the buffers and the 3-fin reset pull-up, it came to 34.4 ps. Reset drivers of 3 and 4 fins gave 25.3 ps at ff, too close to the lower limit. A single NAND stack left `up` and `dn` 0.25 ps apart, since the two inputs of a stack load their drivers differently. Against the 3-fin pass gate, a 3-fin inverter let `upb` lead `up` by up to 0.82 ps at tt, and the 4-fin inverter with the 1-fin keeper gave 0.11, 0.12 and 0.15 ps at tt, ss and ff.
@@ -24,7 +38,7 @@ The figures of this section are from benches/pfd.py on the netlists of the sizin
 
 | Port | Direction | Function |
 |---|---|---|
-| ref | in | Reference clock from the 250 MHz reference buffer, whose rising edge sets UP |
+| ref | in | Reference clock from the 250 MHz reference buffer (two INVx2_ASAP7_75t_L in the benches), whose rising edge sets UP |
 | fb | in | Feedback clock from the counter divider, whose rising edge sets DN |
 | up | out | UP, high from a reference edge until the reset, to the switch gates of both pumps |
 | upb | out | Complement of up, aligned with it |

@@ -52,7 +52,7 @@ Cells: [unit source pair](schematics/cp_prop_unit.png), [group select](schematic
 
 ## Benches
 
-The pump bench (benches/pump.py) sweeps vint from 0.20 to 0.45 V with UP alone and DN alone. It takes the net charge of one overlapping pair of 40 ps pulses, aligned at the pump inputs, from the operating point to 1 ns after it, and the rest of the 4 ns period at the idle current. The operating points need `rshunt=1e10`, and the shunts on the internal drains of the vint switches stay in leak_na and disabled_na, up to about 0.1 nA. The mismatch run (benches/pump_mc.py) puts threshold offsets of 10 mV / sqrt(nfin) on every device of the three leaves for seeds 1 to 32, drawn in the order of the devices in the netlist. The front-end bench (benches/frontend.py) drives the PFD and both pumps from aligned `ref` and `fb`.
+The pump bench (benches/pump.py) sweeps vint from 0.20 to 0.45 V with UP alone and DN alone. It takes the net charge of one overlapping pair of 40 ps pulses, aligned at the pump inputs, from the operating point to 1 ns after it, and the rest of the 4 ns period at the idle current. The operating points need `rshunt=1e10`, and the shunts on the internal drains of the vint switches stay in leak_na and disabled_na, up to about 0.1 nA. The mismatch run (benches/pump_mc.py) puts threshold offsets of 10 mV / sqrt(nfin) on every device of the three leaves for seeds 1 to 32, drawn in the order of the devices in the netlist. The front-end bench (benches/frontend.py) drives the PFD and both pumps from aligned `ref` and `fb`, and in its divider case from div_count's own fb ([PFD input edges](pfd.md#input-edges)).
 
 ## Results
 
