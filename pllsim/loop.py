@@ -484,8 +484,11 @@ bphase 0 phase i='1n*({f0:.9e} + {kvi:.9e}*(v(vint)-{vint0:.6f}) + {kvi2:.9e}*(v
 cphase phase 0 1n
 rphase phase 0 1g
 * The counter's terminal count, with the fall time of the fit's tcb, drives the counter's own fb
-* driver, so the detector sees the fb edge of the whole PLL.
-btcb tcb 0 v='{{vdd}}*0.5*(1-tanh({steepness:.4g}*sin(2*pi*({f_ref:.6e}*time + v(phase)))))'
+* driver, so the detector sees the fb edge of the whole PLL. Straight on the driver's gates the
+* source stopped a held run at ss on a too small step, so it drives them through 1 kOhm (about
+* 0.3 ps with their load).
+btcb tcbsource 0 v='{{vdd}}*0.5*(1-tanh({steepness:.4g}*sin(2*pi*({f_ref:.6e}*time + v(phase)))))'
+rtcb tcbsource tcb 1k
 xfbdriver tcb fb vdd 0 {fb_driver}
 {fb_driver_text}
 .ic v(vint)={vint_start:.6f} v(vprop)={vprop_start:.6f} v(phase)={phase_start:.6f} v(xfront.xlpf.vprop_ref)={vprop0:.6f}

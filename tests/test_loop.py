@@ -373,7 +373,8 @@ def test_settling_deck_gives_the_detector_the_counters_own_fb_driver(monkeypatch
     assert ".subckt div_count_fb_driver tcb fb vdd vss" in deck and "Nfb_pull_down fb fb_buffer2 vss vss" in deck
     assert "xfba" not in deck and "fbsource" not in deck
     # tcb falls, so fb rises, where the phase crosses a whole cycle, 20 to 80 % in the fit's tcb fall time
-    source = deck.split("btcb tcb 0 v='")[1].split("'")[0]
+    assert "rtcb tcbsource tcb 1k" in deck
+    source = deck.split("btcb tcbsource 0 v='")[1].split("'")[0]
     assert source.startswith("{vdd}*0.5*(1-tanh(")
     steepness = float(source.split("tanh(")[1].split("*")[0])
     assert 2 * np.arctanh(0.6) / (steepness * 2 * np.pi * 250e6) == pytest.approx(12e-12, rel=1e-3)

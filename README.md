@@ -41,7 +41,7 @@ The leaves are xschem schematics, drawn and wired, with their repeated cells and
 
 ## Results
 
-Every figure comes from the schematic netlists (no layout exists), from the clean-clone `.ci/run` of commit c9104a5 (signoff run of every bench at every corner), except the loop bench's rows and front_end_divider_offset. Those come from the loop and front_end benches on the revision that gave div_count its tapered fb driver, run by `signoff sim` at one corner at a time (the loop bench at ss and ff by `CORNER=... python3 benches/loop.py`, the same script outside signoff), since the settling run now drives the counter's own fb driver ([Static phase error from the counter's fb edge](doc/failure_fb_edge.md)). Rows that are not met, and parts not built, stand in signoff/pending.
+Every figure comes from the schematic netlists (no layout exists), from the clean-clone `.ci/run` of commit c9104a5 (signoff run of every bench at every corner), except the loop bench's rows and front_end_divider_offset. Those come from `signoff sim` of the loop and front_end benches at each corner, the front_end bench on 871c07a and the loop bench on the next revision, whose behavioural tcb reaches the fb driver through 1 kOhm, since the settling run now drives the counter's own fb driver ([Static phase error from the counter's fb edge](doc/failure_fb_edge.md)). Rows that are not met, and parts not built, stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -58,10 +58,10 @@ Every figure comes from the schematic netlists (no layout exists), from the clea
 | front_end_divider_offset, divider_offset_ps (project row, worst of N = 24 and 28) | -2 to 2 ps | -0.153 | -0.448 | +0.316 | front_end bench, fb from div_count | met |
 | duty_low and duty_high | 45 to 55 % | 47.56 to 53.07 | 47.60 to 52.85 | 46.75 to 53.63 | buffer bench, nominal and 50 seeds | met |
 | lock_typical and lock_corners, locked | 1 | 1 | 1 | 1 | loop bench | met |
-| static_phase_error, spe_ps | -2 to 2 ps | -0.281 | -0.326 | -0.333 | loop bench, settling run (behavioural ring and counter, the counter's own fb driver) | met |
-| loop_hold, hold_drift_ps (project row) | at most 2 ps | 1.21 | 0.44 | 1.17 | loop bench, transistor run without the step | met |
+| static_phase_error, spe_ps | -2 to 2 ps | -0.281 | -0.339 | -0.330 | loop bench, settling run (behavioural ring and counter, the counter's own fb driver) | met |
+| loop_hold, hold_drift_ps (project row) | at most 2 ps | 1.21 | 0.54 | 1.01 | loop bench, transistor run without the step | met |
 | power, power_mw (6.0 GHz) | at most 20 mW | 4.479 | 3.187 | 6.511 | loop bench, transistor run without the step | met (tt row) |
-| model_agreement, model_error_pct | at most 20 % | 8.58 | 4.09 | 5.19 | loop bench, step response against the real-number models | met |
+| model_agreement, model_error_pct | at most 20 % | 8.58 | 4.10 | 5.19 | loop bench, step response against the real-number models | met |
 | bandwidth_low, bw_min_mhz (N = 16 to 28, after the logic's trim) | at least 6 MHz | 7.833 | 7.527 | 8.503 | model bench, real-number models of the schematic | met |
 | bandwidth_high, bw_max_mhz | at most 12 MHz | 7.908 | 7.546 | 8.544 | model bench | met |
 | peaking, peaking_max_db | at most 2 dB | 0.604 | 0.453 | 0.764 | model bench | met |
@@ -74,7 +74,7 @@ Every figure comes from the schematic netlists (no layout exists), from the clea
 The same run printed these figures outside the rows, at tt, ss and ff:
 
 - the integral pump's charge offset spread, 2.27, 2.66 and 1.85 ps at one sigma (pump_mc, pending as check.charge_offset_spread), and 1.71, 2.14 and 1.34 ps with the detector (front_end)
-- the deterministic jitter of the locked transistor run, 0.497, 0.418 and 0.458 ps peak to peak of the ring period (a noiseless run, so no random jitter), from the loop bench runs named above
+- the deterministic jitter of the locked transistor run, 0.497, 0.418 and 0.477 ps peak to peak of the ring period (a noiseless run, so no random jitter), from the loop bench runs named above
 - logic_count_misses, the cycles in which txpll_ctrl's own ck4 count in the transistor runs was not N/4, 0 at every corner.
 
 ## Verification time

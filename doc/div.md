@@ -67,7 +67,7 @@ The delay is read as `in` to ck4 plus ck4 to fb, and the bench stops if the firs
 
 ## Results
 
-Every figure is from `make div-bench CORNER=...` on the schematic netlists of this revision, at the frequencies above, and the start rows are from `python3 benches/div.py starts` at tt and ss.
+Every figure is from `make div-bench CORNER=...` on the schematic netlists of 871c07a, at the frequencies above, and the start rows are from `python3 benches/div.py starts` at tt and ss.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -27,4 +27,4 @@ The last row is the front end's own offset with matched inputs. A wider last sta
 
 ## Fix
 
-div_count drives fb from tcb through three inverters of 2, 6 and 8 fins. The front_end bench now has a divider case with fb from div_count at the lock points of N = 24 and 28, held by the project row front_end_divider_offset to 2 ps either way. The loop bench's settling and held-ring runs drive a copy of the counter's fb driver, taken from the built div_count netlist, from a behavioural tcb with the fall time that the ring fit reads on the counter's own tcb. The new driver adds about 5 ps to the divider delay and 0.4 uW at 6 GHz.
+div_count drives fb from tcb through three inverters of 2, 6 and 8 fins. The front_end bench now has a divider case with fb from div_count at the lock points of N = 24 and 28, held by the project row front_end_divider_offset to 2 ps either way. The loop bench's settling and held-ring runs drive a copy of the counter's fb driver, taken from the built div_count netlist, from a behavioural tcb with the fall time that the ring fit reads on the counter's own tcb. With that source straight on the driver's gates, the first held run at ss stopped on a too small step in the clean-clone CI of 871c07a, though the same bench had run outside signoff. The source now drives the gates through 1 kOhm, and the loop bench then ran at all three corners (`signoff sim`). The new driver adds about 5 ps to the divider delay and 0.4 uW at 6 GHz.

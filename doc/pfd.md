@@ -20,7 +20,7 @@ The reset cell is a NAND of the two states and two 2-fin inverters, which make `
 
 A flip-flop switches later on a slower clock edge, so the loop settles where the two halves switch together, not where `ref` and `fb` cross mid-supply together. The two inputs must therefore arrive with similar edges. `ref` comes from the reference buffer, which the benches model as two INVx2_ASAP7_75t_L, and div_count drives `fb` through a 2, 6 and 8-fin taper ([Dividers](div.md)). With the counter's earlier single 2-fin inverter, fb rose in 10.2 ps against 3.85 ps for ref at ss, and the loop would have settled with fb 2.2 ps early ([Static phase error from the counter's fb edge](failure_fb_edge.md)).
 
-The front_end bench measures that balance point with fb from div_count itself, clocked by ck4 from a kit pair, at the lock points of N = 24 and 28 of each corner and with the logic's trim there. vint is held. A probe run finds the counter's fb edges, and two runs with the reference placed 1.5 ps either side of them give the net charge per cycle over two whole cycles after the first. The zero crossing of the line through the two points is divider_offset_ps, held to 2 ps either way by the project row front_end_divider_offset. The figures below are from `signoff sim signoff/txpll.toml front_end --corner ...` on the schematic netlists of this revision.
+The front_end bench measures that balance point with fb from div_count itself, clocked by ck4 from a kit pair, at the lock points of N = 24 and 28 of each corner and with the logic's trim there. vint is held. A probe run finds the counter's fb edges, and two runs with the reference placed 1.5 ps either side of them give the net charge per cycle over two whole cycles after the first. The zero crossing of the line through the two points is divider_offset_ps, held to 2 ps either way by the project row front_end_divider_offset. The figures below are from `signoff sim signoff/txpll.toml front_end --corner ...` on the schematic netlists of 871c07a.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
