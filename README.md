@@ -79,23 +79,23 @@ The same run printed these figures outside the rows, at tt, ss and ff:
 
 ## Verification time
 
-Each bench runs its ngspice runs one after another, and signoff runs the benches side by side, one core each. The table gives each bench's minutes at each corner in the clean-clone `.ci/run` of commit c9104a5, from its run folder's first and last file (for one process at a time, its CPU time), against the plan's share. Each bench's time-out (`minutes` in signoff/txpll.toml) is at least three times its longest time there.
+Each bench runs its ngspice runs one after another, and signoff runs the benches side by side, one core each. The table gives each bench's minutes at each corner in the clean-clone `.ci/run` of commit bd0abcc, from its run folder's first and last file (for one process at a time, its CPU time), against the plan's share. Each bench's time-out (`minutes` in signoff/txpll.toml) is at least three times its longest time there.
 
 | Bench | tt | ss | ff | Share a corner | minutes |
 |---|---|---|---|---|---|
-| ring | 10.8 | 8.8 | 13.5 | 10 | 46 |
-| pump | 1.0 | 1.0 | 1.1 | 2 | 4 |
-| pump at -40 C, 0.665 V (`at`) | 0.9 | 0.9 | 0.9 | with the pump's | 4 |
-| pump_mc | 3.5 | 3.2 | 3.3 | 3 | 13 |
-| front_end | 2.1 | 2.0 | 2.0 | 3 | 6 |
-| buffer | 2.4 | 2.3 | 2.5 | 2.5 | 9 |
-| loop | 23.6 | 27.3 | 27.4 | 18 | 100 |
-| model | 2.4 | 2.2 | 2.5 | 3.5 | 18 |
+| ring | 8.9 | 7.2 | 11.4 | 10 | 52 |
+| pump | 0.8 | 0.8 | 0.8 | 2 | 4 |
+| pump at -40 C, 0.665 V (`at`) | 0.7 | 0.7 | 0.7 | with the pump's | 4 |
+| pump_mc | 2.9 | 2.6 | 2.8 | 3 | 14 |
+| front_end | 6.1 | 6.2 | 6.6 | 3 | 20 |
+| buffer | 2.0 | 2.0 | 2.1 | 2.5 | 9 |
+| loop | 22.6 | 16.7 | 28.1 | 18 | 105 |
+| model | 2.0 | 1.7 | 2.0 | 3.5 | 18 |
 | logic (once, no corners) | 0.7 | | | 1 | 4 |
 
-The loop bench is the longest path. It starts 3.3 to 3.5 minutes in, behind the benches of earlier rows, and at ff its two transistor runs take 14.6 of its 27.4 minutes. The three faults run after every bench has ended, 4.4 minutes in all.
+The loop bench is the longest path, at ff. The front_end bench spends about 4 of its minutes a corner on the divider case, which takes it over its share by about 3.3 minutes a corner, and the ring, pump, pump_mc, buffer and model benches stay under theirs by about 3.6 minutes a corner between them. The three faults run after every bench has ended, 4.6 minutes in all.
 
-`time bash .ci/run` on a clean clone with an empty HOME and nothing else running on the 8 cores took 35.3 minutes and 157.8 CPU-minutes (pip and the tests included) for commit c9104a5 and ended SIGNOFF OPEN with the three faults caught. For commit 6136470 it took 32.2 minutes and 135.7 CPU-minutes, with the loop bench at 23.7, 18.0 and 25.0 minutes at tt, ss and ff. For commit 1e0ef7e, with the leaves drawn and the same netlists, it took 44.6 minutes and 193.0 CPU-minutes on a slower day of the machine, where the generated and the drawn leaves ran the loop, ring and model benches in the same time side by side. At 6136470 CPU time met the aim of 150 CPU-minutes, but wall time was over its 30 minutes, which is pending with its cause ([CI time over its aim](doc/failure_ci_time.md)).
+`time bash .ci/run` on a clean clone with an empty HOME and nothing else running on the 8 cores took 35.3 minutes and 157.8 CPU-minutes (pip and the tests included) for commit c9104a5 and ended SIGNOFF OPEN with the three faults caught. For commit 6136470 it took 32.2 minutes and 135.7 CPU-minutes, with the loop bench at 23.7, 18.0 and 25.0 minutes at tt, ss and ff. For commit 1e0ef7e, with the leaves drawn and the same netlists, it took 44.6 minutes and 193.0 CPU-minutes on a slower day of the machine, where the generated and the drawn leaves ran the loop, ring and model benches in the same time side by side. For commit bd0abcc, with the front_end bench's divider case, it took 35.7 minutes and 150.2 CPU-minutes and ended SIGNOFF OPEN with the three faults caught. At 6136470 CPU time met the aim of 150 CPU-minutes, but wall time was over its 30 minutes, which is pending with its cause ([CI time over its aim](doc/failure_ci_time.md)).
 
 ## Build and test
 
