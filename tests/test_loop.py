@@ -364,7 +364,7 @@ def test_fall_time_of_a_known_ramp_and_not_its_rise(monkeypatch):
         loop.fall_time(time, np.full(time.size, 0.7))
 
 
-def test_settling_deck_gives_the_detector_the_counters_own_fb_driver(monkeypatch, tmp_path):
+def test_settling_deck_gives_the_detector_the_counters_own_fb_driver(monkeypatch):
     case = Path(__file__).resolve().parent / "cases" / "fb_driver_netlist.spice"
     monkeypatch.setenv("SIGNOFF_NETLIST", str(case))
     fit = loop.RingFit(band=10, vint0=0.30, vprop0=0.3325, f0=6e9, kvi=3e9, kvi2=0.0, kvp=0.75e9, delay=0.15e-9, tcb_fall=12e-12)
