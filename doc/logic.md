@@ -37,6 +37,8 @@ The lock detector adds each 32-cycle count's difference from 32 M to the slip, t
 | within one | window counted, lock after four in a row | kept |
 | two or more | slip and window count cleared | loss, so lock drops, lol is set and the slip cleared |
 
+The band is chosen once and is not tracked, so a later change of temperature or supply moves the vint that lock needs. A change that takes it out of 0.20 to 0.45 V, such as a warm-up from -40 C to 105 C at ss or a supply move across its +-5 % at tt, loses lock, and with RESTART_ON_LOSS the PLL calibrates again and is unlocked for about 3 us.
+
 A loss with RESTART_ON_LOSS, the RESTART bit or a new ndiv starts the search again. SKIP_CAL sends every start straight to RUN on the override codes, which is how the loop bench's transistor runs start the logic ([Control logic in the transistor decks](cosim.md)).
 
 ## Ports
